@@ -7,8 +7,7 @@ from pathlib import Path
 import klayout.db as db
 
 # LAYERS
-# GDS layer and datatype as the kit's layer properties (sg13g2.lyp) and its DRC deck's layer
-# definitions (drc/rule_decks/layers_def.drc) give them.
+# GDS layer and datatype as the kit's KLayout layer properties and DRC deck define them
 ACTIV = ("Activ", 1, 0)
 CONT = ("Cont", 6, 0)
 NSD_BLOCK = ("nSD:block", 7, 21)
@@ -25,9 +24,8 @@ METAL5 = ("Metal5", 67, 0)
 TOPMETAL2 = ("TopMetal2", 134, 0)
 
 # LATCH-UP RULE
-# LU.b, 7.2 of the kit's rules: any portion of N+Activ in PWell lies within 20 um of a pSD-PWell tie
-# (drc_rules LU_b in sg13g2_tech_default.json).
-LATCHUP_REACH = 20.0
+# LU.b (7.2 Latch-up): any portion of N+Activ in PWell lies within 20 um of a pSD-PWell tie
+LATCHUP_REACH = 20.0  # drc_rules LU_b
 CIRCLE_VERTICES = 128
 
 
@@ -42,8 +40,8 @@ class WideSpaceRule:
     excluded: tuple = None
 
 
-# Values are the kit's drc_rules (M1_e, M1_e_w, M1_e_cr and so on in sg13g2_tech_default.json), with
-# the names that its rule decks 5_16_metal1.drc, 5_17_metaln.drc and 5_25_topmetal2.drc output.
+# Values are the drc_rules of the kit's KLayout DRC deck (M1_e, M1_e_w, M1_e_cr, Mn_e and so on),
+# and names are those its M1.*, Mn.* (M2 to M5) and TM2.* checks write.
 WIDE_SPACE_RULES = [
     WideSpaceRule("M1.e", METAL1, 0.3, 1.0, 0.22),
     WideSpaceRule("M1.f", METAL1, 10.0, 10.0, 0.6),
@@ -129,7 +127,7 @@ class Layers:
 # LATCH-UP
 def disk(radius):
     # Vertices are truncated towards the centre, so the polygon lies inside the circle and a
-    # reach is never overstated. The shortfall between vertices is radius * (1 - cos(pi / 128)).
+    # reach is never overstated. Between vertices it falls short by about 6 nm at 20 um.
     points = []
     for k in range(CIRCLE_VERTICES):
         angle = 2 * math.pi * k / CIRCLE_VERTICES
