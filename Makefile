@@ -4,8 +4,10 @@ MODE ?= fast
 
 ifeq ($(MODE),fast)
 AT := --at mode=1 --at fclk=4e8
+ROWS := function_typ_fast power_fast
 else ifeq ($(MODE),lp)
 AT := --at mode=0 --at fclk=1e8
+ROWS := function_typ_lp power_lp
 else
 $(error MODE is fast or lp)
 endif
@@ -17,10 +19,17 @@ all: rtl
 include mk/logic.mk
 
 # WHOLE CONVERTER AT TYPICAL
-# The post script of the convert bench prints the sampled codes into its own log.
+# The post script of the convert bench prints the sampled codes into its own log. signoff sim
+# judges the other mode's rows on this run too (power_lp on a fast run) and then exits 1, so the
+# recipe prints the codes first and then requires the rows of this mode alone.
 typ: rtl
-	$(SIGNOFF) sim $(CONFIG) convert --corner typ $(AT)
+	@mkdir -p build
+	$(SIGNOFF) sim $(CONFIG) convert --corner typ $(AT) | tee build/typ_$(MODE).log
 	@cat build/signoff/sumflash.sim.convert/spec/convert/*/post.log
+	@for row in $(ROWS); do \
+	  grep -q "^row $$row, met" build/typ_$(MODE).log || { echo "make typ: row $$row not met"; exit 1; }; \
+	done
+	@echo "make typ: $(ROWS) met"
 
 cal: rtl
 	$(SIGNOFF) sim $(CONFIG) cal --corner typ $(AT)

@@ -1,4 +1,4 @@
-* convert: whole converter at one corner, calibration and a 64-cycle ramp
+* convert: whole converter at one corner, calibration by the offset search and a 64-cycle ramp
 .include ../spice/sumflash.spice
 .include ../spice/slice.spice
 .include ../spice/preamp.spice
@@ -8,7 +8,10 @@
 .include logic_cosim.inc
 .param mode=1 fclk=4e8
 .param vdda_rise=0 clk_start=0 t_release=20n
-.param start_fast=1 ramp_samples=64 ramp_span=0.11
-.param ramp_t0={1.1u + (1 - mode)*1.2u}
+* The MODE pin holds its mode from reset. The LP run through a mode change, which recalibrates,
+* is convert_switch; its second calibration doubles the run, so CI leaves it to make corners.
+.param start_fast=0 ramp_samples=64 ramp_span=0.11
+.param ramp_t0=1.1u
 .include converter.inc
+.include converter_logic.inc
 .end

@@ -1,11 +1,9 @@
-* Whole converter with its offset search: reset, calibration, then a ramp sampled once a cycle.
-* The including deck sets start_fast (1: the MODE pin starts high and falls at t_switch),
-* ramp_samples, ramp_span (V, each side), ramp_t0 (s, a track edge), vdda_rise (s, 0 for a steady
-* supply), clk_start (s, a whole number of periods before which CLK rests low) and t_release (s,
-* RST_N rising); the corner gives mode and fclk.
+* Whole converter, fed from its pins: supplies, references, clock and an input ramp sampled once a
+* cycle. The including deck sets ramp_samples, ramp_span (V, each side), ramp_t0 (s, a track edge),
+* vdda_rise (s, 0 for a steady supply) and clk_start (s, a whole number of periods before which CLK
+* rests low), then includes the tail that calibrates and runs it; the corner gives mode and fclk.
 
 .param tper={1/fclk}
-.param t_switch=1.1u
 .param ramp_t1={ramp_t0 + tper/2}
 .param ramp_t2={ramp_t1 + (ramp_samples - 1)*tper}
 .param t_stop={ramp_t2 + 3*tper}
@@ -17,14 +15,10 @@ VVREFN REFN_SRC 0 0.80
 RREFP REFP_SRC VREFP 10
 RREFN REFN_SRC VREFN 10
 
-* CLOCKS AND CONTROLS
+* CLOCK
 * CLK low is the track half, so the latch edges fall at tper/2 + n tper
 VCLK CLK_SRC 0 PULSE(0 {vdd} {clk_start + tper/2 - 15p} 30p 30p {tper/2 - 30p} {tper})
 RCLK CLK_SRC CLK 50
-VCAL CLK_CAL 0 PULSE(0 {vddd} 2.5n 30p 30p {5n - 30p} 10n)
-VRST RST_N 0 PWL(0 0 {t_release} 0 {t_release + 30p} {vddd})
-VMODE MODE_PIN 0 PWL(0 {start_fast*vddd + (1 - start_fast)*mode*vddd} {t_switch} {start_fast*vddd + (1 - start_fast)*mode*vddd}
-+ {t_switch + 30p} {mode*vddd})
 
 * INPUT RAMP THROUGH 50 OHM, 10 % PAST FULL SCALE, THEN BACK TO THE BOTTOM FOR ONE SAMPLE
 VRAMP RAMP 0 PWL(0 {-ramp_span} {ramp_t1} {-ramp_span} {ramp_t2} {ramp_span}
@@ -42,12 +36,10 @@ VWT1 WIN_T1 0 {ramp_t1}
 VWN WIN_N 0 {ramp_samples}
 VWP WIN_P 0 {tper}
 
-* CONVERTER AND OFFSET SEARCH
+* CONVERTER
 XDUT VIP VIN VREFP VREFN CLK MODEQ CAL
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 TRIM8 TRIM9 TRIM10 TRIM11 TRIM12 TRIM13 TRIM14 TRIM15 TRIM16 TRIM17 TRIM18 TRIM19 TRIM20 TRIM21 TRIM22 TRIM23 TRIM24 TRIM25 TRIM26 TRIM27 TRIM28 TRIM29 TRIM30 TRIM31 TRIM32 TRIM33 TRIM34 TRIM35 TRIM36 TRIM37 TRIM38 TRIM39 TRIM40 TRIM41
 + T0 T1 T2 T3 T4 T5 T6 VDDA 0 sumflash
-XLOGIC CLK_CAL RST_N MODE_PIN CLK T0 T1 T2 T3 T4 T5 T6 MODEQ CAL
-+ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 TRIM8 TRIM9 TRIM10 TRIM11 TRIM12 TRIM13 TRIM14 TRIM15 TRIM16 TRIM17 TRIM18 TRIM19 TRIM20 TRIM21 TRIM22 TRIM23 TRIM24 TRIM25 TRIM26 TRIM27 TRIM28 TRIM29 TRIM30 TRIM31 TRIM32 TRIM33 TRIM34 TRIM35 TRIM36 TRIM37 TRIM38 TRIM39 TRIM40 TRIM41 READY FAULT offset_search_xspice
 
 * T outputs drive standard-cell inputs of the logic
 XLT0 T0 0 cparasitic c=5f
@@ -57,34 +49,3 @@ XLT3 T3 0 cparasitic c=5f
 XLT4 T4 0 cparasitic c=5f
 XLT5 T5 0 cparasitic c=5f
 XLT6 T6 0 cparasitic c=5f
-
-
-* In a run without mismatch the seven comparators decide a calibration vote from exactly zero, and
-* with the configuration's 1 Tohm shunt and 1e-13 C charge tolerance a typ fast run stopped on a too
-* small time step at 239 ns (and at 229 to 287 ns with either changed alone, or with trap); a
-* slow_cold LP sample stopped at 865 ns. A 10 Gohm shunt on every node (0.1 nA at 1 V) with the
-* default charge tolerance ran the typ fast case through, at about 40 % more CPU.
-.option rshunt=1e10 chgtol=1e-14
-
-* Only the ramp is kept, which keeps the record small.
-* LP runs keep 200 ps as their largest step: at 400 ps a slow_cold LP sample stopped on a too small step
-.tran 10p {t_stop} {ramp_t1 - 2*tper} {min(0.04/fclk, 200e-12)}
-.control
-set wr_singlescale
-set wr_vecnames
-run
-let level = v(vdda)[0]
-* signed trim codes at the start of the ramp, positive where SIGN is set
-let trim_code_0 = (16*v(trim4)[0] + 8*v(trim3)[0] + 4*v(trim2)[0] + 2*v(trim1)[0] + v(trim0)[0])/level*(2*v(trim5)[0]/level - 1)
-let trim_code_1 = (16*v(trim10)[0] + 8*v(trim9)[0] + 4*v(trim8)[0] + 2*v(trim7)[0] + v(trim6)[0])/level*(2*v(trim11)[0]/level - 1)
-let trim_code_2 = (16*v(trim16)[0] + 8*v(trim15)[0] + 4*v(trim14)[0] + 2*v(trim13)[0] + v(trim12)[0])/level*(2*v(trim17)[0]/level - 1)
-let trim_code_3 = (16*v(trim22)[0] + 8*v(trim21)[0] + 4*v(trim20)[0] + 2*v(trim19)[0] + v(trim18)[0])/level*(2*v(trim23)[0]/level - 1)
-let trim_code_4 = (16*v(trim28)[0] + 8*v(trim27)[0] + 4*v(trim26)[0] + 2*v(trim25)[0] + v(trim24)[0])/level*(2*v(trim29)[0]/level - 1)
-let trim_code_5 = (16*v(trim34)[0] + 8*v(trim33)[0] + 4*v(trim32)[0] + 2*v(trim31)[0] + v(trim30)[0])/level*(2*v(trim35)[0]/level - 1)
-let trim_code_6 = (16*v(trim40)[0] + 8*v(trim39)[0] + 4*v(trim38)[0] + 2*v(trim37)[0] + v(trim36)[0])/level*(2*v(trim41)[0]/level - 1)
-print trim_code_0 trim_code_1 trim_code_2 trim_code_3 trim_code_4 trim_code_5 trim_code_6
-wrdata codes.txt v(clk) v(ramp) v(ready) v(fault) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(win_t1) v(win_n) v(win_p) v(vdda) v(refp_src) i(vvdda) i(vvrefp)
-* Without quit a batch run simulates the deck a second time, where the co-simulated RTL can't
-* restart and .meas reports failures.
-quit
-.endc

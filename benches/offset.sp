@@ -1,13 +1,14 @@
-* offset: raw and trimmed offset of the centre and outermost slices by bisection, one calibration between
+* offset: raw and trimmed offset of the centre and outermost slices by bisection, the trim found by a search on their own decisions
 .include ../spice/slice.spice
 .include ../spice/preamp.spice
 .include ../spice/dda.spice
 .include ../spice/gain.spice
 .include ../spice/bias.spice
-.include logic_cosim.inc
 
 * SUPPLIES, REFERENCES AND BIAS
 .param mode=1 fclk=4e8
+* The configuration's 1e-13 C charge tolerance moved the trip points by up to 0.16 mV, and stopped
+* one fast_hot sample on a too small time step
 .option chgtol=1e-14
 VVDDA VDDA 0 {vdd}
 VVREFP REFP_SRC 0 0.90
@@ -20,17 +21,47 @@ VFCLK FCLK 0 {fclk}
 VLEVEL LEVEL 0 {vdd}
 VLOGIC LOGIC 0 {vddd}
 
-* CLOCKS AND CONTROLS
+* CLOCK
 VCLK CLK_SRC 0 PULSE(0 {vdd} {0.5/fclk - 15p} 30p 30p {0.5/fclk - 30p} {1/fclk})
 RCLK CLK_SRC CLK 50
 XCLK CLK CLKL VDDA 0 clkdrv
-VCAL CLK_CAL 0 PULSE(0 {vddd} 2.5n 30p 30p {5n - 30p} 10n)
-VRST RST_N 0 PWL(0 0 5n 0 5.03n {vddd})
-VMODE MODE_PIN 0 {mode*vddd}
+
+* MODE, CAL AND TRIM AS THE LOGIC DRIVES THEM
+* 2 kohm stands for the output of a small standard cell and gives the steps real edges
+VMODE MODE_SRC 0 {mode*vddd}
+RMODE MODE_SRC MODEQ 2k
+VCAL CAL_SRC 0 0
+RCAL CAL_SRC CAL 2k
+VS3 S3_SRC 0 0
+VB3_4 B3_4_SRC 0 0
+VB3_3 B3_3_SRC 0 0
+VB3_2 B3_2_SRC 0 0
+VB3_1 B3_1_SRC 0 0
+VB3_0 B3_0_SRC 0 0
+VS6 S6_SRC 0 0
+VB6_4 B6_4_SRC 0 0
+VB6_3 B6_3_SRC 0 0
+VB6_2 B6_2_SRC 0 0
+VB6_1 B6_1_SRC 0 0
+VB6_0 B6_0_SRC 0 0
+RS3 S3_SRC S3 2k
+RB3_4 B3_4_SRC B3_4 2k
+RB3_3 B3_3_SRC B3_3 2k
+RB3_2 B3_2_SRC B3_2 2k
+RB3_1 B3_1_SRC B3_1 2k
+RB3_0 B3_0_SRC B3_0 2k
+RS6 S6_SRC S6 2k
+RB6_4 B6_4_SRC B6_4 2k
+RB6_3 B6_3_SRC B6_3 2k
+RB6_2 B6_2_SRC B6_2 2k
+RB6_1 B6_1_SRC B6_1 2k
+RB6_0 B6_0_SRC B6_0 2k
 
 * INPUTS THROUGH 50 OHM, ONE PAIR A SLICE SO THAT BOTH BISECTIONS RUN TOGETHER
-VDC DIFFC 0 0
-VDO DIFFO 0 0.075
+* VSWEEP moves both together for the DC sweep, and rests at zero
+VSWEEP SWEEP 0 0
+VDC DIFFC SWEEP 0
+VDO DIFFO SWEEP 0.075
 VCM CM 0 0.85
 ECP INCP_SRC CM DIFFC 0 0.5
 ECN INCN_SRC CM DIFFC 0 -0.5
@@ -42,8 +73,8 @@ ROP INOP_SRC INOP 50
 RON INON_SRC INON 50
 
 * CENTRE AND OUTERMOST SLICES
-XC3 INCP INCN TAP4 TAP4 CAL CLKL TRIM23 TRIM22 TRIM21 TRIM20 TRIM19 TRIM18 MODEQ VBN VBT T3 VDDA 0 slice
-XC6 INOP INON TAP7 TAP1 CAL CLKL TRIM41 TRIM40 TRIM39 TRIM38 TRIM37 TRIM36 MODEQ VBN VBT T6 VDDA 0 slice
+XC3 INCP INCN TAP4 TAP4 CAL CLKL S3 B3_4 B3_3 B3_2 B3_1 B3_0 MODEQ VBN VBT T3 VDDA 0 slice
+XC6 INOP INON TAP7 TAP1 CAL CLKL S6 B6_4 B6_3 B6_2 B6_1 B6_0 MODEQ VBN VBT T6 VDDA 0 slice
 
 * WIRE AND CLOCK LOADS
 XW1 CLKL 0 cparasitic c=40f
@@ -55,108 +86,158 @@ XW4 CLKL 0 cparasitic c=40f
 XLT3 T3 0 cparasitic c=5f
 XLT6 T6 0 cparasitic c=5f
 
-* OFFSET SEARCH, THE OTHER FIVE COMPARATOR INPUTS LOW
-XLOGIC CLK_CAL RST_N MODE_PIN CLK 0 0 0 T3 0 0 T6 MODEQ CAL
-+ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 TRIM8 TRIM9 TRIM10 TRIM11 TRIM12 TRIM13 TRIM14 TRIM15 TRIM16 TRIM17 TRIM18 TRIM19 TRIM20 TRIM21 TRIM22 TRIM23 TRIM24 TRIM25 TRIM26 TRIM27 TRIM28 TRIM29 TRIM30 TRIM31 TRIM32 TRIM33 TRIM34 TRIM35 TRIM36 TRIM37 TRIM38 TRIM39 TRIM40 TRIM41 READY FAULT offset_search_xspice
+.save v(fclk) v(level) v(logic) v(t3) v(t6) v(xc3.o4p) v(xc3.o4n) v(xc6.o4p) v(xc6.o4n)
 
-.save v(fclk) v(level) v(logic) v(t3) v(t6) v(modeq) v(cal) v(ready)
-+ v(trim18) v(trim19) v(trim20) v(trim21) v(trim22) v(trim23)
-+ v(trim36) v(trim37) v(trim38) v(trim39) v(trim40) v(trim41)
-
-* Names of let vectors differ from those of the saved nodes, because resume appends to a
-* node's vector whatever let has put in it.
+* The offset search trims all seven slices at once from the majority of eight votes a bit, at
+* 100 MHz; a noiseless run needs one vote, so the search below takes one decision a bit, sign first
+* and then B4 down to B0, each bit kept while the slice still reads its first polarity.
+* The raw bisection is centred on the preamplifier's DC crossing, which lies within a few tenths of
+* a millivolt of the slice's trip point, and spans 6 mV in eight decisions; the trimmed one is
+* centred on the threshold and spans 8 mV in nine.
+* A decision is read 0.4 of a period after its latch edge, once the SR latch holds it, and the
+* next input or trim is set there, which leaves the preamplifier 0.6 of a period to settle. A trim
+* bit's switched node slews from VDDA to the load at the bit's own current, which took 2.2 ns at
+* typ for B4, so a bit is decided at least 8 ns after it is set (the offset search waits 40 ns).
 .control
-set settle = 24
-set periods = 2
-set steps = 12
+op
+let period_value = 1/v(fclk)
+let half_value = v(level)/2
+let wait_value = ceil((8e-9 - 0.6*period_value)/period_value) + 1
+set period = "$&period_value"
+set half = "$&half_value"
+set wait = "$&wait_value"
+set logic = "$&v(logic)"
 
-* START IN RESET
-* Keep the 50 ps maximum step and the default chgtol: at 100 ps, or with chgtol=1e-13, a latch
-* that resolves a near-zero input stops the run with a timestep too small.
-stop when time > 4n
-tran 10p 3u 0 50p
-let period = 1/v(fclk)[0]
-let analog_half = v(level)[0]/2
-let logic_high = v(logic)[0]
-let logic_half = logic_high/2
+* DC CROSSINGS
+dc vsweep -0.032 0.032 0.004
+let out_c = v(xc3.o4p) - v(xc3.o4n)
+let out_o = v(xc6.o4p) - v(xc6.o4n)
+let cross_c = 1
+let cross_o = 1
+meas dc cross_c when out_c=0
+meas dc cross_o when out_o=0
+let centre_valid = (abs(cross_c) lt 0.03) and (abs(cross_o) lt 0.03)
+set centre_valid = "$&centre_valid"
+set centre_c = "$&cross_c"
+set centre_o = "$&cross_o"
 
-* The logic leaves reset in LP mode and switches to fast mode itself, then holds CAL low and
-* the trims at zero for 16 CLK_CAL cycles. The raw offset is found in that window once the
-* tails have settled, and is void if CAL rose before the last decision.
+* the sweep leaves the circuit's time at its last value, where a stop would lie in the past
+op
+alter vdc dc = $centre_c
+alter vdo dc = $centre_o + 0.075
+let read = 0.9*$period
 delete all
-stop when v(modeq) > $&logic_half
-resume
-let until = (floor(time[length(time) - 1]/period) + $settle)*period
+stop when time > $&read
+tran 10p 1u 0 50p
+let read = 0.9*$period
+let low_c = $centre_c - 0.003
+let high_c = $centre_c + 0.003
+let low_o = $centre_o + 0.072
+let high_o = $centre_o + 0.078
+let steps = 8
 
-let phase = 0
-while phase < 2
+foreach phase 0 1
 
   * BISECTION, BOTH SLICES TOGETHER
-  let low_c = -0.04
-  let high_c = 0.04
-  let low_o = 0.035
-  let high_o = 0.115
   let step = 0
-  while step < $steps
-    let mid_c = (low_c + high_c)/2
-    let mid_o = (low_o + high_o)/2
-    alter vdc dc = mid_c
-    alter vdo dc = mid_o
-    let until = (floor(until/period + 0.5) + $periods)*period
-    delete all
-    stop when time > $&until
-    resume
+  let ones_c = 0
+  let ones_o = 0
+  let mid_c = (low_c + high_c)/2
+  let mid_o = (low_o + high_o)/2
+  while step lt steps
+    if step gt 0
+      alter vdc dc = mid_c
+      alter vdo dc = mid_o
+      let read = read + $period
+      delete all
+      stop when time > $&read
+      resume
+    end
     let last = length(time) - 1
-    if v(t3)[last] > analog_half
+    if v(t3)[last] > $half
       let high_c = mid_c
+      let ones_c = ones_c + 1
     else
       let low_c = mid_c
     end
-    if v(t6)[last] > analog_half
+    if v(t6)[last] > $half
       let high_o = mid_o
+      let ones_o = ones_o + 1
     else
       let low_o = mid_o
     end
+    let mid_c = (low_c + high_c)/2
+    let mid_o = (low_o + high_o)/2
     let step = step + 1
   end
-  let last = length(time) - 1
+  * a bisection that ran to an end of its window did not bracket the trip point
+  let inside = (ones_c gt 0) and (ones_c lt steps) and (ones_o gt 0) and (ones_o lt steps)
 
-  if phase = 0
-    let raw_c = (low_c + high_c)/2
-    let raw_o = (low_o + high_o)/2 - 0.075
-    let raw_valid = v(modeq)[last] gt logic_half and v(cal)[last] lt logic_half
-    * park both inputs 5 mV below their trip points, away from the latches' metastable point
+  if $phase = 0
+    let raw_c = mid_c
+    let raw_o = mid_o - 0.075
+    let raw_valid = inside and $centre_valid
+
+    * SEARCH WITH CAL HIGH, INPUTS PARKED BELOW THEIR TRIP POINTS
     alter vdc dc = low_c - 0.005
     alter vdo dc = low_o - 0.005
+    alter vcal dc = $logic
+    let read = read + $period
+    delete all
+    stop when time > $&read
+    resume
+    let last = length(time) - 1
+    let sign_c = v(t3)[last] gt $half
+    let sign_o = v(t6)[last] gt $half
+    alter vs3 dc = sign_c*$logic
+    alter vs6 dc = sign_o*$logic
+    let magnitude_c = 0
+    let magnitude_o = 0
+    foreach bit 4 3 2 1 0
+      alter vb3_$bit dc = $logic
+      alter vb6_$bit dc = $logic
+      let read = read + $wait*$period
+      delete all
+      stop when time > $&read
+      resume
+      let last = length(time) - 1
+      if (v(t3)[last] gt $half) eq sign_c
+        let magnitude_c = magnitude_c + 2^$bit
+      else
+        alter vb3_$bit dc = 0
+      end
+      if (v(t6)[last] gt $half) eq sign_o
+        let magnitude_o = magnitude_o + 2^$bit
+      else
+        alter vb6_$bit dc = 0
+      end
+    end
+    let code_centre = magnitude_c*(2*sign_c - 1)
+    let code_outer = magnitude_o*(2*sign_o - 1)
 
-    * ONE CALIBRATION BY THE OFFSET SEARCH
-    let limit = time[last] + 1.2u
+    * TRIMMED, CAL LOW, FROM THE THRESHOLDS, ONCE THE LAST BIT HAS SETTLED
+    alter vcal dc = 0
+    let low_c = -0.004
+    let high_c = 0.004
+    let low_o = 0.071
+    let high_o = 0.079
+    let steps = 9
+    alter vdc dc = 0
+    alter vdo dc = 0.075
+    let read = read + $wait*$period
     delete all
-    stop when v(ready) > $&logic_half
-    stop when time > $&limit
+    stop when time > $&read
     resume
-    let until = (floor(time[length(time) - 1]/period) + 1)*period
-    delete all
-    stop when time > $&until
-    resume
-    let ready_after_calibration = v(ready)[length(time) - 1]/logic_high
   else
-    let trim_c = (low_c + high_c)/2
-    let trim_o = (low_o + high_o)/2 - 0.075
-    let trim_valid = ready_after_calibration gt 0.5 and v(cal)[last] lt logic_half
+    let trim_c = mid_c
+    let trim_o = mid_o - 0.075
+    let trim_valid = inside
   end
-  let phase = phase + 1
 end
 
-* FOUND CODES, POSITIVE WHERE SIGN IS SET
-let magnitude_c = (16*v(trim22)[last] + 8*v(trim21)[last] + 4*v(trim20)[last] + 2*v(trim19)[last] + v(trim18)[last])/logic_high
-let magnitude_o = (16*v(trim40)[last] + 8*v(trim39)[last] + 4*v(trim38)[last] + 2*v(trim37)[last] + v(trim36)[last])/logic_high
-let code_centre = magnitude_c*(2*v(trim23)[last]/logic_high - 1)
-let code_outer = magnitude_o*(2*v(trim41)[last]/logic_high - 1)
-print ready_after_calibration code_centre code_outer
-
 * FIGURES
-* a raw search that CAL overtook, or a calibration that did not finish, leaves its row without a figure
+* a bisection that did not bracket its trip point leaves its row without a figure
+print code_centre code_outer
 if raw_valid
   let offset_raw_centre_mv = raw_c*1000
   let offset_raw_outer_mv = raw_o*1000
@@ -177,5 +258,6 @@ if trim_valid
   end
   print offset_trim_centre_mv offset_trim_outer_mv offset_trim_mv
 end
+quit
 .endc
 .end

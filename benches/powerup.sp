@@ -14,4 +14,5 @@
 .param start_fast=0 ramp_samples=4 ramp_span=0.11
 .param ramp_t0=4u
 .include converter.inc
+.include converter_logic.inc
 .end

@@ -4,6 +4,7 @@ set -u
 cd "$(dirname "$0")/.."
 status=0
 logs=$(mktemp -d)
+mkdir -p build
 
 start=$SECONDS
 python3 -m pytest -q tests || status=1
@@ -13,7 +14,7 @@ for config in signoff/*.toml; do
   case "$config" in *.limits.toml) continue ;; esac
   name=$(basename "$config" .toml)
   start=$SECONDS
-  signoff run "$config" 2>&1 | tee "$logs/$name.log"
+  python3 scripts/cpu_watch.py "build/cpu_$name.csv" -- signoff run "$config" 2>&1 | tee "$logs/$name.log"
   [ "${PIPESTATUS[0]}" -eq 0 ] || status=1
   echo "time signoff run $config: $((SECONDS - start)) s"
 done
@@ -25,5 +26,6 @@ for log in "$logs"/*.log; do
     cat "$log.failed"
   fi
 done
+grep -h '^simulator cpu: [0-9]* ngspice runs' "$logs"/*.log | awk '{runs += $3; cpu += $6} END {printf "simulator cpu of every signoff run: %d ngspice runs, %d s of user time\n", runs, cpu}'
 rm -rf "$logs"
 exit $status
