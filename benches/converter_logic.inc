@@ -15,11 +15,10 @@ XLOGIC CLK_CAL RST_N MODE_PIN CLK T0 T1 T2 T3 T4 T5 T6 MODEQ CAL
 
 * In a run without mismatch the seven comparators decide every calibration vote from exactly zero.
 * With the configuration's 1 Tohm shunt and 1e-13 C charge tolerance a typ fast run stopped on a too
-* small time step at 239 to 274 ns (and at 229 to 287 ns with either changed alone, or with trap
-* integration). A 10 Gohm shunt on every node (0.1 nA at 1 V) with the default charge tolerance runs
-* it through; trapezoidal integration then takes 16 % fewer Newton iterations than gear over the
-* first 300 ns of the typ fast run.
-.option method=trap rshunt=1e10 chgtol=1e-14
+* small time step at 239 to 274 ns (and at 229 to 287 ns with either changed alone). A 10 Gohm shunt
+* on every node (0.1 nA at 1 V) with the default charge tolerance runs it through with gear; with
+* trapezoidal integration the whole typ fast run stopped again, at 67 ns.
+.option rshunt=1e10 chgtol=1e-14
 
 * Only the ramp is kept, which keeps the record small.
 * LP runs keep 200 ps as their largest step: at 400 ps a slow_cold LP sample stopped on a too small step

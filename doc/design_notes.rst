@@ -205,3 +205,40 @@ Simulation
   the same seed at typ found from a settled bias (signoff run of commit b0e74bc), so the
   calibration is not at fault. That this lag accounts for the whole miss was not simulated; a
   slower power-up ramp is not run yet, and the power-up bench is outside CI.
+- **Offset rows paid for a whole calibration.** Each offset sample ran the co-simulated offset
+  search for 1 us at 100 MHz before its trimmed bisection, about 300 to 480 s of CPU a sample.
+  The offset bench now finds the trim code itself: a DC sweep places the raw bisection, which
+  then takes eight sample periods over +-3 mV, and with CAL high the deck sets the sign and then
+  B4 to B0 from the slice's own decisions at the sample clock before the trimmed bisection. At
+  typ, seeds 1 to 3, it found the codes of the co-simulated run (centre and outermost: 0 and -5,
+  -3 and -7, 1 and 0), and every raw and trimmed figure within 0.02 mV of it, at about 39 s of
+  CPU a sample with the machine loaded (`signoff sim ... offset --samples 3`, commit 562cabc).
+- **Trim codes that came out as single bits.** The first cut of that search set a bit and read
+  the decision one period later. A bit's switched node slews from VDDA down to its load at the
+  bit's own current, which took 2.2 ns for B4 at typ, so every decision was read before its
+  step had arrived. The deck now reads each bit at least 8 ns after setting it.
+- **Charge tolerance of the searched offset.** With the configuration's 1e-13 C the searched
+  offsets moved by up to 0.09 mV from a run at 1e-14 C (typ, seeds 1 to 3), so the offset bench
+  keeps 1e-14 C.
+- **A transient after a DC sweep.** After the bench's DC sweep ngspice's transient found its
+  stop time in the past and ran nothing. The control section runs an operating point between
+  the two, and deletes the sweep's vectors first. A `>` in a `let` was taken as a redirection,
+  so the searches compare with `gt` and `lt`.
+- **Exact ties in the converter runs.** The converter runs without mismatch decide exactly zero
+  in their first calibration votes, which stopped them on a too small step (see above). A seeded
+  input noise does not break the tie: during calibration CAL ties every input pair to its own
+  references, so no input signal reaches the balanced pairs, and a trrandom source with 50 ps
+  steps filled the run with breakpoints and slowed it so far that it was stopped. Only
+  mismatch, or the asymmetry of a drawn slice, breaks it, so the runs without mismatch keep the
+  10 Gohm shunt and the 1e-14 C charge tolerance.
+- **Integration method of the converter runs.** On the first 300 ns of the typ fast convert deck
+  (commit 562cabc, the machine loaded by other runs), gear with a 10 Gohm shunt and 1e-14 C took
+  13,354 time points, 50,353 Newton iterations and 533 s of CPU, and trapezoidal integration
+  with the same shunt and tolerance 9,894 points, 42,119 iterations and 464 s. With the
+  configuration's 1 Tohm and 1e-13 C both stopped on a too small step, gear at 274 ns and
+  trapezoidal integration at 229 ns. The whole run with trapezoidal integration, the 10 Gohm
+  shunt and 1e-14 C then stopped at 67 ns on a too small step (`signoff sim ... convert`, typ,
+  fast). The thresholds runs, which carry mismatch, ran through with trapezoidal integration,
+  with the same seven codes and figures as with gear (typ fast, seeds 1 and 2: 0.125 LSB, no
+  code error) and 236 and 243 s of CPU against about 235 s with gear. Neither saving outweighs
+  the stop, so every converter bench keeps gear.

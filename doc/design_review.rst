@@ -48,8 +48,9 @@ project. Where that test is not built yet, it is listed in signoff/pending.
        the new mode with the old trims.
      - The logic registers MODE and drives the analog mode as MODEQ. READY drops in the cycle
        in which MODEQ changes.
-     - RTL testbench with MODE changing in every state; the convert bench at mode 0 starts
-       fast, switches to LP and waits for READY before its ramp.
+     - RTL testbench with MODE changing in every state (bench logic, in CI). The convert_switch bench
+       starts fast, switches to LP and waits for READY before its ramp; for its second
+       calibration it runs in make corners, not in CI, whose LP convert run starts in LP.
    * - R5
      - serious
      - A ladder of 150 ohm segments fed through 50 ohm loses 8 % of its span.
