@@ -15,8 +15,6 @@ XMP3 REFP CALB GP VDDA sg13_lv_pmos w=12u l=0.13u ng=4
 XMN3 REFP CAL GP VSS sg13_lv_nmos w=4u l=0.13u ng=2
 XMP4 REFN CALB GN VDDA sg13_lv_pmos w=12u l=0.13u ng=4
 XMN4 REFN CAL GN VSS sg13_lv_nmos w=4u l=0.13u ng=2
-XC1 GP VSS cparasitic c=3f
-XC2 GN VSS cparasitic c=3f
 
 * PREAMPLIFIER WITH TRIM ON THE FIRST LOADS
 XP GP GN REFP REFN O4P O4N O1P O1N VBN MODE VDDA VSS preamp
@@ -25,7 +23,4 @@ XT O1P O1N SIGN B4 B3 B2 B1 B0 VBT MODE VDDA VSS trimdac
 * DECISION
 XL O4P O4N CLKL QP QN VDDA VSS latch
 XSR QN QP OUT OUTB VDDA VSS srlatch
-XC3 O4P VSS cparasitic c=2f
-XC4 O4N VSS cparasitic c=2f
-XC5 OUT VSS cparasitic c=5f
 .ends slice

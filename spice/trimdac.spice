@@ -45,5 +45,4 @@ XD0 D0 B0 VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
 * SIGN picks the load node; SIGN = 1 pulls OUTP down and corrects a positive offset
 XWP OUTP SIGN SUM VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XWN SUM SIGN OUTN VDDA sg13_lv_pmos w=1u l=0.13u ng=1
-XC2 SUM VSS cparasitic c=2f
 .ends trimdac

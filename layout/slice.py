@@ -1,0 +1,621 @@
+import os
+import pya
+
+OUT_GDS = "build/layout/slice.gds"
+OUT_PNG = "doc/slice_layout.png"
+
+# TRIM UNIT SOURCES
+# The LP and fast units of each bit, as in the trim DAC's schematic. A change of the unit sources
+# is made here: unit width and length, and the number of units of each source.
+TRIM_UNIT_W = 0.5
+TRIM_UNIT_L = 2.2
+TRIM_UNITS = {"D4": 16, "F4": 48, "D3": 8, "F3": 24, "D2": 4, "F2": 12, "D1": 2, "F1": 6, "D0": 1, "F0": 3}
+TRIM_ROWS = 8
+
+ly = pya.Layout()
+ly.dbu = 0.001
+ly.technology_name = "sg13g2"
+top = ly.create_cell("slice")
+
+LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "via1": (19, 0), "m2": (10, 0),
+          "via2": (29, 0), "m3": (30, 0), "via3": (49, 0), "m4": (50, 0), "nwell": (31, 0), "psd": (14, 0)}
+PIN = {"m1": (8, 2), "m2": (10, 2), "m3": (30, 2), "m4": (50, 2)}
+TEXT = {"m1": (8, 25), "m2": (10, 25), "m3": (30, 25), "m4": (50, 25)}
+SPACE = {"m1": 0.18, "m2": 0.21, "m3": 0.21, "m4": 0.21}
+VIAS = {"via1": ("m1", "m2"), "via2": ("m2", "m3"), "via3": ("m3", "m4")}
+UP = {"m1": "via1", "m2": "via2", "m3": "via3"}
+ORDER = ["m1", "m2", "m3", "m4"]
+
+drawn = {name: [] for name in SPACE}
+problems = []
+
+
+def layer(name):
+    return ly.layer(*LAYERS[name])
+
+
+def box(name, x0, y0, x1, y1, net=None):
+    shape = pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+    top.shapes(layer(name)).insert(shape)
+    if net is not None and name in drawn:
+        drawn[name].append((shape, net))
+    return shape
+
+
+def pad(name, x, y, net, wide=0.3, tall=0.5):
+    box(name, x - wide / 2, y - tall / 2, x + wide / 2, y + tall / 2, net)
+
+
+PAD = {"m1": (0.3, 0.3), "m2": (0.3, 0.5), "m3": (0.5, 0.3), "m4": (0.3, 0.5)}
+
+
+def via(kind, x, y, net):
+    box(kind, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    for name in VIAS[kind]:
+        pad(name, x, y, net, *PAD[name])
+
+
+def stack(x, y, low, high, net):
+    for name in ORDER[ORDER.index(low):ORDER.index(high)]:
+        via(UP[name], x, y, net)
+
+
+def wire(name, x0, y0, x1, y1, net, width=0.3):
+    if x0 == x1:
+        box(name, x0 - width / 2, min(y0, y1) - width / 2, x0 + width / 2, max(y0, y1) + width / 2, net)
+    else:
+        box(name, min(x0, x1) - width / 2, y0 - width / 2, max(x0, x1) + width / 2, y0 + width / 2, net)
+
+
+def label(name, x, y, net):
+    top.shapes(ly.layer(*TEXT[name])).insert(pya.DText(net, x, y))
+    top.shapes(ly.layer(*PIN[name])).insert(pya.DBox(x - 0.1, y - 0.1, x + 0.1, y + 0.1))
+
+
+# TRACKS
+# A track is a Metal3 line at one height that collects every point registered on it.
+tracks = {}
+
+
+def on_track(net, y, x, scope=None):
+    tracks.setdefault((net, round(y, 3), scope), []).append(x)
+
+
+def draw_tracks():
+    for (net, y, scope), xs in tracks.items():
+        wire("m3", min(xs) - 0.1, y, max(xs) + 0.1, y, net)
+
+
+def drop(net, x, y, track_y):
+    """Metal2 from a Metal2 pad at (x, y) to a track."""
+    if abs(y - track_y) > 1e-6:
+        wire("m2", x, y, x, track_y, net)
+    via("via2", x, track_y, net)
+    on_track(net, track_y, x)
+
+
+def jump(net, x, *ys, scope=None):
+    """Metal4 joining tracks of one net at one x."""
+    for y in ys:
+        via("via3", x, y, net)
+        on_track(net, y, x, scope if y in Y_RES else None)
+    wire("m4", x, min(ys), x, max(ys), net)
+
+
+def rise(net, x, y, track_y):
+    """From a Metal2 pad up to Metal4, then along Metal4 to a track."""
+    via("via2", x, y, net)
+    via("via3", x, y, net)
+    via("via3", x, track_y, net)
+    on_track(net, track_y, x)
+    wire("m4", x, y, x, track_y, net)
+
+
+# DEVICES
+cache = {}
+
+
+def pcell(kind, params):
+    key = (kind, tuple(sorted(params.items())))
+    if key not in cache:
+        cache[key] = ly.create_cell(kind, "SG13_dev", params)
+    return cache[key]
+
+
+class Mos:
+    """A kit transistor with its source and drain strips and a gate pin on Metal2.
+
+    Strips alternate source and drain from the left. The poly fingers are joined by a bar on the
+    gate side, which runs out past the device to a contact at `pin`, so that the strips may
+    leave on either side."""
+
+    def __init__(self, kind, w, l, ng, x, y, d, g, s, gate="bot", pin="left"):
+        cell = pcell(kind, {"w": f"{w:g}u", "l": f"{l:g}u", "ng": str(ng)})
+        top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
+        self.x, self.y, self.wf = x, y, w / ng
+        self.width = cell.dbbox_per_layer(layer("activ")).right
+        strips = sorted({(round(s.dbbox().left, 3), round(s.dbbox().right, 3)) for s in cell.shapes(layer("m1")).each()})
+        self.strips = [(x + (a + b) / 2, s if i % 2 == 0 else d) for i, (a, b) in enumerate(strips)]
+        self.nets = {"d": d, "g": g, "s": s}
+        for sx, net in self.strips:
+            drawn["m1"].append((pya.DBox(sx - 0.08, y, sx + 0.08, y + self.wf), net))
+        fingers = sorted({(round(s.dbbox().left, 3), round(s.dbbox().right, 3)) for s in cell.shapes(layer("poly")).each()})
+        left, right = x + fingers[0][0], x + fingers[-1][1]
+        if gate == "top":
+            b0, b1 = y + self.wf + 0.16, y + self.wf + 0.54
+        else:
+            b0, b1 = y - 0.54, y - 0.16
+        cy = (b0 + b1) / 2
+        cx = x - 0.4 if pin == "left" else x + self.width + 0.4
+        box("poly", min(left, cx - 0.2), b0, max(right, cx + 0.2), b1)
+        box("cont", cx - 0.08, cy - 0.08, cx + 0.08, cy + 0.08)
+        pad("m1", cx, cy, g, 0.3, 0.3)
+        via("via1", cx, cy, g)
+        self.gate = (cx, cy)
+
+    def strip(self, i):
+        return self.strips[i]
+
+    def tap(self, i, y, to_track=None):
+        """Via from strip i at height y (the strip is drawn out to y), then to a track."""
+        sx, net = self.strips[i]
+        if y < self.y or y > self.y + self.wf:
+            wire("m1", sx, min(y, self.y + 0.1), sx, max(y, self.y + self.wf - 0.1), net, 0.16)
+        via("via1", sx, y, net)
+        if to_track is not None:
+            drop(net, sx, y, to_track)
+
+    def taps(self, net, y, to_track=None):
+        for i, (sx, n) in enumerate(self.strips):
+            if n == net:
+                self.tap(i, y, to_track)
+
+    def rail(self, net, y):
+        """Metal1 from every strip of net straight to a rail at height y."""
+        for sx, n in self.strips:
+            if n == net:
+                wire("m1", sx, y, sx, self.y + self.wf / 2, net, 0.16)
+
+    def gate_to(self, track_y):
+        drop(self.nets["g"], *self.gate, track_y)
+
+
+def rppd(x0, yc, length, left, right):
+    """A straight rppd along x from x0, centred on yc; its heads take vias up to Metal3."""
+    cell = pcell("rppd", {"w": "1u", "l": f"{length:g}u", "b": "0"})
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DTrans.R270, pya.DVector(x0, yc + 0.5))))
+    heads = [(x0 - 0.28, left), (x0 + length + 0.28, right)]
+    for hx, net in heads:
+        drawn["m1"].append((pya.DBox(hx - 0.15, yc - 0.48, hx + 0.15, yc + 0.48), net))
+        stack(hx, yc, "m1", "m3", net)
+    return heads
+
+
+def ptap(x0, x1, y0):
+    cell = pcell("ptap1", {"w": f"{x1 - x0:g}u", "l": "1u"})
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x0, y0)))
+
+
+def ntap(x0, x1, y0):
+    cell = pcell("ntap1", {"w": f"{x1 - x0:g}u", "l": "1u"})
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x0, y0)))
+
+
+# FLOOR PLAN
+# Heights in um. Every column shares the rails, the bottom gate tracks and the row heights, so
+# that seven slices stack at one pitch with the supplies and biases running through.
+Y_VSS = 0.2          # substrate tie and VSS rail, 1 um tall
+Y_LOW = [1.7, 2.3, 2.9, 3.5]   # gate tracks under the lower row: VBN, MODE and two local
+Y_TAIL = 4.4         # lower NMOS row (tails, switches)
+Y_MID = 8.8          # tail nodes and local nets between the rows
+Y_PAIR = 9.4         # input pairs
+Y_OUT = [9.7, 10.3]  # stage outputs over the pairs
+Y_GATE = [12.8, 13.4, 14.0, 14.6]
+Y_RES = [15.6, 17.6, 19.6]
+Y_HIGH = [20.9, 21.5, 22.1]
+Y_NWELL = 22.6
+Y_PMOS = 23.4
+Y_OVER = [23.7, 24.3, 24.9, 25.5, 26.1, 26.9, 27.5, 28.1]
+Y_VDD = 28.8         # well tie and VDDA rail, 1 um tall
+PITCH_GAP = 0.9      # between devices of a row, room for the gate pin on the left
+
+
+def rails(x0, x1):
+    ptap(x0, x1, Y_VSS)
+    box("m1", x0, Y_VSS, x1, Y_VSS + 1, "VSS")
+    box("m3", x0, Y_VSS + 0.1, x1, Y_VSS + 0.9, "VSS")
+    ntap(x0, x1, Y_VDD)
+    box("m1", x0, Y_VDD, x1, Y_VDD + 1, "VDDA")
+    box("m3", x0, Y_VDD + 0.1, x1, Y_VDD + 0.9, "VDDA")
+    box("nwell", x0 - 0.24, Y_NWELL, x1 + 0.24, Y_VDD + 1.24)
+    x = x0 + 0.5
+    while x < x1 - 0.4:
+        stack(x, Y_VSS + 0.5, "m1", "m3", "VSS")
+        stack(x, Y_VDD + 0.5, "m1", "m3", "VDDA")
+        x += 3.0
+
+
+def to_vss(device):
+    device.rail(device.nets["s"], Y_VSS + 0.5)
+
+
+def to_vdd(device):
+    device.rail(device.nets["s"], Y_VDD + 0.5)
+
+
+# PREAMPLIFIER STAGE
+def stage(x0, name, cells, pair, gates, outp, outn, loads, switch):
+    """Unit cells in one row over their tails, loads interleaved above, mode switches on top.
+
+    cells: (gate of the OUTN device, gate of the OUTP device, tail gate) for each unit cell, in
+    the order drawn; successive cells mirror, so the two sides share one centroid."""
+    w, l, ng = pair
+    tgf, modeb, mp, mn = f"{name}.TGF", f"{name}.MODEB", f"{name}.MP", f"{name}.MN"
+    x = x0 + 1.0
+    for k, (ga, gb, tg) in enumerate(cells):
+        tail = f"{name}.TAIL{k}"
+        devices = [(outn, ga), (outp, gb)]
+        if k % 2:
+            devices.reverse()
+        start = x
+        device_strips = []
+        for d, g in devices:
+            device = Mos("nmos", w, l, ng, x, Y_PAIR, d, g, tail, gate="top")
+            device_strips += device.strips
+            device.taps(tail, Y_MID, Y_MID)
+            device.taps(d, Y_OUT[0] if d == outp else Y_OUT[1], Y_OUT[0] if d == outp else Y_OUT[1])
+            device.gate_to(Y_GATE[gates.index(g)])
+            x += device.width + PITCH_GAP
+        middle = (start + x - PITCH_GAP) / 2
+        tail_device = Mos("nmos", 4, 1, 1, middle - 0.84 + 0.4, Y_TAIL, tail, tg, "VSS")
+        to_vss(tail_device)
+        tail_device.tap(1, Y_MID, Y_MID)
+        # one Metal2 bar over the cell's tail pads, which would otherwise leave notches
+        xs = [sx for sx, net in device_strips + tail_device.strips if net == tail]
+        wire("m2", min(xs), Y_MID, max(xs), Y_MID, tail, 0.5)
+        tail_device.gate_to(Y_LOW[0] if tg == "VBN" else Y_LOW[2])
+    pairs_end = x
+
+    # mode decode and the tail switches
+    inverter = Mos("nmos", 0.3, 0.13, 1, x, Y_TAIL, modeb, "MODE", "VSS")
+    to_vss(inverter)
+    inverter.tap(1, Y_TAIL + 0.15, Y_LOW[3])
+    inverter.gate_to(Y_LOW[1])
+    x += inverter.width + PITCH_GAP + 0.3
+    on_switch = Mos("nmos", 1, 0.13, 1, x, Y_TAIL, tgf, "MODE", "VBN")
+    on_switch.tap(0, Y_TAIL + 0.5, Y_LOW[0])
+    on_switch.tap(1, Y_TAIL + 0.5, Y_LOW[2])
+    on_switch.gate_to(Y_LOW[1])
+    x += on_switch.width + PITCH_GAP + 0.3
+    off_switch = Mos("nmos", 0.5, 0.13, 1, x, Y_TAIL, tgf, modeb, "VSS")
+    to_vss(off_switch)
+    off_switch.tap(1, Y_TAIL + 0.25, Y_LOW[2])
+    off_switch.gate_to(Y_LOW[3])
+    x += off_switch.width + 1.0
+
+    # loads: RP1 over RN1 over RN2 and RP2, each pair of one length side by side
+    long, short = loads
+    r0 = x0 + 1.0
+    heads = [r0 - 0.28, r0 + 0.92, r0 + short + 1.48, r0 + long - short - 0.28, r0 + long + 0.28, r0 + long + 1.48]
+    while any(abs(x - head) < 0.8 for head in heads):
+        x += 0.6
+    jump(modeb, x, Y_LOW[3], Y_HIGH[2])
+    rp1 = rppd(r0, Y_RES[2], long, "VDDA", mp)
+    rn1 = rppd(r0 + 1.2, Y_RES[1], long, "VDDA", mn)
+    rn2 = rppd(r0 + 1.2, Y_RES[0], short, outn, mn)
+    rp2 = rppd(r0 + long - short, Y_RES[0], short, outp, mp)
+    jump("VDDA", rp1[0][0], Y_RES[2], Y_VDD + 0.5, scope=name)
+    jump("VDDA", rn1[0][0], Y_RES[1], Y_VDD + 0.5, scope=name)
+    jump(outn, rn2[0][0], Y_RES[0], Y_OUT[1])
+    jump(outp, rp2[0][0], Y_RES[0], Y_OUT[0])
+    jump(mp, rp1[1][0], Y_RES[0], Y_RES[2], Y_HIGH[0])
+    jump(mn, rn2[1][0], Y_RES[0], Y_RES[1])
+    jump(mn, rn1[1][0], Y_RES[1], Y_HIGH[1])
+
+    # mode switches across the upper three quarters of the loads, and the inverter's PMOS
+    sw, sng = switch
+    xp = x0 + 2.0
+    for net, track in ((mp, Y_HIGH[0]), (mn, Y_HIGH[1])):
+        device = Mos("pmos", sw, 0.13, sng, xp, Y_PMOS, net, modeb, "VDDA")
+        to_vdd(device)
+        device.taps(net, Y_PMOS + 0.3, track)
+        device.gate_to(Y_HIGH[2])
+        xp += device.width + PITCH_GAP + 0.6
+    inverter_p = Mos("pmos", 0.6, 0.13, 1, xp, Y_PMOS, modeb, "MODE", "VDDA")
+    to_vdd(inverter_p)
+    inverter_p.tap(1, Y_PMOS + 0.3, Y_HIGH[2])
+    rise("MODE", *inverter_p.gate, Y_LOW[1])
+    xp += inverter_p.width + PITCH_GAP
+
+    return max(x, pairs_end, r0 + long + 2.0, xp) + 1.0
+
+
+def chain(x, outp, outn):
+    """Stage outputs up to the next stage's gate tracks, at the boundary."""
+    jump(outp, x, Y_OUT[0], Y_GATE[0])
+    jump(outn, x + 0.6, Y_OUT[1], Y_GATE[1])
+    return x + 1.2
+
+
+def dda_cells():
+    a = ("GP", "REFP")
+    b = ("REFN", "GN")
+    order = [(a, 1), (b, 1), (b, 2), (a, 2), (a, 3), (b, 3), (b, 4), (a, 4)]
+    return [(g[0], g[1], "VBN" if k == 1 else "dda.TGF") for g, k in order]
+
+
+def gain_cells(name):
+    return [("INP", "INN", "VBN" if k == 0 else f"{name}.TGF") for k in range(4)]
+
+
+# LOGIC COLUMNS
+# NMOS on the lower row with their gates up, PMOS on the upper row with their gates down. A net
+# of the NMOS takes a low track and a net of the PMOS a high one, so the Metal2 from the two rows
+# never meet, and a net on both rows joins its tracks with Metal4.
+Y_LOGIC_LOW = [7.0 + 0.6 * i for i in range(13)]
+Y_LOGIC_HIGH = [15.2 + 0.6 * i for i in range(12)]
+
+
+def logic(x0, nmos, pmos, low, high):
+    x = x0 + 1.0
+    for w, l, ng, d, g, s in nmos:
+        device = Mos("nmos", w, l, ng, x, Y_TAIL, d, g, s, gate="top")
+        for net in {d, s}:
+            if net == "VSS":
+                device.rail(net, Y_VSS + 0.5)
+            else:
+                device.taps(net, Y_TAIL + device.wf / 2, low[net])
+        device.gate_to(low[g])
+        x += device.width + PITCH_GAP
+    end = x
+    x = x0 + 1.0
+    for w, l, ng, d, g, s in pmos:
+        device = Mos("pmos", w, l, ng, x, Y_PMOS, d, g, s, gate="bot")
+        for net in {d, s}:
+            if net == "VDDA":
+                device.rail(net, Y_VDD + 0.5)
+            else:
+                device.taps(net, Y_PMOS + device.wf / 2, high[net])
+        device.gate_to(high[g])
+        x += device.width + PITCH_GAP
+    x = max(x, end)
+    for net in sorted(set(low) & set(high)):
+        jump(net, x, low[net], high[net])
+        x += 0.6
+    return x + 0.5
+
+
+def cal(x0):
+    nmos = [(0.6, 0.13, 1, "CALB", "CAL", "VSS"),
+            (4, 0.13, 2, "GP", "CALB", "INP"), (4, 0.13, 2, "GN", "CALB", "INN"),
+            (4, 0.13, 2, "GP", "CAL", "REFP"), (4, 0.13, 2, "GN", "CAL", "REFN")]
+    pmos = [(1.2, 0.13, 1, "CALB", "CAL", "VDDA"),
+            (12, 0.13, 4, "GP", "CAL", "INP"), (12, 0.13, 4, "GN", "CAL", "INN"),
+            (12, 0.13, 4, "GP", "CALB", "REFP"), (12, 0.13, 4, "GN", "CALB", "REFN")]
+    low = {"INP": 7.0, "INN": 7.6, "CAL": 8.2, "CALB": 8.8,
+           "GP": Y_GATE[0], "REFP": Y_GATE[1], "REFN": Y_GATE[2], "GN": Y_GATE[3]}
+    high = {net: Y_LOGIC_HIGH[i] for i, net in enumerate(["INP", "INN", "REFP", "REFN", "GP", "GN", "CAL", "CALB"])}
+    return logic(x0, nmos, pmos, low, high)
+
+
+LATCH_LOW = {"latch.TAIL": 7.0, "CLKL": 7.6, "latch.FN": 8.2, "latch.FP": 8.8, "latch.CLKB": 9.4, "latch.A": 10.0,
+             "latch.B": 10.6, "QN": 11.2, "QP": 11.8}
+LATCH_HIGH = {"latch.FN": 15.2, "CLKL": 15.8, "latch.FP": 16.4, "latch.CLKB": 17.0, "latch.X": 17.6, "latch.A": 18.2,
+              "latch.B": 18.8, "QN": 19.4, "QP": 20.0}
+
+
+def latch(x0, inp, inn):
+    nmos = [(2.4, 0.13, 2, "QN", "A", "VSS"), (2, 0.13, 2, "A", "FN", "VSS"), (1, 0.13, 1, "A", "B", "VSS"),
+            (2, 0.13, 2, "FN", "INP", "TAIL"), (0.8, 0.13, 1, "TAIL", "CLKL", "VSS"), (2, 0.13, 2, "FP", "INN", "TAIL"),
+            (1, 0.13, 1, "B", "A", "VSS"), (2, 0.13, 2, "B", "FP", "VSS"), (2.4, 0.13, 2, "QP", "B", "VSS"),
+            (2.8, 0.13, 2, "CLKB", "CLKL", "VSS")]
+    pmos = [(0.8, 0.13, 1, "QN", "A", "VDDA"), (0.3, 0.13, 1, "FN", "CLKL", "VDDA"), (2.8, 0.13, 2, "A", "B", "X"),
+            (7.4, 0.13, 2, "X", "CLKB", "VDDA"), (2.8, 0.13, 2, "B", "A", "X"), (0.3, 0.13, 1, "FP", "CLKL", "VDDA"),
+            (0.8, 0.13, 1, "QP", "B", "VDDA"), (0.7, 0.13, 1, "CLKB", "CLKL", "VDDA")]
+    names = {"A": "latch.A", "B": "latch.B", "FN": "latch.FN", "FP": "latch.FP", "TAIL": "latch.TAIL",
+             "X": "latch.X", "CLKB": "latch.CLKB", "INP": inp, "INN": inn}
+
+    def rename(devices):
+        return [(w, l, ng, *(names.get(n, n) for n in nets)) for w, l, ng, *nets in devices]
+
+    low = LATCH_LOW | {inp: Y_GATE[0], inn: Y_GATE[1]}
+    return logic(x0, rename(nmos), rename(pmos), low, LATCH_HIGH)
+
+
+def srlatch(x0):
+    # SN is the latch's QN and RN its QP, on the latch's tracks
+    nmos = [(2.8, 0.13, 2, "OUT", "QN", "sr.N3"), (2.8, 0.13, 2, "sr.N3", "sr.STATEB", "VSS"),
+            (0.5, 0.13, 1, "sr.STATE", "sr.STATEB", "sr.N1"), (0.5, 0.13, 1, "sr.N1", "QN", "VSS"),
+            (0.5, 0.13, 1, "sr.N2", "QP", "VSS"), (0.5, 0.13, 1, "sr.STATEB", "sr.STATE", "sr.N2"),
+            (2.8, 0.13, 2, "sr.N4", "sr.STATE", "VSS"), (2.8, 0.13, 2, "OUTB", "QP", "sr.N4")]
+    pmos = [(3, 0.13, 2, "OUT", "QN", "VDDA"), (0.3, 0.13, 1, "OUT", "sr.STATEB", "VDDA"),
+            (3, 0.13, 2, "sr.STATE", "QN", "VDDA"), (0.5, 0.13, 1, "sr.STATE", "sr.STATEB", "VDDA"),
+            (0.5, 0.13, 1, "sr.STATEB", "sr.STATE", "VDDA"), (3, 0.13, 2, "sr.STATEB", "QP", "VDDA"),
+            (0.3, 0.13, 1, "OUTB", "sr.STATE", "VDDA"), (3, 0.13, 2, "OUTB", "QP", "VDDA")]
+    low = {"sr.N1": 7.0, "sr.N2": 7.6, "sr.N3": 8.2, "sr.N4": 8.8, "sr.STATE": 9.4, "sr.STATEB": 10.0,
+           "QN": LATCH_LOW["QN"], "QP": LATCH_LOW["QP"], "OUT": 10.6, "OUTB": 12.4}
+    high = {"sr.STATE": 15.2, "sr.STATEB": 15.8, "OUT": 16.4, "OUTB": 17.0, "QN": LATCH_HIGH["QN"], "QP": LATCH_HIGH["QP"]}
+    return logic(x0, nmos, pmos, low, high)
+
+
+# TRIM DAC
+# The unit sources stand in columns of TRIM_ROWS on one poly gate each, a column holding units of
+# one source only; the columns are mirrored about the array's centre, with a dummy column at each
+# end. Unused places at the top of a column are dummies with drain and source on VSS.
+Y_TRIM = {net: 15.2 + 0.6 * i for i, net in enumerate(["D4", "F4", "D3", "F3", "D2", "F2", "D1", "F1", "D0", "F0"])}
+Y_SUM = 21.2
+Y_MODE_HIGH = 21.8
+ROW_PITCH = TRIM_UNIT_W + 0.3
+DUMMY_GAP = 0.3
+
+
+def trim_columns():
+    left, centre, right = [], [], []
+    for net, units in sorted(TRIM_UNITS.items(), key=lambda item: -item[1]):
+        count = -(-units // TRIM_ROWS)
+        fills = [units // count + (1 if i < units % count else 0) for i in range(count)]
+        for i in range(count // 2):
+            left.append((net, fills[2 * i]))
+            right.append((net, fills[2 * i + 1]))
+        if count % 2:
+            centre.append((net, fills[-1]))
+    return [("VSS", 0)] + left + centre + right[::-1] + [("VSS", 0)]
+
+
+def trim(x0):
+    names = {f"D{b}": f"trim.D{b}" for b in range(5)} | {f"F{b}": f"trim.F{b}" for b in range(5)}
+    columns = trim_columns()
+    pitch = TRIM_UNIT_L + 0.68 + 0.5
+    x = x0 + 1.2
+    first = x
+    for net, used in columns:
+        # dummies sit DUMMY_GAP higher, so that their poly stands apart and is tied to VSS
+        rows = [Y_TAIL + row * ROW_PITCH + (DUMMY_GAP if row >= used else 0) for row in range(TRIM_ROWS)]
+        for row, y in enumerate(rows):
+            unit = Mos_unit(x, y, names[net] if row < used else "VSS")
+        source_x, drain_x = unit.strips[0][0], unit.strips[1][0]
+        top_y = rows[-1] + TRIM_UNIT_W
+        contact_y = top_y + 0.35
+        wire("m1", source_x, Y_VSS + 0.5, source_x, contact_y if used < TRIM_ROWS else top_y - 0.1, "VSS", 0.16)
+        for y in rows[used:]:
+            box("m1", source_x, y + TRIM_UNIT_W / 2 - 0.1, drain_x, y + TRIM_UNIT_W / 2 + 0.1, "VSS")
+        if used < TRIM_ROWS:
+            middle = x + 0.34 + TRIM_UNIT_L / 2
+            box("poly", x + 0.34, top_y + 0.1, x + 0.34 + TRIM_UNIT_L, contact_y + 0.2)
+            box("cont", middle - 0.08, contact_y - 0.08, middle + 0.08, contact_y + 0.08)
+            wire("m1", source_x, contact_y, middle, contact_y, "VSS")
+        if used:
+            d = names[net]
+            wire("m1", drain_x, Y_TAIL + 0.1, drain_x, rows[used - 1] + TRIM_UNIT_W - 0.1, d, 0.16)
+            y = rows[used - 1] + TRIM_UNIT_W / 2
+            via("via1", drain_x, y, d)
+            drop(d, drain_x, y, Y_TRIM[net])
+        x += pitch
+    last = x - pitch + TRIM_UNIT_L + 0.68
+
+    # one poly bar under the array gates every column on VBT
+    b0, b1 = Y_TAIL - 0.54, Y_TAIL - 0.16
+    cx = first - 0.4
+    box("poly", cx - 0.2, b0, last, b1)
+    cy = (b0 + b1) / 2
+    box("cont", cx - 0.08, cy - 0.08, cx + 0.08, cy + 0.08)
+    pad("m1", cx, cy, "VBT", 0.3, 0.3)
+    via("via1", cx, cy, "VBT")
+    drop("VBT", cx, cy, Y_LOW[2])
+
+    # switches: each NMOS with a PMOS beside it, their Metal2 apart in x
+    x = last + 1.5
+    slots = []
+    for b in range(4, -1, -1):
+        d, f, bit = names[f"D{b}"], names[f"F{b}"], f"B{b}"
+        slots.append(((d, "MODE", f), (f, "MODE", "VDDA"), None))
+        slots.append((("trim.SUM", bit, d), (d, bit, "VDDA"), bit))
+    slots.append((("O1P", "SIGN", "trim.SUM"), ("O1N", "SIGN", "trim.SUM"), "SIGN"))
+    track = {net: y for net, y in ((names[n], y) for n, y in Y_TRIM.items())}
+    track |= {"trim.SUM": Y_SUM, "O1P": Y_OUT[0], "O1N": Y_OUT[1]}
+    for (nd, ng_, ns), (pd, pg, ps), link in slots:
+        n = Mos("nmos", 1, 0.13, 1, x, Y_TAIL, nd, ng_, ns, gate="bot")
+        for i, (sx, net) in enumerate(n.strips):
+            n.tap(i, Y_TAIL + 0.5, track[net])
+        p = Mos("pmos", 1, 0.13, 1, x + 1.3, Y_PMOS, pd, pg, ps, gate="bot")
+        for i, (sx, net) in enumerate(p.strips):
+            if net == "VDDA":
+                p.rail(net, Y_VDD + 0.5)
+            else:
+                p.tap(i, Y_PMOS + 0.5, track[net])
+        if link is None:
+            n.gate_to(Y_LOW[1])
+            p.gate_to(Y_MODE_HIGH)
+        else:
+            (nx, ny), (px, py) = n.gate, p.gate
+            via("via2", nx, ny, link)
+            via("via2", px, py, link)
+            jump(link, nx, ny, 7.0)
+            jump(link, px, 7.0, py)
+        x += 2.6
+    jump("MODE", x, Y_LOW[1], Y_MODE_HIGH)
+    return x + 1.0
+
+
+class Mos_unit:
+    """One trim unit, drawn by the kit's PCell; its gate is the column's poly."""
+
+    def __init__(self, x, y, drain):
+        cell = pcell("nmos", {"w": f"{TRIM_UNIT_W:g}u", "l": f"{TRIM_UNIT_L:g}u", "ng": "1"})
+        top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
+        strips = sorted({(round(s.dbbox().left, 3), round(s.dbbox().right, 3)) for s in cell.shapes(layer("m1")).each()})
+        self.strips = [(x + (a + b) / 2, net) for (a, b), net in zip(strips, ("VSS", drain))]
+
+
+def gain_cells(name, inp, inn):
+    return [(inp, inn, "VBN" if k == 0 else f"{name}.TGF") for k in range(4)]
+
+
+def check_spacing():
+    """Metal of two nets closer than the kit's spacing, found before the DRC and LVS runs."""
+    for name, shapes in drawn.items():
+        space = SPACE[name]
+        items = sorted(shapes, key=lambda item: item[0].left)
+        for i, (a, net_a) in enumerate(items):
+            for b, net_b in items[i + 1:]:
+                if b.left >= a.right + space:
+                    break
+                dx = max(b.left - a.right, a.left - b.right, 0)
+                dy = max(b.bottom - a.top, a.bottom - b.top, 0)
+                if net_a == net_b:
+                    continue
+                if dx * dx + dy * dy < space * space - 1e-9:
+                    problems.append(f"{name}: {net_a} {a} and {net_b} {b}")
+
+
+def check_notches():
+    """Gaps under the spacing within one net, as the DRC deck sees them."""
+    for name, space in SPACE.items():
+        region = pya.Region(top.begin_shapes_rec(layer(name))).merged()
+        for pair in region.space_check(int(round(space / ly.dbu))).each():
+            problems.append(f"{name}: gap at {pair.to_dtype(ly.dbu).bbox()}")
+
+
+def label_ports():
+    for net in ["INP", "INN", "REFP", "REFN", "CAL", "CLKL", "SIGN", "B4", "B3", "B2", "B1", "B0",
+                "MODE", "VBN", "VBT", "OUT"]:
+        keys = sorted((key[1], key) for key in tracks if key[0] == net)
+        y = keys[0][0]
+        label("m3", min(tracks[keys[0][1]]), y, net)
+    label("m3", 1.0, Y_VSS + 0.5, "VSS")
+    label("m3", 1.0, Y_VDD + 0.5, "VDDA")
+
+
+# SLICE
+x = cal(0.0)
+x = trim(x)
+x = stage(x, "dda", dda_cells(), (4.2, 0.53, 2), ["GP", "REFP", "REFN", "GN"], "O1P", "O1N", (39.55, 13), (8, 4))
+x = chain(x, "O1P", "O1N")
+x = stage(x, "gain2", gain_cells("gain2", "O1P", "O1N"), (2.5, 0.16, 1), ["O1P", "O1N"], "O2P", "O2N",
+          (3 * 18.7 + 0.55, 18.7), (4, 2))
+x = chain(x, "O2P", "O2N")
+for k, (inp, inn, outp, outn) in enumerate([("O2P", "O2N", "O3P", "O3N"), ("O3P", "O3N", "O4P", "O4N")]):
+    name = f"gain{k + 3}"
+    x = stage(x, name, gain_cells(name, inp, inn), (1, 0.13, 1), [inp, inn], outp, outn, (3 * 23 + 0.55, 23), (4, 2))
+    x = chain(x, outp, outn)
+x = latch(x, "O4P", "O4N")
+x = srlatch(x)
+rails(0.0, x)
+draw_tracks()
+label_ports()
+check_spacing()
+check_notches()
+
+for problem in problems:
+    print("layout:", problem)
+os.makedirs(os.path.dirname(OUT_GDS), exist_ok=True)
+ly.write(OUT_GDS)
+size = top.dbbox()
+print(f"slice: {size.width():.2f} x {size.height():.2f} um, {len(problems)} spacing problems")
+
+view = pya.LayoutView()
+view.load_layout(OUT_GDS, True)
+view.max_hier()
+view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
+view.zoom_fit()
+view.save_image(OUT_PNG, 2400, int(2400 * size.height() / size.width()) + 40)
