@@ -170,6 +170,21 @@ class Mos:
             if n == net:
                 self.tap(i, y, to_track)
 
+    def join(self, net, side):
+        """Metal1 across the strips of net, beyond the active on one side, so that one via serves them."""
+        xs = [sx for sx, n in self.strips if n == net]
+        if len(xs) < 2:
+            return
+        y = self.y + self.wf + 0.35 if side == "up" else self.y - 0.35
+        for sx in xs:
+            wire("m1", sx, y, sx, self.y + self.wf / 2, net, 0.16)
+        wire("m1", xs[0], y, xs[-1], y, net, 0.2)
+
+    def tap_one(self, net, y, to_track):
+        """One via on the middle strip of net, then to a track."""
+        indices = [i for i, (sx, n) in enumerate(self.strips) if n == net]
+        self.tap(indices[len(indices) // 2], y, to_track)
+
     def rail(self, net, y):
         """Metal1 from every strip of net straight to a rail at height y."""
         for sx, n in self.strips:
@@ -211,12 +226,16 @@ Y_MID = 8.8          # tail nodes and local nets between the rows
 Y_PAIR = 9.4         # input pairs
 Y_OUT = [9.7, 10.3]  # stage outputs over the pairs
 Y_GATE = [12.8, 13.4, 14.0, 14.6]
+# Each input of the DDA lies next to its other input, away from the references, which the ladder
+# holds through a kilohm or so and would otherwise take up the input step and give it back slowly.
+DDA_GATES = {"REFP": 12.2, "REFN": 12.8, "GP": 14.0, "GN": 14.6}
 Y_RES = [15.6, 17.6, 19.6]
 Y_HIGH = [20.9, 21.5, 22.1]
 Y_NWELL = 22.6
 Y_PMOS = 23.4
 Y_OVER = [23.7, 24.3, 24.9, 25.5, 26.1, 26.9, 27.5, 28.1]
 Y_VDD = 28.8         # well tie and VDDA rail, 1 um tall
+DDA_FINGER = 2.1
 PITCH_GAP = 0.9      # between devices of a row, room for the gate pin on the left
 
 
@@ -244,14 +263,35 @@ def to_vdd(device):
 
 
 # PREAMPLIFIER STAGE
-def stage(x0, name, cells, pair, gates, outp, outn, loads, switch):
+# A stage's outputs leave over its pairs, the positive one low and the negative one high, and
+# cross to the next stage on two transfer tracks over the loads, 2 um apart: drawn side by side
+# at the track pitch, the two outputs coupled by 12 fF, which the differential signal doubles.
+Y_TRANSFER = {"p": 18.6, "n": 16.6}
+
+
+def output_heights(wf):
+    return Y_OUT[0], max(Y_OUT[0] + 0.6, Y_PAIR + wf - 0.3)
+
+
+def stage(x0, name, cells, pair, gates, outp, outn, loads, switch, inputs=None):
     """Unit cells in one row over their tails, loads interleaved above, mode switches on top.
 
     cells: (gate of the OUTN device, gate of the OUTP device, tail gate) for each unit cell, in
-    the order drawn; successive cells mirror, so the two sides share one centroid."""
+    the order drawn; successive cells mirror, so the two sides share one centroid. The gain
+    stages put their pairs between the two output heads of the loads; the DDA's pairs are wider
+    than its loads and span them. inputs: the previous stage's outputs, taken down from the
+    transfer tracks at the column's start."""
     w, l, ng = pair
+    long, short = loads
     tgf, modeb, mp, mn = f"{name}.TGF", f"{name}.MODEB", f"{name}.MP", f"{name}.MN"
-    x = x0 + 1.0
+    y_outp, y_outn = output_heights(w / ng)
+    r0 = x0 + 1.0
+    between = inputs is not None
+    if between:
+        inp, inn = inputs
+        jump(inp, x0 + 1.3, Y_TRANSFER["p"], gates[inp])
+        jump(inn, x0 - 0.4, Y_TRANSFER["n"], gates[inn])
+    x = r0 + short + 4.0 if between else x0 + 1.0
     for k, (ga, gb, tg) in enumerate(cells):
         tail = f"{name}.TAIL{k}"
         devices = [(outn, ga), (outp, gb)]
@@ -263,8 +303,9 @@ def stage(x0, name, cells, pair, gates, outp, outn, loads, switch):
             device = Mos("nmos", w, l, ng, x, Y_PAIR, d, g, tail, gate="top")
             device_strips += device.strips
             device.taps(tail, Y_MID, Y_MID)
-            device.taps(d, Y_OUT[0] if d == outp else Y_OUT[1], Y_OUT[0] if d == outp else Y_OUT[1])
-            device.gate_to(Y_GATE[gates.index(g)])
+            y = y_outp if d == outp else y_outn
+            device.taps(d, y, y)
+            device.gate_to(gates[g])
             x += device.width + PITCH_GAP
         middle = (start + x - PITCH_GAP) / 2
         tail_device = Mos("nmos", 4, 1, 1, middle - 0.84 + 0.4, Y_TAIL, tail, tg, "VSS")
@@ -294,23 +335,35 @@ def stage(x0, name, cells, pair, gates, outp, outn, loads, switch):
     x += off_switch.width + 1.0
 
     # loads: RP1 over RN1 over RN2 and RP2, each pair of one length side by side
-    long, short = loads
-    r0 = x0 + 1.0
-    heads = [r0 - 0.28, r0 + 0.92, r0 + short + 1.48, r0 + long - short - 0.28, r0 + long + 0.28, r0 + long + 1.48]
+    rp1 = rppd(r0, Y_RES[2], long, "VDDA", mp)
+    rn1 = rppd(r0 + 1.2, Y_RES[1], long, "VDDA", mn)
+    if between:
+        rn2 = rppd(r0 + 2.4, Y_RES[0], short, mn, outn)
+        outn_head, mn_head = rn2[1][0], rn2[0][0]
+        jump(mn, mn_head, Y_RES[0], Y_HIGH[1])
+    else:
+        rn2 = rppd(r0 + 1.2, Y_RES[0], short, outn, mn)
+        outn_head, mn_head = rn2[0][0], rn2[1][0]
+        jump(mn, mn_head, Y_RES[0], Y_RES[1])
+    rp2 = rppd(r0 + long - short, Y_RES[0], short, outp, mp)
+    outp_head = rp2[0][0]
+    jump("VDDA", rp1[0][0], Y_RES[2], Y_VDD + 0.5, scope=name)
+    jump("VDDA", rn1[0][0], Y_RES[1], Y_VDD + 0.5, scope=name)
+    if between:
+        jump(outn, outn_head, y_outn, Y_RES[0], Y_TRANSFER["n"])
+        jump(outp, outp_head, y_outp, Y_RES[0], Y_TRANSFER["p"])
+    else:
+        # the DDA's heads lie over its pairs, so its outputs rise at the pairs' end
+        jump(outn, outn_head, y_outn, Y_RES[0])
+        jump(outp, outp_head, y_outp, Y_RES[0])
+        jump(outn, pairs_end - 2.0, y_outn, Y_TRANSFER["n"])
+        jump(outp, pairs_end + 0.3, y_outp, Y_TRANSFER["p"])
+    jump(mp, rp1[1][0], Y_RES[0], Y_RES[2], Y_HIGH[0])
+    jump(mn, rn1[1][0], Y_RES[1], Y_HIGH[1])
+    heads = [rp1[0][0], rn1[0][0], mn_head, outn_head, outp_head, rp1[1][0], rn1[1][0], pairs_end - 2.0, pairs_end + 0.3]
     while any(abs(x - head) < 0.8 for head in heads):
         x += 0.6
     jump(modeb, x, Y_LOW[3], Y_HIGH[2])
-    rp1 = rppd(r0, Y_RES[2], long, "VDDA", mp)
-    rn1 = rppd(r0 + 1.2, Y_RES[1], long, "VDDA", mn)
-    rn2 = rppd(r0 + 1.2, Y_RES[0], short, outn, mn)
-    rp2 = rppd(r0 + long - short, Y_RES[0], short, outp, mp)
-    jump("VDDA", rp1[0][0], Y_RES[2], Y_VDD + 0.5, scope=name)
-    jump("VDDA", rn1[0][0], Y_RES[1], Y_VDD + 0.5, scope=name)
-    jump(outn, rn2[0][0], Y_RES[0], Y_OUT[1])
-    jump(outp, rp2[0][0], Y_RES[0], Y_OUT[0])
-    jump(mp, rp1[1][0], Y_RES[0], Y_RES[2], Y_HIGH[0])
-    jump(mn, rn2[1][0], Y_RES[0], Y_RES[1])
-    jump(mn, rn1[1][0], Y_RES[1], Y_HIGH[1])
 
     # mode switches across the upper three quarters of the loads, and the inverter's PMOS
     sw, sng = switch
@@ -324,17 +377,12 @@ def stage(x0, name, cells, pair, gates, outp, outn, loads, switch):
     inverter_p = Mos("pmos", 0.6, 0.13, 1, xp, Y_PMOS, modeb, "MODE", "VDDA")
     to_vdd(inverter_p)
     inverter_p.tap(1, Y_PMOS + 0.3, Y_HIGH[2])
+    if any(abs(inverter_p.gate[0] - head) < 0.8 for head in heads + [x0 + 1.3, x0 - 0.4]):
+        raise ValueError(f"{name}: the MODE riser meets a load head")
     rise("MODE", *inverter_p.gate, Y_LOW[1])
     xp += inverter_p.width + PITCH_GAP
 
     return max(x, pairs_end, r0 + long + 2.0, xp) + 1.0
-
-
-def chain(x, outp, outn):
-    """Stage outputs up to the next stage's gate tracks, at the boundary."""
-    jump(outp, x, Y_OUT[0], Y_GATE[0])
-    jump(outn, x + 0.6, Y_OUT[1], Y_GATE[1])
-    return x + 1.2
 
 
 def dda_cells():
@@ -364,7 +412,8 @@ def logic(x0, nmos, pmos, low, high):
             if net == "VSS":
                 device.rail(net, Y_VSS + 0.5)
             else:
-                device.taps(net, Y_TAIL + device.wf / 2, low[net])
+                device.join(net, "up" if net == d else "down")
+                device.tap_one(net, Y_TAIL + device.wf / 2, low[net])
         device.gate_to(low[g])
         x += device.width + PITCH_GAP
     end = x
@@ -375,7 +424,8 @@ def logic(x0, nmos, pmos, low, high):
             if net == "VDDA":
                 device.rail(net, Y_VDD + 0.5)
             else:
-                device.taps(net, Y_PMOS + device.wf / 2, high[net])
+                device.join(net, "down" if net == d else "up")
+                device.tap_one(net, Y_PMOS + device.wf / 2, high[net])
         device.gate_to(high[g])
         x += device.width + PITCH_GAP
     x = max(x, end)
@@ -392,16 +442,17 @@ def cal(x0):
     pmos = [(1.2, 0.13, 1, "CALB", "CAL", "VDDA"),
             (12, 0.13, 4, "GP", "CAL", "INP"), (12, 0.13, 4, "GN", "CAL", "INN"),
             (12, 0.13, 4, "GP", "CALB", "REFP"), (12, 0.13, 4, "GN", "CALB", "REFN")]
-    low = {"INP": 7.0, "INN": 7.6, "CAL": 8.2, "CALB": 8.8,
-           "GP": Y_GATE[0], "REFP": Y_GATE[1], "REFN": Y_GATE[2], "GN": Y_GATE[3]}
-    high = {net: Y_LOGIC_HIGH[i] for i, net in enumerate(["INP", "INN", "REFP", "REFN", "GP", "GN", "CAL", "CALB"])}
+    low = {"INP": 7.0, "INN": 7.6, "CAL": 8.2, "CALB": 8.8} | DDA_GATES
+    high = {net: 15.4 + 0.6 * i for i, net in enumerate(["REFP", "REFN", "CAL", "GP", "GN", "CALB", "INP", "INN"])}
     return logic(x0, nmos, pmos, low, high)
 
 
-LATCH_LOW = {"latch.TAIL": 7.0, "CLKL": 7.6, "latch.FN": 8.2, "latch.FP": 8.8, "latch.CLKB": 9.4, "latch.A": 10.0,
-             "latch.B": 10.6, "QN": 11.2, "QP": 11.8}
-LATCH_HIGH = {"latch.FN": 15.2, "CLKL": 15.8, "latch.FP": 16.4, "latch.CLKB": 17.0, "latch.X": 17.6, "latch.A": 18.2,
-              "latch.B": 18.8, "QN": 19.4, "QP": 20.0}
+# The two sides of each pair of nets lie apart, with other nets between them.
+LATCH_LOW = {"QP": 6.4, "latch.TAIL": 7.0, "latch.FN": 7.6, "CLKL": 8.2, "latch.FP": 8.8, "latch.A": 9.4,
+             "latch.CLKB": 10.0, "latch.B": 10.6, "QN": 11.2}
+LATCH_HIGH = {"latch.FN": 15.2, "latch.X": 15.8, "latch.FP": 16.4, "CLKL": 17.0, "latch.A": 17.6, "latch.CLKB": 18.2,
+              "latch.B": 18.8, "QN": 19.4, "QP": 21.8}
+LATCH_INN = 14.2
 
 
 def latch(x0, inp, inn):
@@ -418,7 +469,7 @@ def latch(x0, inp, inn):
     def rename(devices):
         return [(w, l, ng, *(names.get(n, n) for n in nets)) for w, l, ng, *nets in devices]
 
-    low = LATCH_LOW | {inp: Y_GATE[0], inn: Y_GATE[1]}
+    low = LATCH_LOW | {inp: Y_GATE[0], inn: LATCH_INN}
     return logic(x0, rename(nmos), rename(pmos), low, LATCH_HIGH)
 
 
@@ -432,9 +483,9 @@ def srlatch(x0):
             (3, 0.13, 2, "sr.STATE", "QN", "VDDA"), (0.5, 0.13, 1, "sr.STATE", "sr.STATEB", "VDDA"),
             (0.5, 0.13, 1, "sr.STATEB", "sr.STATE", "VDDA"), (3, 0.13, 2, "sr.STATEB", "QP", "VDDA"),
             (0.3, 0.13, 1, "OUTB", "sr.STATE", "VDDA"), (3, 0.13, 2, "OUTB", "QP", "VDDA")]
-    low = {"sr.N1": 7.0, "sr.N2": 7.6, "sr.N3": 8.2, "sr.N4": 8.8, "sr.STATE": 9.4, "sr.STATEB": 10.0,
-           "QN": LATCH_LOW["QN"], "QP": LATCH_LOW["QP"], "OUT": 10.6, "OUTB": 12.4}
-    high = {"sr.STATE": 15.2, "sr.STATEB": 15.8, "OUT": 16.4, "OUTB": 17.0, "QN": LATCH_HIGH["QN"], "QP": LATCH_HIGH["QP"]}
+    low = {"sr.N1": 7.0, "sr.N2": 7.6, "sr.N3": 8.2, "sr.N4": 8.8, "sr.STATE": 9.4, "OUT": 10.0,
+           "sr.STATEB": 12.4, "OUTB": 13.0, "QN": LATCH_LOW["QN"], "QP": LATCH_LOW["QP"]}
+    high = {"sr.STATE": 15.2, "OUT": 15.8, "sr.STATEB": 17.6, "OUTB": 18.2, "QN": LATCH_HIGH["QN"], "QP": LATCH_HIGH["QP"]}
     return logic(x0, nmos, pmos, low, high)
 
 
@@ -512,7 +563,7 @@ def trim(x0):
         slots.append((("trim.SUM", bit, d), (d, bit, "VDDA"), bit))
     slots.append((("O1P", "SIGN", "trim.SUM"), ("O1N", "SIGN", "trim.SUM"), "SIGN"))
     track = {net: y for net, y in ((names[n], y) for n, y in Y_TRIM.items())}
-    track |= {"trim.SUM": Y_SUM, "O1P": Y_OUT[0], "O1N": Y_OUT[1]}
+    track |= {"trim.SUM": Y_SUM, "O1P": output_heights(DDA_FINGER)[0], "O1N": output_heights(DDA_FINGER)[1]}
     for (nd, ng_, ns), (pd, pg, ps), link in slots:
         n = Mos("nmos", 1, 0.13, 1, x, Y_TAIL, nd, ng_, ns, gate="bot")
         for i, (sx, net) in enumerate(n.strips):
@@ -545,6 +596,10 @@ class Mos_unit:
         top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
         strips = sorted({(round(s.dbbox().left, 3), round(s.dbbox().right, 3)) for s in cell.shapes(layer("m1")).each()})
         self.strips = [(x + (a + b) / 2, net) for (a, b), net in zip(strips, ("VSS", drain))]
+
+
+def gain_gates(inp, inn):
+    return {inp: Y_GATE[0], inn: Y_GATE[3]}
 
 
 def gain_cells(name, inp, inn):
@@ -587,17 +642,18 @@ def label_ports():
 
 
 # SLICE
-x = cal(0.0)
-x = trim(x)
-x = stage(x, "dda", dda_cells(), (4.2, 0.53, 2), ["GP", "REFP", "REFN", "GN"], "O1P", "O1N", (39.55, 13), (8, 4))
-x = chain(x, "O1P", "O1N")
-x = stage(x, "gain2", gain_cells("gain2", "O1P", "O1N"), (2.5, 0.16, 1), ["O1P", "O1N"], "O2P", "O2N",
-          (3 * 18.7 + 0.55, 18.7), (4, 2))
-x = chain(x, "O2P", "O2N")
+# the trim DAC first, so that the cal switches sit beside the DDA and its inputs stay short
+x = trim(0.0)
+x = cal(x)
+x = stage(x, "dda", dda_cells(), (2 * DDA_FINGER, 0.53, 2), DDA_GATES, "O1P", "O1N", (39.55, 13), (8, 4))
+x = stage(x, "gain2", gain_cells("gain2", "O1P", "O1N"), (2.5, 0.16, 1), gain_gates("O1P", "O1N"), "O2P", "O2N",
+          (3 * 18.7 + 0.55, 18.7), (4, 2), inputs=("O1P", "O1N"))
 for k, (inp, inn, outp, outn) in enumerate([("O2P", "O2N", "O3P", "O3N"), ("O3P", "O3N", "O4P", "O4N")]):
     name = f"gain{k + 3}"
-    x = stage(x, name, gain_cells(name, inp, inn), (1, 0.13, 1), [inp, inn], outp, outn, (3 * 23 + 0.55, 23), (4, 2))
-    x = chain(x, outp, outn)
+    x = stage(x, name, gain_cells(name, inp, inn), (1, 0.13, 1), gain_gates(inp, inn), outp, outn,
+              (3 * 23 + 0.55, 23), (4, 2), inputs=(inp, inn))
+jump("O4P", x + 1.3, Y_TRANSFER["p"], Y_GATE[0])
+jump("O4N", x - 0.4, Y_TRANSFER["n"], LATCH_INN)
 x = latch(x, "O4P", "O4N")
 x = srlatch(x)
 rails(0.0, x)
