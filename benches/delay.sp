@@ -4,6 +4,8 @@
 .include ../spice/dda.spice
 .include ../spice/gain.spice
 .include ../spice/bias.spice
+.include ../spice/dda_cell.spice
+.include ../spice/latch.spice
 
 * SUPPLIES, REFERENCES AND BIAS
 VVDDA VDDA 0 {vdd}

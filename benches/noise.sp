@@ -4,6 +4,7 @@
 .include ../spice/dda.spice
 .include ../spice/gain.spice
 .include ../spice/bias.spice
+.include ../spice/dda_cell.spice
 
 .param mode=1
 * small DDA output differences are measured, so Newton converges to 1e-4

@@ -4,6 +4,7 @@
 .include ../spice/dda.spice
 .include ../spice/gain.spice
 .include ../spice/bias.spice
+.include ../spice/dda_cell.spice
 
 * SUPPLIES, REFERENCES AND BIAS
 .param mode=1 fclk=4e8

@@ -2,6 +2,9 @@ sumflash bias start-up from the zero-current state at a steady supply
 .include ../spice/dda.spice
 .include ../spice/gain.spice
 .include ../spice/bias.spice
+.include ../spice/dda_cell.spice
+.include ../spice/gain_cell.spice
+.include ../spice/trimdac.spice
 
 * SUPPLY
 VSUPPLY SUPPLY 0 {vdd}

@@ -5,6 +5,7 @@
 .include ../spice/dda.spice
 .include ../spice/gain.spice
 .include ../spice/bias.spice
+.include ../spice/dda_cell.spice
 .param mode=1 fclk=4e8
 .param vdda_rise=0 clk_start=0
 .param ramp_samples=71 ramp_span=0.109375

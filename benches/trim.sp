@@ -4,6 +4,7 @@
 .include ../spice/dda.spice
 .include ../spice/gain.spice
 .include ../spice/bias.spice
+.include ../spice/dda_cell.spice
 
 .param mode=1 sign=1
 .include two_slices.inc
