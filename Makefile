@@ -42,7 +42,7 @@ powerup: rtl
 	$(SIGNOFF) sim $(CONFIG) powerup --corner typ --samples 2 $(AT)
 
 # TESTS AND SIGN-OFF
-test: rtl
+test: rtl slice-gds
 	bash scripts/test.sh
 
 clean:

@@ -2,7 +2,6 @@ import os
 import pya
 
 OUT_GDS = "build/layout/slice.gds"
-OUT_PNG = "doc/slice_layout.png"
 
 # TRIM UNIT SOURCES
 # The LP and fast units of each bit, as in the trim DAC's schematic. A change of the unit sources
@@ -669,9 +668,11 @@ ly.write(OUT_GDS)
 size = top.dbbox()
 print(f"slice: {size.width():.2f} x {size.height():.2f} um, {len(problems)} spacing problems")
 
-view = pya.LayoutView()
-view.load_layout(OUT_GDS, True)
-view.max_hier()
-view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
-view.zoom_fit()
-view.save_image(OUT_PNG, 2400, int(2400 * size.height() / size.width()) + 40)
+# picture of the layout, given with -rd png=FILE
+if "png" in globals():
+    view = pya.LayoutView()
+    view.load_layout(OUT_GDS, True)
+    view.max_hier()
+    view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
+    view.zoom_fit()
+    view.save_image(png, 2400, int(2400 * size.height() / size.width()) + 40)

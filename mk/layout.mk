@@ -1,15 +1,25 @@
 # DRAWN SLICE
 
 KLAYOUT ?= klayout
+PYTHON ?= python3
 
 SLICE_GDS := build/layout/slice.gds
+SLICE_PNG := doc/slice_layout.png
+KLAYOUT_KIT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: slice-gds slice-pex
+.PHONY: slice-gds slice-png slice-rules slice-pex
 
 # The kit's PCells are found through KLAYOUT_PATH and run one at a time in one KLayout process.
 slice-gds:
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/slice.py
+	$(KLAYOUT_KIT) $(KLAYOUT) -zz -r layout/slice.py
+
+slice-png:
+	$(KLAYOUT_KIT) $(KLAYOUT) -zz -rd png=$(SLICE_PNG) -r layout/slice.py
+
+# LU.b and the wide-line space rules, measured by the project's own script
+slice-rules: slice-gds
+	$(PYTHON) scripts/layout_rules.py $(SLICE_GDS)
 
 # DRC, LVS and capacitance extraction of the slice, then its delay row at every corner
-slice-pex: slice-gds
+slice-pex: slice-rules
 	$(SIGNOFF) run signoff/slice.toml
