@@ -2,7 +2,8 @@ Design notes
 ============
 
 Each entry is a failure met while designing the first cut of the converter, with its cause and
-the fix. Figures name the run that showed them. All runs are on the schematic.
+the fix. Figures name the run that showed them. All runs are on the schematic, except those of
+the drawn slice.
 
 Preamplifier
 ------------
@@ -205,3 +206,50 @@ Simulation
   the same seed at typ found from a settled bias (signoff run of commit b0e74bc), so the
   calibration is not at fault. That this lag accounts for the whole miss was not simulated; a
   slower power-up ramp is not run yet, and the power-up bench is outside CI.
+
+Drawn slice
+-----------
+
+layout/slice.py draws the slice from the kit's PCells in one row, 436 um by 30 um: trim DAC, cal
+switches, DDA, stages 2 to 4, latch and SR latch. The DDA's eight unit cells stand in the order
+A B B A A B B A, each stage's four cells mirror in turn, the trim units stand in columns of eight
+mirrored about the array's centre with a dummy column at each end, and a substrate tie and a
+well tie run along the whole slice. `make slice-pex` draws it, measures LU.b and the wide-line
+space rules with scripts/layout_rules.py and runs `signoff run signoff/slice.toml`.
+
+- **DRC, LVS and extraction pass.** Zero DRC errors, an LVS match and a capacitance-only
+  extraction, and the own rule script finds no violation (`make slice-pex JOBS="-j 2"`).
+- **Extracted slice misses the 2 mV step.** The slice's delay bench decides the up steps in 0.34
+  ns at typ, 0.59 ns at slow_cold and 0.24 ns at fast_hot (0.16 ns at typ on the schematic) and
+  never decides the down steps within 1.5 clock periods, so the row has no value at any corner
+  (`make slice-pex`). In the converter's delay bench at typ the extracted slice gives no delay in
+  fast mode, LP or at 500 MS/s, where the schematic gives 0.189, 0.200 and 0.200 ns (`signoff sim
+  signoff/sumflash.toml delay --corner typ`, with and without `--schematic`). After the 1 LSB
+  overdrive the first stage's time constant grows from about 160 to 230 ps and the later stages
+  lag likewise, so at the latch edge stage 4 still holds the old polarity (+21 mV at typ in fast
+  mode, +123 mV in LP). The drawn output nodes carry 10 to 21 fF, of which 4 fF couples each
+  output to its complement, where the removed wire loads estimated 2 to 3 fF; the latch's inner
+  nodes carry 12 to 24 fF against 1 fF. Edits of the extracted netlist at typ in fast mode showed
+  that no one group of nets accounts for the miss: with the capacitance on the stage outputs
+  halved, or with that on the inputs, latch, trim DAC, tails or bias nets removed, the down steps
+  still missed; with all capacitance off the stage outputs kept and the rest removed the delay was
+  0.19 ns. Not fixed. The preamplifier needs either a shorter layout (the straight 70 um loads set
+  the width of each stage) or more bandwidth.
+- **Trim search on the extracted slice.** In the offset bench at typ (two seeds, `signoff sim
+  signoff/sumflash.toml offset --corner typ --samples 2`) the centre slice's search ended at
+  code 0 in both seeds, leaving 1.66 and 2.04 mV, while the outermost slice trimmed to -0.32
+  and -0.04 mV. The schematic trims both seeds to 0.32 mV or less. The search decides on the
+  slices' own decisions at the sample clock, so the late recovery above is the likely cause.
+
+The extracted slice costs two to three times the CPU of its schematic (user time from
+scripts/cpu_watch.py, typ, one run each):
+
+==================  =========  ===========
+Run                 Schematic  Extracted
+==================  =========  ===========
+delay, fast mode    14 s       39 s
+delay, LP           47 s       104 s
+delay, 500 MS/s     13 s       34 s
+offset, one sample  38 s       93 to 102 s
+==================  =========  ===========
+

@@ -2,6 +2,7 @@
 
 KLAYOUT ?= klayout
 PYTHON ?= python3
+JOBS ?=                   # -j N limits the parallel tool runs
 
 SLICE_GDS := build/layout/slice.gds
 SLICE_PNG := doc/slice_layout.png
@@ -22,4 +23,4 @@ slice-rules: slice-gds
 
 # DRC, LVS and capacitance extraction of the slice, then its delay row at every corner
 slice-pex: slice-rules
-	$(SIGNOFF) run signoff/slice.toml
+	$(SIGNOFF) run $(JOBS) signoff/slice.toml
