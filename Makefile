@@ -22,10 +22,11 @@ include mk/layout.mk
 # WHOLE CONVERTER AT TYPICAL
 # The post script of the convert bench prints the sampled codes into its own log. signoff sim
 # judges the other mode's rows on this run too (power_lp on a fast run) and then exits 1, so the
-# recipe prints the codes first and then requires the rows of this mode alone.
+# recipe prints the codes first and then requires the rows of this mode alone. The slice runs
+# from its hand-written SPICE here; the signoff run simulates its extracted netlist.
 typ: rtl
 	@mkdir -p build
-	$(SIGNOFF) sim $(CONFIG) convert --corner typ $(AT) | tee build/typ_$(MODE).log
+	$(SIGNOFF) sim $(CONFIG) convert --corner typ --schematic $(AT) | tee build/typ_$(MODE).log
 	@cat build/signoff/sumflash.sim.convert/spec/convert/*/post.log
 	@for row in $(ROWS); do \
 	  grep -q "^row $$row, met" build/typ_$(MODE).log || { echo "make typ: row $$row not met"; exit 1; }; \
