@@ -1,0 +1,34 @@
+# DRAWN SLICE
+
+KLAYOUT ?= klayout
+PYTHON ?= python3
+JOBS ?=                   # -j N limits the parallel tool runs
+
+SLICE_GDS := build/layout/slice.gds
+SLICE_PNG := doc/slice_layout.png
+SLICE_LVS := build/layout/slice_lvs.spice
+SLICE_SPICE := $(addprefix spice/,slice.spice preamp.spice dda.spice dda_cell.spice gain.spice gain_cell.spice \
+               trimdac.spice latch.spice srlatch.spice)
+KLAYOUT_KIT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+.PHONY: slice-gds slice-png slice-rules slice-pex
+
+# The kit's PCells are found through KLAYOUT_PATH and run one at a time in one KLayout process.
+slice-gds: $(SLICE_LVS)
+	$(KLAYOUT_KIT) $(KLAYOUT) -zz -r layout/slice.py
+
+# The estimated wire loads stand for the wiring that the layout draws, so LVS leaves them out.
+$(SLICE_LVS): $(SLICE_SPICE)
+	@mkdir -p $(@D)
+	grep -hv cparasitic $^ > $@
+
+slice-png:
+	$(KLAYOUT_KIT) $(KLAYOUT) -zz -rd png=$(SLICE_PNG) -r layout/slice.py
+
+# LU.b and the wide-line space rules, measured by the project's own script
+slice-rules: slice-gds
+	$(PYTHON) scripts/layout_rules.py $(SLICE_GDS)
+
+# DRC, LVS and capacitance extraction of the slice, then its delay row at every corner
+slice-pex: slice-rules
+	$(SIGNOFF) run $(JOBS) signoff/slice.toml
