@@ -14,11 +14,11 @@ XLOGIC CLK_CAL RST_N MODE_PIN CLK T0 T1 T2 T3 T4 T5 T6 MODEQ CAL
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 TRIM8 TRIM9 TRIM10 TRIM11 TRIM12 TRIM13 TRIM14 TRIM15 TRIM16 TRIM17 TRIM18 TRIM19 TRIM20 TRIM21 TRIM22 TRIM23 TRIM24 TRIM25 TRIM26 TRIM27 TRIM28 TRIM29 TRIM30 TRIM31 TRIM32 TRIM33 TRIM34 TRIM35 TRIM36 TRIM37 TRIM38 TRIM39 TRIM40 TRIM41 READY FAULT offset_search_xspice
 
 * In a run without mismatch the seven comparators decide every calibration vote from exactly zero.
-* With the configuration's 1 Tohm shunt and 1e-13 C charge tolerance a typ fast run stopped on a too
-* small time step at 239 to 274 ns (and at 229 to 287 ns with either changed alone). A 10 Gohm shunt
-* on every node (0.1 nA at 1 V) with the default charge tolerance runs it through with gear; with
-* trapezoidal integration the whole typ fast run stopped again, at 67 ns.
-.option rshunt=1e10 chgtol=1e-14
+* With the configuration's 1 Tohm shunt a typ fast run stopped on a too small time step at 239 to
+* 274 ns, and with trapezoidal integration at 67 ns. A 1 Gohm shunt on every node (1 nA at 1 V)
+* runs it through with the configuration's 1e-13 C, in 35 % less CPU than 10 Gohm with 1e-14 C,
+* with the same codes and thresholds and 0.5 % less power.
+.option rshunt=1e9
 
 * Only the ramp is kept, which keeps the record small.
 * LP runs keep 200 ps as their largest step: at 400 ps a slow_cold LP sample stopped on a too small step

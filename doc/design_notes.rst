@@ -243,6 +243,14 @@ Simulation
   with the same seven codes and figures as with gear (typ fast, seeds 1 and 2: 0.125 LSB, no
   code error) and 236 and 243 s of CPU against about 235 s with gear. Neither saving outweighs
   the stop, so every converter bench keeps gear.
+- **Shunt of the co-simulated converter runs.** The whole typ fast convert run took 1,796 s of
+  CPU with gear, a 10 Gohm shunt and 1e-14 C, over the 20 minutes that one CI run may take. With
+  a 1 Gohm shunt and the configuration's 1e-13 C it ran through in 1,169 s, with the same seven
+  trim codes, the same thresholds to 1e-4 LSB, no code error, and 4.457 mW against 4.479 mW
+  (`signoff sim ... convert --corner typ`, fast, both on commit 42e0df6 with the machine loaded
+  by other runs). Trapezoidal integration with the 1 Gohm shunt had used 18 minutes of CPU, no
+  less, when it was stopped. The benches that co-simulate the logic (convert, convert_switch,
+  cal and powerup) take the 1 Gohm shunt.
 
 Drawn slice
 -----------
