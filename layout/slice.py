@@ -403,10 +403,22 @@ Y_LOGIC_LOW = [7.0 + 0.6 * i for i in range(13)]
 Y_LOGIC_HIGH = [15.2 + 0.6 * i for i in range(12)]
 
 
-def logic(x0, nmos, pmos, low, high):
-    x = x0 + 1.0
-    for w, l, ng, d, g, s in nmos:
-        device = Mos("nmos", w, l, ng, x, Y_TAIL, d, g, s, gate="top")
+def logic(x0, nmos, pmos, low, high, mirror=None, ends={}):
+    """mirror: the index of the centre device in each row; the devices after it take their gate
+    pins on the right. ends: nets whose two rows join at their left or right end."""
+    centre_n, centre_p = mirror if mirror else (len(nmos), len(pmos))
+    start_n = start_p = x0 + 1.0
+    if mirror:
+        def reach(kind, devices, centre):
+            widths = [pcell(kind, {"w": f"{w:g}u", "l": f"{l:g}u", "ng": str(ng)}).dbbox_per_layer(layer("activ")).right
+                      for w, l, ng, *nets in devices]
+            return sum(width + PITCH_GAP for width in widths[:centre]) + widths[centre] / 2
+        left_n, left_p = reach("nmos", nmos, centre_n), reach("pmos", pmos, centre_p)
+        start_n += max(left_n, left_p) - left_n
+        start_p += max(left_n, left_p) - left_p
+    x = start_n
+    for k, (w, l, ng, d, g, s) in enumerate(nmos):
+        device = Mos("nmos", w, l, ng, x, Y_TAIL, d, g, s, gate="top", pin="right" if k > centre_n else "left")
         for net in {d, s}:
             if net == "VSS":
                 device.rail(net, Y_VSS + 0.5)
@@ -416,9 +428,9 @@ def logic(x0, nmos, pmos, low, high):
         device.gate_to(low[g])
         x += device.width + PITCH_GAP
     end = x
-    x = x0 + 1.0
-    for w, l, ng, d, g, s in pmos:
-        device = Mos("pmos", w, l, ng, x, Y_PMOS, d, g, s, gate="bot")
+    x = start_p
+    for k, (w, l, ng, d, g, s) in enumerate(pmos):
+        device = Mos("pmos", w, l, ng, x, Y_PMOS, d, g, s, gate="bot", pin="right" if k > centre_p else "left")
         for net in {d, s}:
             if net == "VDDA":
                 device.rail(net, Y_VDD + 0.5)
@@ -429,9 +441,14 @@ def logic(x0, nmos, pmos, low, high):
         x += device.width + PITCH_GAP
     x = max(x, end)
     for net in sorted(set(low) & set(high)):
-        jump(net, x, low[net], high[net])
+        if net in ends:
+            # at the net's own outer end, so that the two sides of a pair reach equally far
+            points = tracks[(net, low[net], None)] + tracks[(net, high[net], None)]
+            jump(net, min(points) if ends[net] == "left" else max(points), low[net], high[net])
+            continue
+        jump(net, x + (0.6 if ends else 0), low[net], high[net])
         x += 0.6
-    return x + 0.5
+    return x + (1.1 if ends else 0.5)
 
 
 def cal(x0):
@@ -446,30 +463,44 @@ def cal(x0):
     return logic(x0, nmos, pmos, low, high)
 
 
-# The two sides of each pair of nets lie apart, with other nets between them.
-LATCH_LOW = {"QP": 6.4, "latch.TAIL": 7.0, "latch.FN": 7.6, "CLKL": 8.2, "latch.FP": 8.8, "latch.A": 9.4,
-             "latch.CLKB": 10.0, "latch.B": 10.6, "QN": 11.2}
-LATCH_HIGH = {"latch.FN": 15.2, "latch.X": 15.8, "latch.FP": 16.4, "CLKL": 17.0, "latch.A": 17.6, "latch.CLKB": 18.2,
-              "latch.B": 18.8, "QN": 19.4, "QP": 21.8}
-LATCH_INN = 14.2
+# The latch is drawn mirrored about its tail device, with the clock inverter split into halves
+# beside it. Each pair of nets takes two neighbouring tracks between two quiet ones, so that the
+# two sides couple to the same nets: with the tracks in no such order, the couplings (QN onto B
+# alone, for one) gave the latch about 45 mV of offset at its input.
+LATCH_LOW = {"latch.TAIL": 6.4, "CLKL": 7.0, "latch.FN": 8.2, "latch.FP": 8.8, "latch.A": 10.0, "latch.B": 10.6,
+             "latch.CLKB": 13.6, "QN": 14.2, "QP": 14.8}
+LATCH_HIGH = {"CLKL": 15.6, "latch.CLKB": 16.2, "latch.X": 16.8, "latch.FN": 18.0, "latch.FP": 18.6,
+              "latch.A": 19.8, "latch.B": 20.4, "QN": 21.6, "QP": 22.2}
+LATCH_INPUTS = (11.8, 12.4)
+LATCH_SHIELDS = {"VSS": (Y_VSS + 0.5, [7.6, 9.4, 11.2, 13.0]), "VDDA": (Y_VDD + 0.5, [17.4, 19.2, 21.0])}
 
 
 def latch(x0, inp, inn):
+    # right half devices have drain and source exchanged, so that their strips mirror the left half
     nmos = [(2.4, 0.13, 2, "QN", "A", "VSS"), (2, 0.13, 2, "A", "FN", "VSS"), (1, 0.13, 1, "A", "B", "VSS"),
-            (2, 0.13, 2, "FN", "INP", "TAIL"), (0.8, 0.13, 1, "TAIL", "CLKL", "VSS"), (2, 0.13, 2, "FP", "INN", "TAIL"),
-            (1, 0.13, 1, "B", "A", "VSS"), (2, 0.13, 2, "B", "FP", "VSS"), (2.4, 0.13, 2, "QP", "B", "VSS"),
-            (2.8, 0.13, 2, "CLKB", "CLKL", "VSS")]
+            (2, 0.13, 2, "FN", "INP", "TAIL"), (1.4, 0.13, 1, "CLKB", "CLKL", "VSS"),
+            (0.8, 0.13, 1, "TAIL", "CLKL", "VSS"),
+            (1.4, 0.13, 1, "VSS", "CLKL", "CLKB"), (2, 0.13, 2, "FP", "INN", "TAIL"),
+            (1, 0.13, 1, "VSS", "A", "B"), (2, 0.13, 2, "B", "FP", "VSS"), (2.4, 0.13, 2, "QP", "B", "VSS")]
     pmos = [(0.8, 0.13, 1, "QN", "A", "VDDA"), (0.3, 0.13, 1, "FN", "CLKL", "VDDA"), (2.8, 0.13, 2, "A", "B", "X"),
-            (7.4, 0.13, 2, "X", "CLKB", "VDDA"), (2.8, 0.13, 2, "B", "A", "X"), (0.3, 0.13, 1, "FP", "CLKL", "VDDA"),
-            (0.8, 0.13, 1, "QP", "B", "VDDA"), (0.7, 0.13, 1, "CLKB", "CLKL", "VDDA")]
+            (0.35, 0.13, 1, "CLKB", "CLKL", "VDDA"), (7.4, 0.13, 2, "X", "CLKB", "VDDA"),
+            (0.35, 0.13, 1, "VDDA", "CLKL", "CLKB"), (2.8, 0.13, 2, "B", "A", "X"),
+            (0.3, 0.13, 1, "VDDA", "CLKL", "FP"), (0.8, 0.13, 1, "VDDA", "B", "QP")]
     names = {"A": "latch.A", "B": "latch.B", "FN": "latch.FN", "FP": "latch.FP", "TAIL": "latch.TAIL",
              "X": "latch.X", "CLKB": "latch.CLKB", "INP": inp, "INN": inn}
 
     def rename(devices):
         return [(w, l, ng, *(names.get(n, n) for n in nets)) for w, l, ng, *nets in devices]
 
-    low = LATCH_LOW | {inp: Y_GATE[0], inn: LATCH_INN}
-    return logic(x0, rename(nmos), rename(pmos), low, LATCH_HIGH)
+    low = LATCH_LOW | {inp: LATCH_INPUTS[0], inn: LATCH_INPUTS[1]}
+    end = logic(x0, rename(nmos), rename(pmos), low, LATCH_HIGH, mirror=(len(nmos) // 2, len(pmos) // 2),
+                ends={"latch.FN": "left", "latch.A": "right", "latch.FP": "right", "latch.B": "left"})
+
+    # quiet tracks across the latch, tied to the rails at both ends
+    for net, (rail, ys) in LATCH_SHIELDS.items():
+        for x in (x0 + 2.0, end - 0.1 if net == "VSS" else end + 0.5):
+            jump(net, x, rail, *ys)
+    return end + 1.0
 
 
 def srlatch(x0):
@@ -482,9 +513,9 @@ def srlatch(x0):
             (3, 0.13, 2, "sr.STATE", "QN", "VDDA"), (0.5, 0.13, 1, "sr.STATE", "sr.STATEB", "VDDA"),
             (0.5, 0.13, 1, "sr.STATEB", "sr.STATE", "VDDA"), (3, 0.13, 2, "sr.STATEB", "QP", "VDDA"),
             (0.3, 0.13, 1, "OUTB", "sr.STATE", "VDDA"), (3, 0.13, 2, "OUTB", "QP", "VDDA")]
-    low = {"sr.N1": 7.0, "sr.N2": 7.6, "sr.N3": 8.2, "sr.N4": 8.8, "sr.STATE": 9.4, "OUT": 10.0,
-           "sr.STATEB": 12.4, "OUTB": 13.0, "QN": LATCH_LOW["QN"], "QP": LATCH_LOW["QP"]}
-    high = {"sr.STATE": 15.2, "OUT": 15.8, "sr.STATEB": 17.6, "OUTB": 18.2, "QN": LATCH_HIGH["QN"], "QP": LATCH_HIGH["QP"]}
+    low = {"sr.N1": 7.6, "sr.N2": 8.2, "sr.N3": 8.8, "sr.N4": 9.4, "sr.STATE": 10.0, "OUT": 10.6,
+           "sr.STATEB": 11.8, "OUTB": 12.4, "QN": LATCH_LOW["QN"], "QP": LATCH_LOW["QP"]}
+    high = {"sr.STATE": 15.6, "OUT": 16.2, "sr.STATEB": 17.6, "OUTB": 18.2, "QN": LATCH_HIGH["QN"], "QP": LATCH_HIGH["QP"]}
     return logic(x0, nmos, pmos, low, high)
 
 
@@ -651,8 +682,8 @@ for k, (inp, inn, outp, outn) in enumerate([("O2P", "O2N", "O3P", "O3N"), ("O3P"
     name = f"gain{k + 3}"
     x = stage(x, name, gain_cells(name, inp, inn), (1, 0.13, 1), gain_gates(inp, inn), outp, outn,
               (3 * 23 + 0.55, 23), (4, 2), inputs=(inp, inn))
-jump("O4P", x + 1.3, Y_TRANSFER["p"], Y_GATE[0])
-jump("O4N", x - 0.4, Y_TRANSFER["n"], LATCH_INN)
+jump("O4P", x + 1.3, Y_TRANSFER["p"], LATCH_INPUTS[0])
+jump("O4N", x - 0.4, Y_TRANSFER["n"], LATCH_INPUTS[1])
 x = latch(x, "O4P", "O4N")
 x = srlatch(x)
 rails(0.0, x)
