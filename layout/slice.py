@@ -269,7 +269,7 @@ Y_TRANSFER = {"p": 18.6, "n": 16.6}
 
 
 def output_heights(wf):
-    return Y_OUT[0], max(Y_OUT[0] + 0.6, Y_PAIR + wf - 0.3)
+    return Y_OUT[0], max(Y_OUT[0] + 1.3, Y_PAIR + wf - 0.3)
 
 
 def stage(x0, name, cells, pair, gates, outp, outn, loads, switch, inputs=None):
