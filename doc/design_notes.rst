@@ -256,22 +256,46 @@ space rules with scripts/layout_rules.py and runs `signoff run signoff/slice.tom
 
 - **DRC, LVS and extraction pass.** Zero DRC errors, an LVS match and a capacitance-only
   extraction, and the own rule script finds no violation (`make slice-pex JOBS="-j 2"`).
-- **Extracted slice misses the 2 mV step.** The slice's delay bench decides the up steps in 0.34
-  ns at typ, 0.59 ns at slow_cold and 0.24 ns at fast_hot (0.16 ns at typ on the schematic) and
-  never decides the down steps within 1.5 clock periods, so the row has no value at any corner
-  (`make slice-pex`). In the converter's delay bench at typ the extracted slice gives no delay in
-  fast mode, LP or at 500 MS/s, where the schematic gives 0.189, 0.200 and 0.200 ns (`signoff sim
-  signoff/sumflash.toml delay --corner typ`, with and without `--schematic`). After the 1 LSB
-  overdrive the first stage's time constant grows from about 160 to 230 ps and the later stages
-  lag likewise, so at the latch edge stage 4 still holds the old polarity (+21 mV at typ in fast
-  mode, +123 mV in LP). The drawn output nodes carry 10 to 21 fF, of which 4 fF couples each
-  output to its complement, where the removed wire loads estimated 2 to 3 fF; the latch's inner
-  nodes carry 12 to 24 fF against 1 fF. Edits of the extracted netlist at typ in fast mode showed
-  that no one group of nets accounts for the miss: with the capacitance on the stage outputs
-  halved, or with that on the inputs, latch, trim DAC, tails or bias nets removed, the down steps
-  still missed; with all capacitance off the stage outputs kept and the rest removed the delay was
-  0.19 ns. Not fixed. The preamplifier needs either a shorter layout (the straight 70 um loads set
-  the width of each stage) or more bandwidth.
+- **Extracted slice misses the 2 mV step.** Before the latch was redrawn, the slice's delay bench
+  decided the up steps in 0.34 ns at typ, 0.59 ns at slow_cold and 0.24 ns at fast_hot (0.16 ns
+  at typ on the schematic) and never decided the down steps within 1.5 clock periods, so the row
+  had no value at any corner (`make slice-pex`, commit 21be28e). In the converter's delay bench at
+  typ the extracted slice gave no delay in fast mode, LP or at 500 MS/s, where the schematic gives
+  0.189, 0.200 and 0.200 ns (`signoff sim signoff/sumflash.toml delay --corner typ`, with and
+  without `--schematic`). After the 1 LSB overdrive the first stage's time constant grows from
+  about 160 to 230 ps and the later stages lag likewise, so at the latch edge stage 4 still holds
+  the old polarity (+21 mV at typ in fast mode, +123 mV in LP). The drawn output nodes carry 10 to
+  21 fF, of which 2 to 4 fF couples each output to its complement, where the removed wire loads
+  estimated 2 to 3 fF.
+- **Latch offset from its wiring.** The up steps passed and the down steps failed because the
+  drawn latch had a systematic offset. Eight extracted slices at fixed differential inputs, with no
+  mismatch, at typ in fast mode (a deck made from the delay bench's run deck, one latch edge read)
+  decided high from -1.0 mV up and low at -1.5 mV and below; the schematic decided low at 0 mV and
+  high at +0.5 mV. The preamplifier was balanced (stage 4 gave -0.35 mV at 0 mV input, 37 mV per
+  mV), so the latch needed about 45 mV at its input. Its tracks were ordered with no regard to the
+  pairs: B lay beside QN (6.0 fF, against 1.5 fF from A to QP), A beside CLKL (3.3 fF against 0.4
+  fF) and the clock inverter stood at the latch's B end. With every coupling of the latch's nets
+  moved to ground in the extracted netlist, the threshold came back to between -0.5 and 0 mV. We
+  redrew the latch mirrored about its tail device, with the clock inverter split into two halves
+  beside it, the right half's strips and gate pins mirrored, each pair of nets (FN and FP, A and B,
+  O4P and O4N) on two neighbouring tracks between tied VSS or VDDA tracks, and each side's two rows
+  joined at its own outer end. FN and FP now carry 6.6 and 6.3 fF (12.6 and 12.1 before), A and B
+  19.2 and 18.9 fF (21.8 and 22.1), and the threshold lies between -0.5 and 0 mV with the
+  same deck (commit e005980).
+- **Stage outputs over the pairs.** The negative output now runs 1.3 um above the positive one
+  over the pairs instead of 0.6 um, which cut the coupling of stage 3's outputs from 4.0 to 2.8 fF
+  and of stage 4's from 3.4 to 2.2 fF, though it moves the negative output 0.5 um nearer the
+  positive input track. At typ the centre up step is then decided (0.50 ns).
+- **Where the slice stands.** `make slice-pex JOBS="-j 2"` on the layout of commit 8cbb571: zero DRC
+  errors, LVS match, no rule violation and the layout fault caught. fast_hot decides all four
+  steps, worst 0.313 ns (up 0.233 and 0.225 ns, down 0.287 and 0.313 ns). typ decides the up steps
+  in 0.503 ns (centre) and 0.400 ns (outer) and neither down step; slow_cold decides no step, so
+  the row still has no value. Edits of extracted netlists at typ show what is left: on the redrawn
+  latch of commit e005980, with every coupling between a stage's two outputs moved to ground,
+  three of the four steps are decided (down at the centre in 0.495 ns); on the layout of commit
+  21be28e, with the latch's couplings moved to ground as well, all four were decided, worst
+  0.421 ns. The preamplifier's outputs still carry
+  10 to 20 fF, mostly along their 70 um runs between stages, which the straight 70 um loads set.
 - **Trim search on the extracted slice.** In the offset bench at typ (two seeds, `signoff sim
   signoff/sumflash.toml offset --corner typ --samples 2`) the centre slice's search ended at
   code 0 in both seeds, leaving 1.66 and 2.04 mV, while the outermost slice trimmed to -0.32
