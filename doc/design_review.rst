@@ -140,3 +140,27 @@ project. Where that test is not built yet, it is listed in signoff/pending.
        dead at typ and slow_cold, so it tells a working start-up from a missing one there. At
        fast_hot leakage starts the core without the injector, so that corner shows nothing
        about it.
+   * - R13
+     - serious
+     - CI cost. The signoff run took 6176 s on 8 cores and about 48,000 s of CPU, and a typ
+       fast converter run 1305 s, mostly its 1 us calibration; a 2-core CI machine holds
+       14,400 s in its 120 minutes.
+     - The offset and thresholds benches find their trims by a search on the slices' own
+       decisions at the sample clock (sign, then B4 to B0), in the deck. The co-simulated
+       offset search calibrates the transistors at typ in CI and at every corner in make
+       corners. The co-simulated runs take a 1 Gohm shunt, which cut the typ fast run from
+       1,796 to 1,169 s of CPU (design notes, Simulation).
+     - .ci/run prints its wall time, the CPU of every signoff run and their sum (see the
+       README, CI time).
+   * - R16
+     - serious
+     - `make typ MODE=fast` exits with an error and prints no codes, because `signoff sim`
+       judges power_lp on the fast run.
+     - The recipe prints the codes first and then requires only its own mode's rows.
+     - `make typ MODE=lp` run on commit e0e369e printed its codes and ended with its two rows
+       met (function_typ_lp, power_lp).
+   * - R18
+     - minor
+     - The power rows count VDDA and the reference, not the logic.
+     - The logic's power at 100 MHz from the OpenROAD flow, beside the power rows.
+     - Not built: the flow is listed in signoff/pending.
