@@ -1,4 +1,4 @@
-* trim: input-referred trim step and range of the centre and outermost slices
+* trim: input-referred trim step between every two adjacent codes, and trim range, of the centre and outermost slices
 .include ../spice/slice.spice
 .include ../spice/preamp.spice
 .include ../spice/dda.spice
@@ -9,64 +9,87 @@
 .include two_slices.inc
 
 * Each slice sits at its threshold in track, so the DDA output is referred to the input by the
-* DDA's own slope there, and a code's shift is that output change over the slope.
+* DDA's own slope there, and a code's shift is that output change over the slope. The signed code
+* runs from -31 (SIGN low, every bit set) to 31, so the shift rises with the code and a negative
+* step between adjacent codes is a non-monotonic one.
+*
+* Every code is a DC operating point, swept so that each starts from the solution of the code
+* before. With SIGN high a code is reached from the one above it in one to a few Newton steps.
+* With SIGN low a bit that switches on has its drain at VDDA while the summing node sits near the
+* load, and Newton often fails there and ngspice falls back to gmin stepping for that code; the
+* negative side is therefore swept from -31 up, where half the steps only switch bits off.
+.option noopiter
 .control
-op
-let level = v(vdda)
-set level = "$&level"
-let zero_c = v(xc3.o1p) - v(xc3.o1n)
-let zero_o = v(xc6.o1p) - v(xc6.o1n)
-set zero_c = "$&zero_c"
-set zero_o = "$&zero_o"
-alter vdc dc = 0.001
-alter vdo dc = 0.076
-op
-let slope_c = (v(xc3.o1p) - v(xc3.o1n) - $zero_c)/0.001
-let slope_o = (v(xc6.o1p) - v(xc6.o1n) - $zero_o)/0.001
+
+* SLOPE AT THE THRESHOLD
+* the first and last points hold both inputs at threshold and 1 mV above it
+dc vdc 0 0.001 0.001 vdo 0.075 0.076 0.001
+let out_c = v(xc3.o1p) - v(xc3.o1n)
+let out_o = v(xc6.o1p) - v(xc6.o1n)
+let slope_c = (out_c[3] - out_c[0])/0.001
+let slope_o = (out_o[3] - out_o[0])/0.001
 set slope_c = "$&slope_c"
 set slope_o = "$&slope_o"
-alter vdc dc = 0
-alter vdo dc = 0.075
 
-* each bit alone, then full scale of either sign
-set steps = ""
-foreach bit 0 1 2 3 4
-  alter vb$bit dc = $level
-  op
-  let shift_c = ($zero_c - v(xc3.o1p) + v(xc3.o1n))/$slope_c/2^$bit*1000
-  let shift_o = ($zero_o - v(xc6.o1p) + v(xc6.o1n))/$slope_o/2^$bit*1000
-  set steps = ( $steps "$&shift_c" "$&shift_o" )
-  alter vb$bit dc = 0
+* SIGN HIGH, 31 DOWN TO 0
+dc vcode 31 0 -1
+let out_c = v(xc3.o1p) - v(xc3.o1n)
+let out_o = v(xc6.o1p) - v(xc6.o1n)
+let zero_c = out_c[31]
+let zero_o = out_o[31]
+set zero_c = "$&zero_c"
+set zero_o = "$&zero_o"
+let shift_c = (zero_c - out_c)/$slope_c*1000
+let shift_o = (zero_o - out_o)/$slope_o*1000
+let step_c = shift_c[0,30] - shift_c[1,31]
+let step_o = shift_o[0,30] - shift_o[1,31]
+let step_high = vecmax(step_c)
+let step_low = vecmin(step_c)
+if vecmax(step_o) > step_high
+  let step_high = vecmax(step_o)
 end
-foreach bit 0 1 2 3 4
-  alter vb$bit dc = $level
+if vecmin(step_o) < step_low
+  let step_low = vecmin(step_o)
 end
-op
-let range_c = ($zero_c - v(xc3.o1p) + v(xc3.o1n))/$slope_c*1000
-let range_o = ($zero_o - v(xc6.o1p) + v(xc6.o1n))/$slope_o*1000
-set ranges = ( "$&range_c" "$&range_o" )
-alter vsign dc = 0
-op
-let negative_c = (v(xc3.o1p) - v(xc3.o1n) - $zero_c)/$slope_c*1000
-let negative_o = (v(xc6.o1p) - v(xc6.o1n) - $zero_o)/$slope_o*1000
-set ranges = ( $ranges "$&negative_c" "$&negative_o" )
+let range_low = shift_c[0]
+if shift_o[0] < range_low
+  let range_low = shift_o[0]
+end
+set step_high = "$&step_high"
+set step_low = "$&step_low"
+set range_low = "$&range_low"
 
-let trim_step_mv = 0
-let trim_step_low_mv = 1e3
-foreach value $steps
-  if $value > trim_step_mv
-    let trim_step_mv = $value
-  end
-  if $value < trim_step_low_mv
-    let trim_step_low_mv = $value
-  end
+* SIGN LOW, -31 UP TO 0
+dc vcode -31 0 1
+let out_c = v(xc3.o1p) - v(xc3.o1n)
+let out_o = v(xc6.o1p) - v(xc6.o1n)
+let shift_c = ($zero_c - out_c)/$slope_c*1000
+let shift_o = ($zero_o - out_o)/$slope_o*1000
+let step_c = shift_c[1,31] - shift_c[0,30]
+let step_o = shift_o[1,31] - shift_o[0,30]
+
+let trim_step_mv = $step_high
+let trim_step_min_mv = $step_low
+let trim_range_mv = $range_low
+if vecmax(step_c) > trim_step_mv
+  let trim_step_mv = vecmax(step_c)
 end
-let trim_range_mv = 1e3
-foreach value $ranges
-  if $value < trim_range_mv
-    let trim_range_mv = $value
-  end
+if vecmax(step_o) > trim_step_mv
+  let trim_step_mv = vecmax(step_o)
 end
-print trim_step_mv trim_step_low_mv trim_range_mv
+if vecmin(step_c) < trim_step_min_mv
+  let trim_step_min_mv = vecmin(step_c)
+end
+if vecmin(step_o) < trim_step_min_mv
+  let trim_step_min_mv = vecmin(step_o)
+end
+if -shift_c[0] < trim_range_mv
+  let trim_range_mv = -shift_c[0]
+end
+if -shift_o[0] < trim_range_mv
+  let trim_range_mv = -shift_o[0]
+end
+print trim_step_mv trim_step_min_mv trim_range_mv
+quit
 .endc
 .end
