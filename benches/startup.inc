@@ -51,7 +51,7 @@ XRPSN PSNA PSN 0 rppd w=1u l=14.5u
 
 * TRIM UNIT PROBE
 VPT VDDA PTD 0
-XPT PTD VBT 0 0 sg13_lv_nmos w=14u l=2u ng=28
+XPT PTD VBT 0 0 sg13_lv_nmos w=14u l=8u ng=28
 
 * Every block of a slice that loads VBN or VBT, wired as in the slice.
 .subckt slice_front INP INN REFP REFN MODE VBN VBT VDDA VSS

@@ -63,11 +63,11 @@ XC7 SHIFTN VSS cparasitic c=5f
 * TRIM UNIT
 * one sixteenth of XM13 for the doubled replica input, long to limit the error from its larger Vds
 XM15 VBT SHIFTN VDDA VDDA sg13_lv_pmos w=16u l=4u ng=2
-* VBT sits at 0.15 to 0.34 V in weak inversion, so a unit with its drain near 0.9 V carries
-* about 1.34 times its share of I_VBT through DIBL. The trim DAC must allow for it.
-* 27 fingers of the 0.5u/2u trim DAC unit: a unit carries 1/27 of I_VBT, which makes up the
-* replica's compression; over 20 mismatch seeds the range is at least 22.88 mV (slow_cold, fast)
-* and the step at most 1.23 mV (fast_hot, LP), about 4 % inside either limit
-XM16 VBT VBT VSS VSS sg13_lv_nmos w=13.5u l=2u ng=27
+* VBT sits at 0.24 to 0.37 V in weak inversion, and a unit with its drain near 0.9 V carries 1.02
+* (slow_cold) to 1.10 (fast_hot) times its share of I_VBT through DIBL
+* 27 fingers of the 0.5u/8u trim DAC unit, so a unit carries about 1/27 of I_VBT, which makes up the
+* replica's compression; over 20 mismatch seeds the range is at least 23.40 mV (slow_cold, fast) and
+* the step between adjacent codes at most 1.22 mV (fast_hot, LP)
+XM16 VBT VBT VSS VSS sg13_lv_nmos w=13.5u l=8u ng=27
 XC8 VBT VSS cparasitic c=5f
 .ends bias

@@ -1,21 +1,24 @@
 .subckt trimdac OUTP OUTN SIGN B4 B3 B2 B1 B0 VBT MODE VDDA VSS
 
 * UNIT SOURCES
-* a 0.5u/2.2u unit on VBT carries about 1/27 of the current of the 13.5u/2u bias diode, whose drain sits
-* lower: one unit against one DDA cell in LP, or four against four in fast mode, is a step near 1 mV
-* at the centre and 1.3 mV at most on an outer slice; widths scale binary, so mismatch scales with area
+* a 0.5u/8u unit on VBT carries about 1/27 of the current of the 13.5u/8u bias diode: one unit against
+* one DDA cell in LP, or four against four in fast mode, is a step near 1 mV at the centre and 1.3 mV
+* at most on an outer slice; widths scale binary, so mismatch scales with area
+* The units are long for matching. In weak inversion a unit's current error is its Vth error over
+* n*UT, and at 2.2 um the LP step between adjacent codes reached 1.69 mV and fell to -0.54 mV at
+* the major carries (slow_cold, 20 seeds).
 * The fast-mode three quarters stay on VBT in LP and dump to VDDA, so that a mode change moves no
 * gate charge on VBT.
-XS4L D4 VBT VSS VSS sg13_lv_nmos w=8u l=2.2u ng=16
-XS4F F4 VBT VSS VSS sg13_lv_nmos w=24u l=2.2u ng=48
-XS3L D3 VBT VSS VSS sg13_lv_nmos w=4u l=2.2u ng=8
-XS3F F3 VBT VSS VSS sg13_lv_nmos w=12u l=2.2u ng=24
-XS2L D2 VBT VSS VSS sg13_lv_nmos w=2u l=2.2u ng=4
-XS2F F2 VBT VSS VSS sg13_lv_nmos w=6u l=2.2u ng=12
-XS1L D1 VBT VSS VSS sg13_lv_nmos w=1u l=2.2u ng=2
-XS1F F1 VBT VSS VSS sg13_lv_nmos w=3u l=2.2u ng=6
-XS0L D0 VBT VSS VSS sg13_lv_nmos w=0.5u l=2.2u ng=1
-XS0F F0 VBT VSS VSS sg13_lv_nmos w=1.5u l=2.2u ng=3
+XS4L D4 VBT VSS VSS sg13_lv_nmos w=8u l=8u ng=16
+XS4F F4 VBT VSS VSS sg13_lv_nmos w=24u l=8u ng=48
+XS3L D3 VBT VSS VSS sg13_lv_nmos w=4u l=8u ng=8
+XS3F F3 VBT VSS VSS sg13_lv_nmos w=12u l=8u ng=24
+XS2L D2 VBT VSS VSS sg13_lv_nmos w=2u l=8u ng=4
+XS2F F2 VBT VSS VSS sg13_lv_nmos w=6u l=8u ng=12
+XS1L D1 VBT VSS VSS sg13_lv_nmos w=1u l=8u ng=2
+XS1F F1 VBT VSS VSS sg13_lv_nmos w=3u l=8u ng=6
+XS0L D0 VBT VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1
+XS0F F0 VBT VSS VSS sg13_lv_nmos w=1.5u l=8u ng=3
 
 * MODE STEERING
 XF4 D4 MODE F4 VSS sg13_lv_nmos w=1u l=0.13u ng=1
