@@ -79,7 +79,7 @@ step.
 
 | Pin | Function |
 |---|---|
-| VIP, VIN | input, common mode 0.85 V +- 50 mV |
+| VIP, VIN | input, common mode within 20 mV of the references' (0.85 V) |
 | VREFP, VREFN | 0.90 V and 0.80 V, driven from less than 10 ohm |
 | CLK | sample clock, high is the latch phase |
 | CLK_CAL | 100 MHz clock of the offset search |
@@ -92,6 +92,14 @@ step.
 RST_N must stay low until 2 us after VDDA has reached 90 % and the reference pins have settled,
 because the offset search starts 16 CLK_CAL cycles after reset and the bias may take up to
 2 us to start. A calibration takes about 1 us, and READY is low while it runs.
+
+The offset after trim holds 2 mV while the input common mode lies within 20 mV of the common mode
+of VREFP and VREFN. The calibration ties each slice's inputs to its own references, so it trims
+at the reference common mode. Away from it the two DDA pairs of a slice sit off balance in
+opposite directions, and their mismatch moves the threshold: at 50 mV from it the trimmed
+threshold was up to 5.83 mV off (slow_cold, LP, 20 seeds). The devices keep their headroom over
+0.80 to 0.90 V, so a common mode 20 to 50 mV from the references' still converts, with larger
+threshold errors. The own row threshold_cm holds the trimmed threshold at 0.83 and 0.87 V.
 
 ## Tools
 
