@@ -5,7 +5,7 @@
 .include ../spice/gain.spice
 .include ../spice/bias.spice
 
-.param mode=1 cm_low=0.83 cm_high=0.87
+.param mode=1 cm_low=0.84 cm_high=0.86
 * small preamplifier outputs decide the search, so Newton converges to 1e-4
 .option reltol=1e-4 noopiter
 .include reference.inc

@@ -103,12 +103,71 @@ Trim DAC
      (fast_hot, LP), and every other corner and mode inside both limits (`signoff sim ... trim`
      on commit 04af422). This is the design; the trim rows now run 20 seeds at every corner.
 
+- **Steps between adjacent codes with mismatch.** The first trim_step row averaged each bit over
+  its units, which hides the major carries. The trim bench now steps through all 63 codes by DC
+  operating points and prints the largest and the smallest step between adjacent codes. On the
+  2.2 um units (commit 4b07968, `signoff sim ... trim --corner slow_cold --samples 20 --at
+  mode=0`) the LP step reached 1.68 mV and fell to -0.54 mV, so the code was non-monotonic, with
+  7 and 6 of the 20 seeds outside. The unit sources sit in weak inversion, where a unit's current
+  error is its Vth error over n UT, and a major carry sets one source against the sum of all the
+  others. The units and the bias diode are now 8 um long with the same widths and fingers, which
+  divides the Vth sigma by 1.9. The same command at every corner and mode on commit a45c1f5:
+
+  ========== ====== ============ ============= ===========
+  Corner     Mode   Largest step Smallest step Least range
+  ========== ====== ============ ============= ===========
+  typ        LP     1.16 mV      0.46 mV       26.8 mV
+  typ        fast   0.99 mV      0.55 mV       26.3 mV
+  slow_cold  LP     1.12 mV      0.30 mV       23.8 mV
+  slow_cold  fast   0.91 mV      0.41 mV       23.4 mV
+  fast_hot   LP     1.22 mV      0.71 mV       28.4 mV
+  fast_hot   fast   1.07 mV      0.73 mV       28.5 mV
+  ========== ====== ============ ============= ===========
+
+  The longer units also carry less DIBL. A scratch operating point of the bias and one trim DAC,
+  all LP bits on and the summing node 0.3 V below VDDA, gave each unit 1.02 (slow_cold), 1.07
+  (typ) and 1.10 (fast_hot) times its 1/27 share of I_VBT, against about 1.34 at 2 um, with VBT
+  at 0.37 to 0.24 V. The gate area of the unit sources grows from 136 to 496 um2 a slice, and
+  VBT carries 3.6 times the gate capacitance (start-up rows below).
 - **VBT disturbed by a mode change.** Switching the fast-mode three quarters of each trim bit by
   their gates moved about 12 pF of gate charge on VBT, and the trim current took 320 to 430 ns
   to settle after a change from LP to fast, longer than the 160 ns wait of the offset search.
   Those sources now stay on VBT in LP and dump their current to VDDA.
 - The complements of SIGN, MODE and the bits are no longer made by local inverters: every
   dump switch is a PMOS on the true control, which took 14 devices out of each slice.
+
+Common mode
+-----------
+
+- **Trimmed threshold moving with the input common mode.** The calibration trims each slice with
+  its inputs on its own references. With the input common mode away from the references', pair
+  A (INP against REFP) and pair B (REFN against INN) sit off balance in opposite directions, and
+  the mismatch of their tails and the fall of their gm off balance move the threshold. The
+  common_mode bench finds the trim by the search's rule on DC operating points at the reference
+  common mode, then sweeps the input at both edges of a common-mode range. Runs with
+  `signoff sim ... common_mode --samples 20` and the edges set by `--at cm_low=... --at
+  cm_high=...` (commit a45c1f5 circuits), largest threshold error over 20 seeds:
+
+  ============ =========== ========= =========
+  Common mode  Corner      Mode      Error
+  ============ =========== ========= =========
+  0.85 +- 50   slow_cold   LP        5.83 mV
+  0.85 +- 25   slow_cold   LP        2.10 mV
+  0.85 +- 20   slow_cold   LP        1.80 mV
+  0.85 +- 20   slow_cold   fast      2.09 mV
+  0.85 +- 20   typ         LP        2.16 mV
+  0.85 +- 15   slow_cold   LP        1.54 mV
+  0.85 +- 10   slow_cold   LP        1.42 mV
+  ============ =========== ========= =========
+
+  Attempt: DDA tails of 16u/4u in place of 4u/1u, with the bias's copy, on an uncommitted copy.
+  At 50 mV the error fell to 3.05 mV at slow_cold in LP, with 9 of 20 seeds over 2 mV, so the
+  tails are part of the cause but not all of it; the change was not kept. The README now
+  states that 2 mV after trim holds with the input common mode within 10 mV of the references',
+  and the bench's edges are 0.84 and 0.86 V. There the largest error over 20 seeds was 1.65 mV
+  at typ in LP, 1.27 mV at typ in fast mode, 1.42 and 1.54 mV at slow_cold and 1.36 and 1.15 mV
+  at fast_hot (LP and fast mode, `signoff sim ... common_mode --samples 20` at each corner and
+  mode, circuits of commit a45c1f5 with the bench edges at 0.84 and 0.86 V).
 
 Latch and SR latch
 ------------------

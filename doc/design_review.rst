@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design started, and every finding R1 to R12 was fixed in the
-plan. A second reading of the plan, with no simulation, added the cases D1 to D4. The table
+plan. A second reading of the plan, with no simulation, added the cases D1 to D4, and a review
+of the first landed converter, measured on it, added the cases from R13 on. The table
 keeps each failing case, its severity, the fix, and the test or run that covers it in this
 project. Where that test is not built yet, it is listed in signoff/pending.
 
@@ -152,6 +153,27 @@ project. Where that test is not built yet, it is listed in signoff/pending.
        1,796 to 1,169 s of CPU (design notes, Simulation).
      - .ci/run prints its wall time, the CPU of every signoff run and their sum (see the
        README, CI time).
+   * - R14
+     - serious
+     - The trim_step row averaged each bit over its units. Between adjacent codes, with
+       mismatch, the LP step reached 1.68 mV and fell to -0.54 mV at slow_cold (20 seeds), a
+       non-monotonic code at the major carries of the weak-inversion unit sources.
+     - The trim bench steps through all 63 codes by DC operating points. The unit sources and
+       the bias diode are 8 um long in place of 2.2 and 2 um, which divides their Vth sigma by
+       1.9. Largest step 1.22 mV (fast_hot, LP), smallest 0.30 mV (slow_cold, LP), least range
+       23.4 mV (slow_cold, fast), 20 seeds at every corner and mode.
+     - Own rows trim_step, trim_step_min and trim_range, 20 seeds at every corner in both modes;
+       the planted fault trim_bit3_size.
+   * - R15
+     - serious
+     - With the input common mode 50 mV from the references', the two DDA pairs of a slice sit
+       off balance in opposite directions and their mismatch moves the trimmed threshold, by up
+       to 5.83 mV at slow_cold in LP (20 seeds).
+     - No circuit fix. DDA tails of 16 times the area (16u/4u) still left 3.05 mV. The README
+       states the range in which 2 mV after trim holds, an input common mode within 10 mV of the
+       references'. There the largest error is 1.65 mV (typ, LP, 20 seeds).
+     - Own row threshold_cm, 20 seeds at every corner in both modes, with the input common mode
+       at 0.84 and 0.86 V.
    * - R16
      - serious
      - `make typ MODE=fast` exits with an error and prints no codes, because `signoff sim`

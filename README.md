@@ -46,8 +46,10 @@ build/signoff/sumflash/spec/table.md. Rows with mismatch give the range over the
 | Power, LP, 100 MS/s | 1.8 mW | 1.51 mW | | signoff run, convert |
 | Bias start-up, 1 us ramp | 2 us | 0.16 us | 0.35 us, slow_cold | signoff run, startup |
 | Bias start-up from the dead state (own row) | 2 us | 0.48 us | 0.56 us, slow_cold | signoff run, startup_release |
-| Trim step, both modes, 20 seeds a corner (own row) | 1.3 mV | 1.10 mV fast, 1.21 mV LP | 1.23 mV, fast_hot LP | signoff run, trim (typ); `signoff sim ... trim` at slow_cold and fast_hot on commit 04af422 |
-| Trim range, either sign, same seeds (own row) | at least 22 mV | 26.9 mV fast, 28.1 mV LP | 22.9 mV, slow_cold fast | signoff run, trim (typ); `signoff sim ... trim` at slow_cold and fast_hot on commit 04af422 |
+| Trim step between adjacent codes, all 63 codes, both modes, 20 seeds a corner (own row) | 1.3 mV | 0.99 mV fast, 1.16 mV LP | 1.22 mV, fast_hot LP | `signoff sim ... trim --samples 20` at each corner and mode, commit a45c1f5 |
+| Smallest step between adjacent codes, same seeds (own row) | at least 0 | 0.55 mV fast, 0.46 mV LP | 0.30 mV, slow_cold LP | the same runs |
+| Trim range, either sign, same seeds (own row) | at least 22 mV | 26.3 mV fast, 26.8 mV LP | 23.4 mV, slow_cold fast | the same runs |
+| Threshold after trim, input common mode 0.84 and 0.86 V, both modes, 20 seeds a corner (own row) | 2 mV | 1.27 mV fast, 1.65 mV LP | 1.65 mV, typ LP | `signoff sim ... common_mode --samples 20` at each corner and mode, circuits of commit a45c1f5 |
 | Tail and pair headroom (own row) | at least 50 mV | 172 mV | 92 mV, slow_cold (trim replica) | signoff run, headroom |
 | Preamplifier gain, both modes (own row) | 20 to 60 | 36.8 fast, 28.6 LP | 21.5, slow_cold LP | signoff run, noise |
 | Preamplifier DC offset sigma, fast, 60 seeds | | 3.90 mV centre, 3.99 mV outermost | 3.97 mV centre (fast_hot), 4.05 mV outermost (slow_cold) | `signoff sim ... dc_offset --samples 60`, on commit bb97a1e, whose preamplifier is the present one |
@@ -79,7 +81,7 @@ step.
 
 | Pin | Function |
 |---|---|
-| VIP, VIN | input, common mode within 20 mV of the references' (0.85 V) |
+| VIP, VIN | input, common mode within 10 mV of the references' (0.85 V) |
 | VREFP, VREFN | 0.90 V and 0.80 V, driven from less than 10 ohm |
 | CLK | sample clock, high is the latch phase |
 | CLK_CAL | 100 MHz clock of the offset search |
@@ -93,13 +95,14 @@ RST_N must stay low until 2 us after VDDA has reached 90 % and the reference pin
 because the offset search starts 16 CLK_CAL cycles after reset and the bias may take up to
 2 us to start. A calibration takes about 1 us, and READY is low while it runs.
 
-The offset after trim holds 2 mV while the input common mode lies within 20 mV of the common mode
+The offset after trim holds 2 mV while the input common mode lies within 10 mV of the common mode
 of VREFP and VREFN. The calibration ties each slice's inputs to its own references, so it trims
 at the reference common mode. Away from it the two DDA pairs of a slice sit off balance in
-opposite directions, and their mismatch moves the threshold: at 50 mV from it the trimmed
-threshold was up to 5.83 mV off (slow_cold, LP, 20 seeds). The devices keep their headroom over
-0.80 to 0.90 V, so a common mode 20 to 50 mV from the references' still converts, with larger
-threshold errors. The own row threshold_cm holds the trimmed threshold at 0.83 and 0.87 V.
+opposite directions, and their mismatch moves the threshold. With the input common mode 20 mV
+from the references' the trimmed threshold was up to 2.09 mV off at slow_cold in fast mode and
+2.16 mV at typ in LP, and at 50 mV up to 5.83 mV at slow_cold in LP (20 seeds each). The
+devices keep their headroom from 0.80 to 0.90 V, so such a common mode still converts, with these
+larger threshold errors. The own row threshold_cm holds the trimmed threshold at 0.84 and 0.86 V.
 
 ## Tools
 
