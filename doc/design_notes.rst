@@ -127,8 +127,21 @@ Trim DAC
   The longer units also carry less DIBL. A scratch operating point of the bias and one trim DAC,
   all LP bits on and the summing node 0.3 V below VDDA, gave each unit 1.02 (slow_cold), 1.07
   (typ) and 1.10 (fast_hot) times its 1/27 share of I_VBT, against about 1.34 at 2 um, with VBT
-  at 0.37 to 0.24 V. The gate area of the unit sources grows from 136 to 496 um2 a slice, and
-  VBT carries 3.6 times the gate capacitance (start-up rows below).
+  at 0.37 to 0.24 V. The gate area of the unit sources grows from 136 to 496 um2 a slice.
+- **Trim current slow to start.** With the 8 um units VBT carries 3470 um2 of gate over the
+  seven slices, and the 3 uA of the bias's VBT source took long to charge it. At slow_cold the
+  startup row read 1.85 us against 0.35 us before, and startup_release 2.41 us, over its 2 us
+  (`signoff sim ... startup startup_release --corner slow_cold` on commit e369809). The VBT source
+  XM15 is now half of the replica's difference mirror in place of a sixteenth, and the bias diode
+  has eight times the fingers (216 of 0.5u/8u), so the unit current is unchanged and I_VBT is
+  eight times larger. A first try at four times gave 0.60 and 0.77 us; at eight times the rows
+  read 0.33 and 0.48 us (the same command on an uncommitted copy). A scratch operating point
+  at typ gave I_VBT 30.7 uA against 3.84 uA and the same unit current, so the VBT branch adds
+  about 32 uW in both modes (the convert runs that measure power were not rerun). The trim rows
+  at their three limiting cases, rerun with 20 seeds on the eight-times source: largest step
+  1.23 mV (fast_hot, LP), smallest 0.31 mV (slow_cold, LP), least range 23.66 mV (slow_cold,
+  fast); the headroom row read 91.8 mV at slow_cold. Typ and the other three cases of the
+  table above were not rerun.
 - **VBT disturbed by a mode change.** Switching the fast-mode three quarters of each trim bit by
   their gates moved about 12 pF of gate charge on VBT, and the trim current took 320 to 430 ns
   to settle after a change from LP to fast, longer than the 160 ns wait of the offset search.

@@ -160,8 +160,9 @@ project. Where that test is not built yet, it is listed in signoff/pending.
        non-monotonic code at the major carries of the weak-inversion unit sources.
      - The trim bench steps through all 63 codes by DC operating points. The unit sources and
        the bias diode are 8 um long in place of 2.2 and 2 um, which divides their Vth sigma by
-       1.9. Largest step 1.22 mV (fast_hot, LP), smallest 0.30 mV (slow_cold, LP), least range
-       23.4 mV (slow_cold, fast), 20 seeds at every corner and mode.
+       1.9, and the bias's VBT source is eight times larger to charge their gates. Largest step
+       1.23 mV (fast_hot, LP), smallest 0.31 mV (slow_cold, LP), least range 23.7 mV
+       (slow_cold, fast), 20 seeds.
      - Own rows trim_step, trim_step_min and trim_range, 20 seeds at every corner in both modes;
        the planted fault trim_bit3_size.
    * - R15

@@ -61,13 +61,15 @@ XC6 SHIFTP VSS cparasitic c=5f
 XC7 SHIFTN VSS cparasitic c=5f
 
 * TRIM UNIT
-* one sixteenth of XM13 for the doubled replica input, long to limit the error from its larger Vds
-XM15 VBT SHIFTN VDDA VDDA sg13_lv_pmos w=16u l=4u ng=2
+* half of XM13 for the doubled replica input, long to limit the error from its larger Vds
+* VBT carries the gates of 868 trim units of 0.5u/8u (3470 um2); at one sixteenth of XM13 (3 uA)
+* the trim current took 1.85 us to settle at slow_cold, and 2.41 us from the dead state
+XM15 VBT SHIFTN VDDA VDDA sg13_lv_pmos w=128u l=4u ng=16
 * VBT sits at 0.24 to 0.37 V in weak inversion, and a unit with its drain near 0.9 V carries 1.02
 * (slow_cold) to 1.10 (fast_hot) times its share of I_VBT through DIBL
-* 27 fingers of the 0.5u/8u trim DAC unit, so a unit carries about 1/27 of I_VBT, which makes up the
-* replica's compression; over 20 mismatch seeds the range is at least 23.40 mV (slow_cold, fast) and
-* the step between adjacent codes at most 1.22 mV (fast_hot, LP)
-XM16 VBT VBT VSS VSS sg13_lv_nmos w=13.5u l=8u ng=27
+* 216 fingers of the 0.5u/8u trim DAC unit, so a unit carries about 1/216 of I_VBT, which makes up
+* the replica's compression; over 20 mismatch seeds the range is at least 23.66 mV (slow_cold, fast)
+* and the step between adjacent codes at most 1.23 mV (fast_hot, LP)
+XM16 VBT VBT VSS VSS sg13_lv_nmos w=108u l=8u ng=216
 XC8 VBT VSS cparasitic c=5f
 .ends bias

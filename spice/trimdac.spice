@@ -1,7 +1,7 @@
 .subckt trimdac OUTP OUTN SIGN B4 B3 B2 B1 B0 VBT MODE VDDA VSS
 
 * UNIT SOURCES
-* a 0.5u/8u unit on VBT carries about 1/27 of the current of the 13.5u/8u bias diode: one unit against
+* a 0.5u/8u unit on VBT carries about 1/216 of the current of the 108u/8u bias diode: one unit against
 * one DDA cell in LP, or four against four in fast mode, is a step near 1 mV at the centre and 1.3 mV
 * at most on an outer slice; widths scale binary, so mismatch scales with area
 * The units are long for matching. In weak inversion a unit's current error is its Vth error over
