@@ -106,12 +106,12 @@ Trim DAC
 - **Steps between adjacent codes with mismatch.** The first trim_step row averaged each bit over
   its units, which hides the major carries. The trim bench now steps through all 63 codes by DC
   operating points and prints the largest and the smallest step between adjacent codes. On the
-  2.2 um units (commit 4b07968, `signoff sim ... trim --corner slow_cold --samples 20 --at
+  2.2 um units (commit ef969ad, `signoff sim ... trim --corner slow_cold --samples 20 --at
   mode=0`) the LP step reached 1.68 mV and fell to -0.54 mV, so the code was non-monotonic, with
   7 and 6 of the 20 seeds outside. The unit sources sit in weak inversion, where a unit's current
   error is its Vth error over n UT, and a major carry sets one source against the sum of all the
   others. The units and the bias diode are now 8 um long with the same widths and fingers, which
-  divides the Vth sigma by 1.9. The same command at every corner and mode on commit a45c1f5:
+  divides the Vth sigma by 1.9. The same command at every corner and mode on commit 9ca4880:
 
   ========== ====== ============ ============= ===========
   Corner     Mode   Largest step Smallest step Least range
@@ -127,11 +127,14 @@ Trim DAC
   The longer units also carry less DIBL. A scratch operating point of the bias and one trim DAC,
   all LP bits on and the summing node 0.3 V below VDDA, gave each unit 1.02 (slow_cold), 1.07
   (typ) and 1.10 (fast_hot) times its 1/27 share of I_VBT, against about 1.34 at 2 um, with VBT
-  at 0.37 to 0.24 V. The gate area of the unit sources grows from 136 to 496 um2 a slice.
+  at 0.37 to 0.24 V. The gate area of the unit sources grows from 136 to 496 um2 a slice, and
+  the drawn slice from 436 to 558 um in length at the same 29.9 um height, with DRC and LVS
+  passing (`signoff run signoff/slice.toml --only lvs,drc` on the commit that drew it). The
+  extracted slice's delay bench was not rerun on the longer array.
 - **Trim current slow to start.** With the 8 um units VBT carries 3470 um2 of gate over the
   seven slices, and the 3 uA of the bias's VBT source took long to charge it. At slow_cold the
   startup row read 1.85 us against 0.35 us before, and startup_release 2.41 us, over its 2 us
-  (`signoff sim ... startup startup_release --corner slow_cold` on commit e369809). The VBT source
+  (`signoff sim ... startup startup_release --corner slow_cold` on commit a567639). The VBT source
   XM15 is now half of the replica's difference mirror in place of a sixteenth, and the bias diode
   has eight times the fingers (216 of 0.5u/8u), so the unit current is unchanged and I_VBT is
   eight times larger. A first try at four times gave 0.60 and 0.77 us; at eight times the rows
@@ -159,7 +162,7 @@ Common mode
   common_mode bench finds the trim by the search's rule on DC operating points at the reference
   common mode, then sweeps the input at both edges of a common-mode range. Runs with
   `signoff sim ... common_mode --samples 20` and the edges set by `--at cm_low=... --at
-  cm_high=...` (commit a45c1f5 circuits), largest threshold error over 20 seeds:
+  cm_high=...` (commit 9ca4880 circuits), largest threshold error over 20 seeds:
 
   ============ =========== ========= =========
   Common mode  Corner      Mode      Error
@@ -180,7 +183,7 @@ Common mode
   and the bench's edges are 0.84 and 0.86 V. There the largest error over 20 seeds was 1.65 mV
   at typ in LP, 1.27 mV at typ in fast mode, 1.42 and 1.54 mV at slow_cold and 1.36 and 1.15 mV
   at fast_hot (LP and fast mode, `signoff sim ... common_mode --samples 20` at each corner and
-  mode, circuits of commit a45c1f5 with the bench edges at 0.84 and 0.86 V).
+  mode, circuits of commit 9ca4880 with the bench edges at 0.84 and 0.86 V).
 
 Latch and SR latch
 ------------------
@@ -327,7 +330,7 @@ Simulation
 Drawn slice
 -----------
 
-layout/slice.py draws the slice from the kit's PCells in one row, 436 um by 30 um: trim DAC, cal
+layout/slice.py draws the slice from the kit's PCells in one row, 558 um by 30 um: trim DAC, cal
 switches, DDA, stages 2 to 4, latch and SR latch. The DDA's eight unit cells stand in the order
 A B B A A B B A, each stage's four cells mirror in turn, the trim units stand in columns of eight
 mirrored about the array's centre with a dummy column at each end, and a substrate tie and a

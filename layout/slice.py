@@ -7,7 +7,7 @@ OUT_GDS = "build/layout/slice.gds"
 # The LP and fast units of each bit, as in the trim DAC's schematic. A change of the unit sources
 # is made here: unit width and length, and the number of units of each source.
 TRIM_UNIT_W = 0.5
-TRIM_UNIT_L = 2.2
+TRIM_UNIT_L = 8
 TRIM_UNITS = {"D4": 16, "F4": 48, "D3": 8, "F3": 24, "D2": 4, "F2": 12, "D1": 2, "F1": 6, "D0": 1, "F0": 3}
 TRIM_ROWS = 8
 

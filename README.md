@@ -46,10 +46,10 @@ build/signoff/sumflash/spec/table.md. Rows with mismatch give the range over the
 | Power, LP, 100 MS/s | 1.8 mW | 1.51 mW | | signoff run, convert |
 | Bias start-up, 1 us ramp | 2 us | 0.16 us | 0.35 us, slow_cold | signoff run, startup |
 | Bias start-up from the dead state (own row) | 2 us | 0.48 us | 0.56 us, slow_cold | signoff run, startup_release |
-| Trim step between adjacent codes, all 63 codes, both modes, 20 seeds a corner (own row) | 1.3 mV | 0.99 mV fast, 1.16 mV LP | 1.23 mV, fast_hot LP | `signoff sim ... trim --samples 20` at each corner and mode on commit a45c1f5; the worst cases rerun after the VBT source change (design notes, Trim DAC) |
+| Trim step between adjacent codes, all 63 codes, both modes, 20 seeds a corner (own row) | 1.3 mV | 0.99 mV fast, 1.16 mV LP | 1.23 mV, fast_hot LP | `signoff sim ... trim --samples 20` at each corner and mode on commit 9ca4880; the worst cases rerun after the VBT source change (design notes, Trim DAC) |
 | Smallest step between adjacent codes, same seeds (own row) | at least 0 | 0.55 mV fast, 0.46 mV LP | 0.31 mV, slow_cold LP | the same runs |
 | Trim range, either sign, same seeds (own row) | at least 22 mV | 26.3 mV fast, 26.8 mV LP | 23.7 mV, slow_cold fast | the same runs |
-| Threshold after trim, input common mode 0.84 and 0.86 V, both modes, 20 seeds a corner (own row) | 2 mV | 1.27 mV fast, 1.65 mV LP | 1.65 mV, typ LP | `signoff sim ... common_mode --samples 20` at each corner and mode, circuits of commit a45c1f5 |
+| Threshold after trim, input common mode 0.84 and 0.86 V, both modes, 20 seeds a corner (own row) | 2 mV | 1.27 mV fast, 1.65 mV LP | 1.65 mV, typ LP | `signoff sim ... common_mode --samples 20` at each corner and mode, circuits of commit 9ca4880 |
 | Tail and pair headroom (own row) | at least 50 mV | 172 mV | 92 mV, slow_cold (trim replica) | signoff run, headroom |
 | Preamplifier gain, both modes (own row) | 20 to 60 | 36.8 fast, 28.6 LP | 21.5, slow_cold LP | signoff run, noise |
 | Preamplifier DC offset sigma, fast, 60 seeds | | 3.90 mV centre, 3.99 mV outermost | 3.97 mV centre (fast_hot), 4.05 mV outermost (slow_cold) | `signoff sim ... dc_offset --samples 60`, on commit bb97a1e, whose preamplifier is the present one |
