@@ -126,11 +126,15 @@ Trim DAC
 
   The longer units also carry less DIBL. A scratch operating point of the bias and one trim DAC,
   all LP bits on and the summing node 0.3 V below VDDA, gave each unit 1.02 (slow_cold), 1.07
-  (typ) and 1.10 (fast_hot) times its 1/27 share of I_VBT, against about 1.34 at 2 um, with VBT
+  (typ) and 1.10 (fast_hot) times the current of one bias diode finger, against about 1.34 at 2 um, with VBT
   at 0.37 to 0.24 V. The gate area of the unit sources grows from 136 to 496 um2 a slice, and
   the drawn slice from 436 to 558 um in length at the same 29.9 um height, with DRC and LVS
   passing (`signoff run signoff/slice.toml --only lvs,drc` on the commit that drew it). The
-  extracted slice's delay bench was not rerun on the longer array.
+  extracted slice's delay bench was not rerun on the longer array. On the schematic the delay
+  at typ is unchanged at 0.206, 0.220 and 0.230 ns (fast, LP, 500 MS/s, `signoff sim ... delay
+  --corner typ`), and the offset bench at typ over seeds 1 to 3 (`signoff sim ... offset --corner
+  typ --samples 3 --at mode=1 --at fclk=4e8`) gave the same raw offsets as the 2.2 um units and
+  a trimmed offset of at most 0.60 mV against 0.87 mV, both on commit 9ca4880 and its parent.
 - **Trim current slow to start.** With the 8 um units VBT carries 3470 um2 of gate over the
   seven slices, and the 3 uA of the bias's VBT source took long to charge it. At slow_cold the
   startup row read 1.85 us against 0.35 us before, and startup_release 2.41 us, over its 2 us
@@ -138,13 +142,23 @@ Trim DAC
   XM15 is now half of the replica's difference mirror in place of a sixteenth, and the bias diode
   has eight times the fingers (216 of 0.5u/8u), so the unit current is unchanged and I_VBT is
   eight times larger. A first try at four times gave 0.60 and 0.77 us; at eight times the rows
-  read 0.33 and 0.48 us (the same command on an uncommitted copy). A scratch operating point
+  read 0.33 and 0.48 us (the same command on a copy with this change). A scratch operating point
   at typ gave I_VBT 30.7 uA against 3.84 uA and the same unit current, so the VBT branch adds
-  about 32 uW in both modes (the convert runs that measure power were not rerun). The trim rows
-  at their three limiting cases, rerun with 20 seeds on the eight-times source: largest step
-  1.23 mV (fast_hot, LP), smallest 0.31 mV (slow_cold, LP), least range 23.66 mV (slow_cold,
-  fast); the headroom row read 91.8 mV at slow_cold. Typ and the other three cases of the
-  table above were not rerun.
+  about 32 uW in both modes (the convert runs that measure power were not rerun). The headroom
+  row read 91.8 mV at slow_cold. The trim rows rerun with 20 seeds on commit 111db4c (the same
+  `signoff sim ... trim` command at each corner and mode):
+
+  ========== ====== ============ ============= ===========
+  Corner     Mode   Largest step Smallest step Least range
+  ========== ====== ============ ============= ===========
+  typ        LP     1.17 mV      0.47 mV       27.0 mV
+  typ        fast   0.99 mV      0.55 mV       26.5 mV
+  slow_cold  LP     1.13 mV      0.31 mV       24.1 mV
+  slow_cold  fast   0.91 mV      0.41 mV       23.7 mV
+  fast_hot   LP     1.23 mV      0.71 mV       28.6 mV
+  fast_hot   fast   1.07 mV      0.73 mV       28.7 mV
+  ========== ====== ============ ============= ===========
+
 - **VBT disturbed by a mode change.** Switching the fast-mode three quarters of each trim bit by
   their gates moved about 12 pF of gate charge on VBT, and the trim current took 320 to 430 ns
   to settle after a change from LP to fast, longer than the 160 ns wait of the offset search.
@@ -279,8 +293,14 @@ Simulation
   a few hundred picoseconds takes several millivolts off the overdrive that the latch sees; the
   convert bench moves 1.4 mV/ns. Seed 2's seven trim codes equal those that the thresholds run of
   the same seed at typ found from a settled bias (signoff run of commit b0e74bc), so the
-  calibration is not at fault. That this lag accounts for the whole miss was not simulated; a
-  slower power-up ramp is not run yet, and the power-up bench is outside CI.
+  calibration is not at fault. The bench now samples the convert bench's 64-cycle ramp
+  (1.4 mV/ns in fast mode). Seed 2 then read all 65 codes right, with READY high, FAULT low and
+  a threshold error of 0.143 LSB (`signoff sim signoff/sumflash.toml powerup --corner typ
+  --samples 2 --at mode=1 --at fclk=4e8`, the recipe of `make powerup`, with the 8 um trim units
+  of commit 9ca4880, the VBT source before its eightfold increase and the co-simulated runs'
+  options before their 1 Gohm shunt). Its trim codes, -3, -8, -2, -2, -4, 9 and 2, differ from
+  those of the 2.2 um units by one step on T1, T4, T5 and T6, so the slow ramp is not the only
+  change between the two runs.
 - **Offset rows paid for a whole calibration.** Each offset sample ran the co-simulated offset
   search for 1 us at 100 MHz before its trimmed bisection, about 300 to 480 s of CPU a sample.
   The offset bench now finds the trim code itself: a DC sweep places the raw bisection, which

@@ -182,6 +182,14 @@ project. Where that test is not built yet, it is listed in signoff/pending.
      - The recipe prints the codes first and then requires only its own mode's rows.
      - `make typ MODE=lp` run on commit e0e369e printed its codes and ended with its two rows
        met (function_typ_lp, power_lp).
+   * - R17
+     - minor
+     - The power-up bench judged its four samples on a ramp of 29 mV/ns, while the slice
+       decides on its input 0.2 to 0.3 ns before the latch edge; seed 2 read code 4 where 5 was
+       due at +36.7 mV.
+     - The power-up bench samples the convert bench's 64-cycle ramp, 1.4 mV/ns in fast mode.
+     - `make powerup` (outside CI): seed 2 at typ read all 65 codes right with READY high and
+       FAULT low (design notes, Simulation).
    * - R18
      - minor
      - The power rows count VDDA and the reference, not the logic.

@@ -46,23 +46,21 @@ build/signoff/sumflash/spec/table.md. Rows with mismatch give the range over the
 | Power, LP, 100 MS/s | 1.8 mW | 1.51 mW | | signoff run, convert |
 | Bias start-up, 1 us ramp | 2 us | 0.16 us | 0.35 us, slow_cold | signoff run, startup |
 | Bias start-up from the dead state (own row) | 2 us | 0.48 us | 0.56 us, slow_cold | signoff run, startup_release |
-| Trim step between adjacent codes, all 63 codes, both modes, 20 seeds a corner (own row) | 1.3 mV | 0.99 mV fast, 1.16 mV LP | 1.23 mV, fast_hot LP | `signoff sim ... trim --samples 20` at each corner and mode on commit 9ca4880; the worst cases rerun after the VBT source change (design notes, Trim DAC) |
-| Smallest step between adjacent codes, same seeds (own row) | at least 0 | 0.55 mV fast, 0.46 mV LP | 0.31 mV, slow_cold LP | the same runs |
-| Trim range, either sign, same seeds (own row) | at least 22 mV | 26.3 mV fast, 26.8 mV LP | 23.7 mV, slow_cold fast | the same runs |
+| Trim step between adjacent codes, all 63 codes, both modes, 20 seeds a corner (own row) | 1.3 mV | 0.99 mV fast, 1.17 mV LP | 1.23 mV, fast_hot LP | `signoff sim ... trim --samples 20` at each corner and mode, commit 111db4c |
+| Smallest step between adjacent codes, same seeds (own row) | at least 0 | 0.55 mV fast, 0.47 mV LP | 0.31 mV, slow_cold LP | the same runs |
+| Trim range, either sign, same seeds (own row) | at least 22 mV | 26.5 mV fast, 27.0 mV LP | 23.7 mV, slow_cold fast | the same runs |
 | Threshold after trim, input common mode 0.84 and 0.86 V, both modes, 20 seeds a corner (own row) | 2 mV | 1.27 mV fast, 1.65 mV LP | 1.65 mV, typ LP | `signoff sim ... common_mode --samples 20` at each corner and mode, circuits of commit 9ca4880 |
 | Tail and pair headroom (own row) | at least 50 mV | 172 mV | 92 mV, slow_cold (trim replica) | signoff run, headroom |
 | Preamplifier gain, both modes (own row) | 20 to 60 | 36.8 fast, 28.6 LP | 21.5, slow_cold LP | signoff run, noise |
 | Preamplifier DC offset sigma, fast, 60 seeds | | 3.90 mV centre, 3.99 mV outermost | 3.97 mV centre (fast_hot), 4.05 mV outermost (slow_cold) | `signoff sim ... dc_offset --samples 60`, on commit bb97a1e, whose preamplifier is the present one |
-| Power-up with calibration, typ, 2 seeds | | READY high and FAULT low in both; seed 1 read its four codes right, seed 2 read one wrong (listed in signoff/pending) | | `make powerup` on commit 6e7ad34, the present circuits before the converter benches' simulator options |
+| Power-up with calibration, typ, seed 2 | | READY high and FAULT low, no code error on the 64-cycle ramp, threshold error 0.143 LSB | | `signoff sim signoff/sumflash.toml powerup --corner typ --samples 2 --at mode=1 --at fclk=4e8` (the recipe of `make powerup`) with the 8 um trim units of commit 9ca4880, the VBT source before its eightfold increase and the co-simulated runs' options before their 1 Gohm shunt (commit e0e369e); seed 1 not finished |
 
 The threshold error is the bench's own resolution: its ramp moves 1/8 LSB a sample and the
 figure includes half a step, so 0.125 LSB means that every transition fell between the two
 samples around its ideal threshold. The power-up run is not part of CI, for its hour of CPU a
-seed. Seed 1 found the trim codes 0, -5, 2, 1, 9, -4 and -1 for T0 to T6 and seed 2 found -3,
--7, -2, -2, -3, 8 and 1; seed 2's codes equal those that the thresholds run of seed 2 at typ in
-fast mode found 20 ns after reset from a settled bias, and seed 1's differ from its thresholds
-run only on T2, by one step (3 there). Seed 2 read code 4 where 5 was due at +36.7 mV on its
-four-sample ramp, which moves 29 mV/ns; the design notes give what is known of it.
+seed. It samples the convert bench's ramp now. On its first four-sample ramp, which moved
+29 mV/ns, seed 2 read code 4 where 5 was due at +36.7 mV (commit 6e7ad34). On the 64-cycle ramp
+seed 2 read every code right and found the trim codes -3, -8, -2, -2, -4, 9 and 2 for T0 to T6.
 
 ## CI time
 
