@@ -126,8 +126,8 @@ Trim DAC
 
   The longer units also carry less DIBL. A scratch operating point of the bias and one trim DAC,
   all LP bits on and the summing node 0.3 V below VDDA, gave each unit 1.02 (slow_cold), 1.07
-  (typ) and 1.10 (fast_hot) times the current of one bias diode finger, against about 1.34 at 2 um, with VBT
-  at 0.37 to 0.24 V. The gate area of the unit sources grows from 136 to 496 um2 a slice, and
+  (typ) and 1.10 (fast_hot) times the current of one bias diode finger, against about 1.34 at
+  2 um, with VBT at 0.37 to 0.24 V. The gate area of the unit sources grows from 136 to 496 um2 a slice, and
   the drawn slice from 436 to 558 um in length at the same 29.9 um height, with DRC and LVS
   passing (`signoff run signoff/slice.toml --only lvs,drc` on the commit that drew it). The
   extracted slice's delay bench was not rerun on the longer array. On the schematic the delay
