@@ -53,7 +53,7 @@ build/signoff/sumflash/spec/table.md. Rows with mismatch give the range over the
 | Tail and pair headroom (own row) | at least 50 mV | 172 mV | 92 mV, slow_cold (trim replica) | signoff run, headroom |
 | Preamplifier gain, both modes (own row) | 20 to 60 | 36.8 fast, 28.6 LP | 21.5, slow_cold LP | signoff run, noise |
 | Preamplifier DC offset sigma, fast, 60 seeds | | 3.90 mV centre, 3.99 mV outermost | 3.97 mV centre (fast_hot), 4.05 mV outermost (slow_cold) | `signoff sim ... dc_offset --samples 60`, on commit bb97a1e, whose preamplifier is the present one |
-| Power-up with calibration, typ, seed 2 | | READY high and FAULT low, no code error on the 64-cycle ramp, threshold error 0.143 LSB | | `signoff sim signoff/sumflash.toml powerup --corner typ --samples 2 --at mode=1 --at fclk=4e8` (the recipe of `make powerup`) with the 8 um trim units of commit 9ca4880, the VBT source before its eightfold increase and the co-simulated runs' options before their 1 Gohm shunt (commit e0e369e); seed 1 not finished |
+| Power-up with calibration, typ, seed 2 | | READY high and FAULT low, no code error on the 64-cycle ramp, threshold error 0.143 LSB | | `signoff sim signoff/sumflash.toml powerup --corner typ --samples 2 --at mode=1 --at fclk=4e8` (the recipe of `make powerup`) with the 8 um trim units of commit 9ca4880, the VBT source before its eightfold increase and the co-simulated runs' options before their 1 Gohm shunt (commit e0e369e); seed 1 was stopped before it finished |
 
 The threshold error is the bench's own resolution: its ramp moves 1/8 LSB a sample and the
 figure includes half a step, so 0.125 LSB means that every transition fell between the two
