@@ -97,7 +97,7 @@ def jump(net, x, *ys, scope=None):
     """Metal4 joining tracks of one net at one x."""
     for y in ys:
         via("via3", x, y, net)
-        on_track(net, y, x, scope if y in Y_RES else None)
+        on_track(net, y, x, scope if y in Y_RES + Y_FOLD else None)
     wire("m4", x, min(ys), x, max(ys), net)
 
 
@@ -263,9 +263,15 @@ def to_vdd(device):
 
 # PREAMPLIFIER STAGE
 # A stage's outputs leave over its pairs, the positive one low and the negative one high, and
-# cross to the next stage on two transfer tracks over the loads, 2 um apart: drawn side by side
-# at the track pitch, the two outputs coupled by 12 fF, which the differential signal doubles.
-Y_TRANSFER = {"p": 18.6, "n": 16.6}
+# cross to the next stage on its gate tracks, 1.8 um apart, so that each output runs on one
+# track from its own pairs to those of the next stage.
+Y_NEXT = {"p": Y_GATE[0], "n": Y_GATE[3]}
+
+# The gain stages fold their loads into pieces on four rows at a pitch where the pieces' salicide
+# block, pSD and EXTBlock merge. The straight 70 um loads set a 74 um column, and the outputs that
+# crossed it carried 10 to 20 fF.
+Y_FOLD = [16.15, 17.5, 18.85, 20.2]
+FOLD_GAP = 1.6       # between the two sides' output heads
 
 
 def output_heights(wf):
@@ -273,24 +279,20 @@ def output_heights(wf):
 
 
 def stage(x0, name, cells, pair, gates, outp, outn, loads, switch, inputs=None):
-    """Unit cells in one row over their tails, loads interleaved above, mode switches on top.
+    """Unit cells in one row over their tails, loads above, mode switches on top.
 
     cells: (gate of the OUTN device, gate of the OUTP device, tail gate) for each unit cell, in
-    the order drawn; successive cells mirror, so the two sides share one centroid. The gain
-    stages put their pairs between the two output heads of the loads; the DDA's pairs are wider
-    than its loads and span them. inputs: the previous stage's outputs, taken down from the
-    transfer tracks at the column's start."""
+    the order drawn; successive cells mirror, so the two sides share one centroid. The DDA's pairs
+    are wider than its straight loads and span them. The gain stages start with their pairs, on
+    the previous stage's output tracks, under folded loads whose output heads face each other
+    in the column's middle. inputs: the previous stage's outputs."""
     w, l, ng = pair
     long, short = loads
     tgf, modeb, mp, mn = f"{name}.TGF", f"{name}.MODEB", f"{name}.MP", f"{name}.MN"
     y_outp, y_outn = output_heights(w / ng)
     r0 = x0 + 1.0
     between = inputs is not None
-    if between:
-        inp, inn = inputs
-        jump(inp, x0 + 1.3, Y_TRANSFER["p"], gates[inp])
-        jump(inn, x0 - 0.4, Y_TRANSFER["n"], gates[inn])
-    x = r0 + short + 4.0 if between else x0 + 1.0
+    x = x0 + 1.0
     for k, (ga, gb, tg) in enumerate(cells):
         tail = f"{name}.TAIL{k}"
         devices = [(outn, ga), (outp, gb)]
@@ -333,33 +335,30 @@ def stage(x0, name, cells, pair, gates, outp, outn, loads, switch, inputs=None):
     off_switch.gate_to(Y_LOW[3])
     x += off_switch.width + 1.0
 
-    # loads: RP1 over RN1 over RN2 and RP2, each pair of one length side by side
-    rp1 = rppd(r0, Y_RES[2], long, "VDDA", mp)
-    rn1 = rppd(r0 + 1.2, Y_RES[1], long, "VDDA", mn)
     if between:
-        rn2 = rppd(r0 + 2.4, Y_RES[0], short, mn, outn)
-        outn_head, mn_head = rn2[1][0], rn2[0][0]
-        jump(mn, mn_head, Y_RES[0], Y_HIGH[1])
+        heads = folded_loads(x0, name, long, short, outp, outn, mp, mn, y_outp, y_outn)
+        end = max(heads) + 0.5
     else:
+        # loads: RP1 over RN1 over RN2 and RP2, each pair of one length side by side
+        rp1 = rppd(r0, Y_RES[2], long, "VDDA", mp)
+        rn1 = rppd(r0 + 1.2, Y_RES[1], long, "VDDA", mn)
         rn2 = rppd(r0 + 1.2, Y_RES[0], short, outn, mn)
         outn_head, mn_head = rn2[0][0], rn2[1][0]
         jump(mn, mn_head, Y_RES[0], Y_RES[1])
-    rp2 = rppd(r0 + long - short, Y_RES[0], short, outp, mp)
-    outp_head = rp2[0][0]
-    jump("VDDA", rp1[0][0], Y_RES[2], Y_VDD + 0.5, scope=name)
-    jump("VDDA", rn1[0][0], Y_RES[1], Y_VDD + 0.5, scope=name)
-    if between:
-        jump(outn, outn_head, y_outn, Y_RES[0], Y_TRANSFER["n"])
-        jump(outp, outp_head, y_outp, Y_RES[0], Y_TRANSFER["p"])
-    else:
+        rp2 = rppd(r0 + long - short, Y_RES[0], short, outp, mp)
+        outp_head = rp2[0][0]
+        jump("VDDA", rp1[0][0], Y_RES[2], Y_VDD + 0.5, scope=name)
+        jump("VDDA", rn1[0][0], Y_RES[1], Y_VDD + 0.5, scope=name)
         # the DDA's heads lie over its pairs, so its outputs rise at the pairs' end
         jump(outn, outn_head, y_outn, Y_RES[0])
         jump(outp, outp_head, y_outp, Y_RES[0])
-        jump(outn, pairs_end - 2.0, y_outn, Y_TRANSFER["n"])
-        jump(outp, pairs_end + 0.3, y_outp, Y_TRANSFER["p"])
-    jump(mp, rp1[1][0], Y_RES[0], Y_RES[2], Y_HIGH[0])
-    jump(mn, rn1[1][0], Y_RES[1], Y_HIGH[1])
-    heads = [rp1[0][0], rn1[0][0], mn_head, outn_head, outp_head, rp1[1][0], rn1[1][0], pairs_end - 2.0, pairs_end + 0.3]
+        jump(outn, pairs_end - 2.0, y_outn, Y_NEXT["n"])
+        jump(outp, pairs_end + 0.3, y_outp, Y_NEXT["p"])
+        jump(mp, rp1[1][0], Y_RES[0], Y_RES[2], Y_HIGH[0])
+        jump(mn, rn1[1][0], Y_RES[1], Y_HIGH[1])
+        heads = [rp1[0][0], rn1[0][0], mn_head, outn_head, outp_head, rp1[1][0], rn1[1][0], pairs_end - 2.0,
+                 pairs_end + 0.3]
+        end = r0 + long + 2.0
     while any(abs(x - head) < 0.8 for head in heads):
         x += 0.6
     jump(modeb, x, Y_LOW[3], Y_HIGH[2])
@@ -376,12 +375,56 @@ def stage(x0, name, cells, pair, gates, outp, outn, loads, switch, inputs=None):
     inverter_p = Mos("pmos", 0.6, 0.13, 1, xp, Y_PMOS, modeb, "MODE", "VDDA")
     to_vdd(inverter_p)
     inverter_p.tap(1, Y_PMOS + 0.3, Y_HIGH[2])
-    if any(abs(inverter_p.gate[0] - head) < 0.8 for head in heads + [x0 + 1.3, x0 - 0.4]):
+    if any(abs(inverter_p.gate[0] - head) < 0.8 for head in heads):
         raise ValueError(f"{name}: the MODE riser meets a load head")
     rise("MODE", *inverter_p.gate, Y_LOW[1])
     xp += inverter_p.width + PITCH_GAP
 
-    return max(x, pairs_end, r0 + long + 2.0, xp) + 1.0
+    return max(x, pairs_end, end, xp) + 1.0
+
+
+def folded_loads(x0, name, long, short, outp, outn, mp, mn, y_outp, y_outn):
+    """RN2 and RP2 on the lowest row, RN1 and RP1 in three pieces each above them, the two sides
+    mirrored about the column's middle. Returns the x of every Metal4 riser."""
+    pieces = [round(long / 3, 2)] * 2
+    pieces.append(round(long - sum(pieces), 2))
+    a_end = x0 + 1.3 + max(pieces + [short])
+    b_start = a_end + FOLD_GAP
+    n1, n2, p1, p2 = (f"{name}.{net}" for net in ("N1", "N2", "P1", "P2"))
+
+    # negative side, ending at the middle
+    rn2 = rppd(a_end - short, Y_FOLD[0], short, mn, outn)
+    rn1c = rppd(a_end - pieces[0], Y_FOLD[1], pieces[0], mn, n1)
+    rn1b = rppd(a_end - pieces[1], Y_FOLD[2], pieces[1], n2, n1)
+    rn1a = rppd(a_end - pieces[2], Y_FOLD[3], pieces[2], n2, "VDDA")
+    middle_n = rn2[1][0]
+    jump(outn, middle_n, y_outn, Y_NEXT["n"], Y_FOLD[0])
+    jump(n1, middle_n, Y_FOLD[1], Y_FOLD[2])
+    jump("VDDA", middle_n, Y_FOLD[3], Y_VDD + 0.5, scope=name)
+    outer_n = rn1c[0][0]
+    on_track(mn, Y_FOLD[0], rn2[0][0])
+    jump(mn, outer_n, Y_FOLD[0], Y_FOLD[1])
+    on_track(n2, Y_FOLD[3], rn1a[0][0])
+    jump(n2, rn1b[0][0], Y_FOLD[2], Y_FOLD[3])
+    jump(mn, outer_n - 0.7, Y_FOLD[1], Y_HIGH[1])
+
+    # positive side, its mirror image
+    rp2 = rppd(b_start, Y_FOLD[0], short, outp, mp)
+    rp1c = rppd(b_start, Y_FOLD[1], pieces[0], p1, mp)
+    rp1b = rppd(b_start, Y_FOLD[2], pieces[1], p1, p2)
+    rp1a = rppd(b_start, Y_FOLD[3], pieces[2], "VDDA", p2)
+    middle_p = rp2[0][0]
+    jump(outp, middle_p, y_outp, Y_NEXT["p"], Y_FOLD[0])
+    jump(p1, middle_p, Y_FOLD[1], Y_FOLD[2])
+    jump("VDDA", middle_p, Y_FOLD[3], Y_VDD + 0.5, scope=name)
+    outer_p = rp1c[1][0]
+    on_track(mp, Y_FOLD[0], rp2[1][0])
+    jump(mp, outer_p, Y_FOLD[0], Y_FOLD[1])
+    on_track(p2, Y_FOLD[3], rp1a[1][0])
+    jump(p2, rp1b[1][0], Y_FOLD[2], Y_FOLD[3])
+    jump(mp, outer_p + 0.7, Y_FOLD[1], Y_HIGH[0])
+
+    return [middle_n, middle_p, outer_n, outer_n - 0.7, rn1b[0][0], outer_p, outer_p + 0.7, rp1b[1][0]]
 
 
 def dda_cells():
@@ -682,8 +725,9 @@ for k, (inp, inn, outp, outn) in enumerate([("O2P", "O2N", "O3P", "O3N"), ("O3P"
     name = f"gain{k + 3}"
     x = stage(x, name, gain_cells(name, inp, inn), (1, 0.13, 1), gain_gates(inp, inn), outp, outn,
               (3 * 23 + 0.55, 23), (4, 2), inputs=(inp, inn))
-jump("O4P", x + 1.3, Y_TRANSFER["p"], LATCH_INPUTS[0])
-jump("O4N", x - 0.4, Y_TRANSFER["n"], LATCH_INPUTS[1])
+# the positive output crosses under the negative one's latch track before that begins
+jump("O4P", x - 0.7, Y_NEXT["p"], LATCH_INPUTS[0])
+jump("O4N", x + 0.5, Y_NEXT["n"], LATCH_INPUTS[1])
 x = latch(x, "O4P", "O4N")
 x = srlatch(x)
 rails(0.0, x)
