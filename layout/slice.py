@@ -267,10 +267,11 @@ def to_vdd(device):
 # track from its own pairs to those of the next stage.
 Y_NEXT = {"p": Y_GATE[0], "n": Y_GATE[3]}
 
-# The gain stages fold their loads into pieces on four rows at a pitch where the pieces' salicide
-# block, pSD and EXTBlock merge. The straight 70 um loads set a 74 um column, and the outputs that
-# crossed it carried 10 to 20 fF.
-Y_FOLD = [16.15, 17.5, 18.85, 20.2]
+# The gain stages fold their loads into pieces on four rows. The three upper rows hold pieces of
+# one length at a pitch where their salicide block, pSD and EXTBlock merge; the short piece below
+# keeps the kit's spacings, because a longer piece's block would reach its poly head. The straight
+# 70 um loads set a 74 um column, and the outputs that crossed it carried 10 to 20 fF.
+Y_FOLD = [15.7, 17.55, 18.9, 20.25]
 FOLD_GAP = 1.6       # between the two sides' output heads
 
 
@@ -336,8 +337,12 @@ def stage(x0, name, cells, pair, gates, outp, outn, loads, switch, inputs=None):
     x += off_switch.width + 1.0
 
     if between:
-        heads = folded_loads(x0, name, long, short, outp, outn, mp, mn, y_outp, y_outn)
+        # the outputs leave their tracks over the pairs at the pairs' end, 1.8 um apart from there
+        jump(outp, pairs_end + 0.3, y_outp, Y_NEXT["p"])
+        jump(outn, pairs_end + 1.3, y_outn, Y_NEXT["n"])
+        heads = folded_loads(x0, name, long, short, outp, outn, mp, mn)
         end = max(heads) + 0.5
+        heads += [pairs_end + 0.3, pairs_end + 1.3]
     else:
         # loads: RP1 over RN1 over RN2 and RP2, each pair of one length side by side
         rp1 = rppd(r0, Y_RES[2], long, "VDDA", mp)
@@ -383,11 +388,11 @@ def stage(x0, name, cells, pair, gates, outp, outn, loads, switch, inputs=None):
     return max(x, pairs_end, end, xp) + 1.0
 
 
-def folded_loads(x0, name, long, short, outp, outn, mp, mn, y_outp, y_outn):
+def folded_loads(x0, name, long, short, outp, outn, mp, mn):
     """RN2 and RP2 on the lowest row, RN1 and RP1 in three pieces each above them, the two sides
     mirrored about the column's middle. Returns the x of every Metal4 riser."""
-    pieces = [round(long / 3, 2)] * 2
-    pieces.append(round(long - sum(pieces), 2))
+    # three equal pieces, 10 nm short of the straight load in all, where LVS allows 1 %
+    pieces = [round(long / 3, 2)] * 3
     a_end = x0 + 1.3 + max(pieces + [short])
     b_start = a_end + FOLD_GAP
     n1, n2, p1, p2 = (f"{name}.{net}" for net in ("N1", "N2", "P1", "P2"))
@@ -398,7 +403,7 @@ def folded_loads(x0, name, long, short, outp, outn, mp, mn, y_outp, y_outn):
     rn1b = rppd(a_end - pieces[1], Y_FOLD[2], pieces[1], n2, n1)
     rn1a = rppd(a_end - pieces[2], Y_FOLD[3], pieces[2], n2, "VDDA")
     middle_n = rn2[1][0]
-    jump(outn, middle_n, y_outn, Y_NEXT["n"], Y_FOLD[0])
+    jump(outn, middle_n, Y_NEXT["n"], Y_FOLD[0])
     jump(n1, middle_n, Y_FOLD[1], Y_FOLD[2])
     jump("VDDA", middle_n, Y_FOLD[3], Y_VDD + 0.5, scope=name)
     outer_n = rn1c[0][0]
@@ -414,7 +419,7 @@ def folded_loads(x0, name, long, short, outp, outn, mp, mn, y_outp, y_outn):
     rp1b = rppd(b_start, Y_FOLD[2], pieces[1], p1, p2)
     rp1a = rppd(b_start, Y_FOLD[3], pieces[2], "VDDA", p2)
     middle_p = rp2[0][0]
-    jump(outp, middle_p, y_outp, Y_NEXT["p"], Y_FOLD[0])
+    jump(outp, middle_p, Y_NEXT["p"], Y_FOLD[0])
     jump(p1, middle_p, Y_FOLD[1], Y_FOLD[2])
     jump("VDDA", middle_p, Y_FOLD[3], Y_VDD + 0.5, scope=name)
     outer_p = rp1c[1][0]
