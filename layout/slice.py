@@ -80,9 +80,13 @@ def on_track(net, y, x, scope=None):
     tracks.setdefault((net, round(y, 3), scope), []).append(x)
 
 
+# The stage outputs take the kit's narrowest Metal3, for their capacitance.
+NARROW = {f"O{k}{side}" for k in range(1, 5) for side in "PN"}
+
+
 def draw_tracks():
     for (net, y, scope), xs in tracks.items():
-        wire("m3", min(xs) - 0.1, y, max(xs) + 0.1, y, net)
+        wire("m3", min(xs) - 0.1, y, max(xs) + 0.1, y, net, 0.2 if net in NARROW else 0.3)
 
 
 def drop(net, x, y, track_y):
