@@ -255,11 +255,13 @@ Simulation
 Drawn slice
 -----------
 
-layout/slice.py draws the slice from the kit's PCells in one row, 436 um by 30 um: trim DAC, cal
+layout/slice.py draws the slice from the kit's PCells in one row, 375 um by 30 um: trim DAC, cal
 switches, DDA, stages 2 to 4, latch and SR latch. The DDA's eight unit cells stand in the order
 A B B A A B B A, each stage's four cells mirror in turn, the trim units stand in columns of eight
 mirrored about the array's centre with a dummy column at each end, and a substrate tie and a
-well tie run along the whole slice. `make slice-pex` draws it, measures LU.b and the wide-line
+well tie run along the whole slice. Stages 2 to 4 start with their pairs and fold their loads
+into four rows above them, and each stage output runs on one track from its own pairs to the
+next stage's gates. `make slice-pex` draws it, measures LU.b and the wide-line
 space rules with scripts/layout_rules.py and runs `signoff run signoff/slice.toml`.
 
 - **DRC, LVS and extraction pass.** Zero DRC errors, an LVS match and a capacitance-only
@@ -294,16 +296,104 @@ space rules with scripts/layout_rules.py and runs `signoff run signoff/slice.tom
   over the pairs instead of 0.6 um, which cut the coupling of stage 3's outputs from 4.0 to 2.8 fF
   and of stage 4's from 3.4 to 2.2 fF, though it moves the negative output 0.5 um nearer the
   positive input track. At typ the centre up step is then decided (0.50 ns).
-- **Where the slice stands.** `make slice-pex JOBS="-j 2"` on the layout of commit 8cbb571: zero DRC
-  errors, LVS match, no rule violation and the layout fault caught. fast_hot decides all four
-  steps, worst 0.313 ns (up 0.233 and 0.225 ns, down 0.287 and 0.313 ns). typ decides the up steps
-  in 0.503 ns (centre) and 0.400 ns (outer) and neither down step; slow_cold decides no step, so
-  the row still has no value. Edits of extracted netlists at typ show what is left: on the redrawn
-  latch of commit e005980, with every coupling between a stage's two outputs moved to ground,
-  three of the four steps are decided (down at the centre in 0.495 ns); on the layout of commit
-  21be28e, with the latch's couplings moved to ground as well, all four were decided, worst
-  0.421 ns. The preamplifier's outputs still carry
-  10 to 20 fF, mostly along their 70 um runs between stages, which the straight 70 um loads set.
+- **Where the first redraw left the slice.** `make slice-pex JOBS="-j 2"` on the layout of commit
+  8cbb571: zero DRC errors, LVS match, no rule violation and the layout fault caught. fast_hot
+  decides all four steps, worst 0.313 ns (up 0.233 and 0.225 ns, down 0.287 and 0.313 ns). typ
+  decides the up steps in 0.503 ns (centre) and 0.400 ns (outer) and neither down step; slow_cold
+  decides no step, so the row still has no value. Edits of extracted netlists at typ show what is
+  left: on the redrawn latch of commit e005980, with every coupling between a stage's two outputs
+  moved to ground, three of the four steps are decided (down at the centre in 0.495 ns); on the
+  layout of commit 21be28e, with the latch's couplings moved to ground as well, all four were
+  decided, worst 0.421 ns. The preamplifier's outputs still carry 10 to 20 fF, mostly along their
+  70 um runs between stages, which the straight 70 um loads set.
+- **How much the outputs must lose.** Edits of the extracted netlist of commit 8cbb571 at
+  slow_cold, with every capacitor on the eight stage outputs scaled by one factor: at 0 all four
+  steps are decided, worst 0.675 ns; at 0.5, worst 1.062 ns; at 0.65 the outer down step is
+  not decided and the centre one takes 1.437 ns; at 0.75 only the up steps are decided. Halving
+  stage 1's outputs alone decides only the outer up step, halving those of stages 2 to 4 alone
+  decides three steps (centre down 1.736 ns). The routing must therefore about halve every
+  output's wiring for slow_cold.
+- **Folded loads.** Stages 2 to 4 now start with their pairs, on the previous stage's output
+  tracks, and draw each long load segment as three equal series pieces (23.18 um in stages 3
+  and 4, 18.88 um in stage 2, 10 nm short of the straight segment in all, which LVS merges
+  within its 1 %). The pieces stand in four rows above the pairs, the negative side's ending at
+  the column's middle and the positive side's mirrored beside it, so both output heads face each
+  other there. The three upper rows hold pieces of one length at a 1.35 um pitch, where their
+  salicide block, pSD and EXTBlock merge; the short piece sits 1.85 um below them because a
+  longer piece's salicide block came 0.15 um from its poly head (Sal.d, 12 errors in the first
+  try). The columns of stages 2 to 4 shrank from 60.6, 73.5 and 73.5 um to 43.1, 51.7 and
+  51.7 um, and the slice from 436 to 375 um. In fast mode the long segment is bypassed, so the
+  three pieces' extra contact heads (about 0.6 % more resistance) matter in LP only.
+- **Outputs on the next stage's gate tracks.** Each output now leaves its track over the pairs at
+  the pairs' end and runs on the next stage's gate track (12.8 um for the positive, 14.6 um for
+  the negative one) to the next pairs, in place of the two transfer tracks between the load rows.
+  Stage 4's outputs drop to the latch's input tracks at the latch's edge, the positive one
+  0.7 um before it so that it passes under the negative one's latch track before that begins.
+- **Narrow output tracks.** The eight output tracks, including the latch's input tracks, are
+  drawn 0.2 um wide (the kit's minimum Metal3) instead of 0.3 um, which took 0.25 to 0.9 fF
+  off each.
+- **Systematic offset bench.** benches/slice_offset.sp ramps the centre slice's differential
+  input from -1.5 to +1.5 mV in 0.25 mV a period at 400 MS/s, and the outermost slice's around
+  its own tap difference, with no mismatch, and prints the midpoint of the inputs at the last
+  low and the first high decision as offset_mv and offset_outer_mv. It has no row; run it with
+  `signoff sim signoff/slice.toml offset --corner typ --at mode=1 --at fclk=4e8`. On commit
+  81f4e4b it gives +0.013 and +0.011 mV at typ, +0.019 and -0.003 mV at slow_cold and +0.009
+  and +0.031 mV at fast_hot, each within the ramp's 0.125 mV, in 38 to 44 s of CPU a corner.
+  The slice has no systematic offset left, so the down steps that still fail are a slow
+  recovery, not a shifted threshold.
+- **Where the slice stands.** `make slice-pex JOBS="-j 2"` on commit 81f4e4b: zero DRC errors,
+  LVS match, no rule violation and the layout fault caught. The output wiring fell by 11 to
+  25 % (table below), least on stage 4's outputs, whose latch input tracks keep their length.
+  fast_hot decides all four steps, worst 0.291 ns; typ decides three (down at the centre in
+  0.607 ns); slow_cold only the outer up step (0.933 ns), so the row still has no value.
+
+  =================  ==============  ==============  ============
+  Corner, step       Commit 8cbb571  Commit 81f4e4b  Limit
+  =================  ==============  ==============  ============
+  typ, up            0.503, 0.400    0.365, 0.341    1.2 ns
+  typ, down          none, none      0.607, none     1.2 ns
+  slow_cold, up      none, none      none, 0.933     1.2 ns
+  slow_cold, down    none, none      none, none      1.2 ns
+  fast_hot, up       0.233, 0.225    0.223, 0.217    1.2 ns
+  fast_hot, down     0.287, 0.313    0.276, 0.291    1.2 ns
+  =================  ==============  ==============  ============
+
+  Each cell gives the centre and the outer slice, in ns; "none" is a step not decided within
+  1.5 clock periods. The wiring of each output, from `signoff extract signoff/slice.toml slice`
+  (all capacitors on the positive and the negative output, and the part between the two, before
+  and after):
+
+  ======  ==============  ==============  =================
+  Stage   Commit 8cbb571  Commit 81f4e4b  Between the two
+  ======  ==============  ==============  =================
+  1       20.7, 19.5 fF   17.2, 16.5 fF   4.3, 3.2 fF
+  2       11.6, 11.9 fF   9.4, 9.0 fF     2.6, 2.3 fF
+  3       12.1, 12.3 fF   9.2, 9.4 fF     2.8, 2.7 fF
+  4       10.7, 13.1 fF   9.3, 11.6 fF    2.2, 2.7 fF
+  ======  ==============  ==============  =================
+
+- **What is left.** The outer down step at typ and every step but the outer up one at slow_cold.
+  Each stage's rising output is the one that its load charges, and in the down step that is the
+  negative output of every stage, which carries more than the positive one in stage 4: stage 4's
+  negative output reaches the input device on the latch's far half and carries 11.6 fF against 9.3
+  fF. With it scaled to 0.8 in the extracted netlist of commit ee8af11, typ decides the centre down
+  step (0.820 ns); with the positive one raised by 26 % instead, it still does not. The outer
+  slice's down step is the slowest at every corner. Routing alone is near its end here: the column
+  width, about 52 um, is set by the 185 um of load poly in four rows beside a 14 um pair row, so a
+  further fold gains little, and the wiring is at 0.8 to 0.9 of the first redraw's where slow_cold
+  needs about 0.5.
+- **Circuit change that would close slow_cold.** More bandwidth in stages 3 and 4: half the short
+  load (11.5 um) with twice the tail current (8u/1u tail devices), which keeps the output common
+  mode. Edited into the extracted netlist of commit 81f4e4b at slow_cold it decides all four steps,
+  worst 1.155 ns (up 0.569 and 0.534 ns, down 0.843 and 1.155 ns); in stages 2 to 4 alike, worst
+  0.765 ns. With only the three switched cells doubled, so that LP keeps its current, worst 1.408
+  ns at slow_cold and 0.449 ns at typ. The cost is 80 uA a stage, 160 uA for each slice, about 1.3
+  mW for the converter at 1.2 V against the 1.52 mW left under the 6 mW fast-mode bound (4.48 mW
+  now), and by our estimate the halved load lowers each stage's gain from about 2.7 to about 2, so
+  the preamplifier gain (36.8 in fast mode, row minimum 20) and the input-referred noise and offset
+  must be measured on the schematic, and LP must keep its load (a longer long segment) and its gain
+  (21.5 at slow_cold, minimum 20). The circuit files are unchanged: these figures come from netlist
+  edits and were not run through the converter's rows.
 - **Trim search on the extracted slice.** In the offset bench at typ (two seeds, `signoff sim
   signoff/sumflash.toml offset --corner typ --samples 2`) the centre slice's search ended at
   code 0 in both seeds, leaving 1.66 and 2.04 mV, while the outermost slice trimmed to -0.32
