@@ -346,6 +346,7 @@ def stage(x0, name, cells, pair, gates, outp, outn, loads, switch, inputs=None):
         jump(outn, pairs_end + 1.3, y_outn, Y_NEXT["n"])
         heads = folded_loads(x0, name, long, short, outp, outn, mp, mn)
         end = max(heads) + 0.5
+        mp_lane = heads[-1]
         heads += [pairs_end + 0.3, pairs_end + 1.3]
     else:
         # loads: RP1 over RN1 over RN2 and RP2, each pair of one length side by side
@@ -373,14 +374,19 @@ def stage(x0, name, cells, pair, gates, outp, outn, loads, switch, inputs=None):
     jump(modeb, x, Y_LOW[3], Y_HIGH[2])
 
     # mode switches across the upper three quarters of the loads, and the inverter's PMOS
+    # A folded stage's MP switch stands at the column's far end, beside its side's lane, so that
+    # MP and MN reach their switches alike.
     sw, sng = switch
     xp = x0 + 2.0
     for net, track in ((mp, Y_HIGH[0]), (mn, Y_HIGH[1])):
-        device = Mos("pmos", sw, 0.13, sng, xp, Y_PMOS, net, modeb, "VDDA")
+        width = pcell("pmos", {"w": f"{sw:g}u", "l": "0.13u", "ng": str(sng)}).dbbox_per_layer(layer("activ")).right
+        far = between and net == mp
+        device = Mos("pmos", sw, 0.13, sng, mp_lane - 1.5 - width if far else xp, Y_PMOS, net, modeb, "VDDA")
         to_vdd(device)
         device.taps(net, Y_PMOS + 0.3, track)
         device.gate_to(Y_HIGH[2])
-        xp += device.width + PITCH_GAP + 0.6
+        if not far:
+            xp += device.width + PITCH_GAP + 0.6
     inverter_p = Mos("pmos", 0.6, 0.13, 1, xp, Y_PMOS, modeb, "MODE", "VDDA")
     to_vdd(inverter_p)
     inverter_p.tap(1, Y_PMOS + 0.3, Y_HIGH[2])
@@ -394,7 +400,7 @@ def stage(x0, name, cells, pair, gates, outp, outn, loads, switch, inputs=None):
 
 def folded_loads(x0, name, long, short, outp, outn, mp, mn):
     """RN2 and RP2 on the lowest row, RN1 and RP1 in three pieces each above them, the two sides
-    mirrored about the column's middle. Returns the x of every Metal4 riser."""
+    mirrored about the column's middle. Returns the x of every Metal4 riser, the MP lane last."""
     # three equal pieces, 10 nm short of the straight load in all, where LVS allows 1 %
     pieces = [round(long / 3, 2)] * 3
     a_end = x0 + 1.3 + max(pieces + [short])
@@ -433,7 +439,7 @@ def folded_loads(x0, name, long, short, outp, outn, mp, mn):
     jump(p2, rp1b[1][0], Y_FOLD[2], Y_FOLD[3])
     jump(mp, outer_p + 0.7, Y_FOLD[1], Y_HIGH[0])
 
-    return [middle_n, middle_p, outer_n, outer_n - 0.7, rn1b[0][0], outer_p, outer_p + 0.7, rp1b[1][0]]
+    return [middle_n, middle_p, outer_n, outer_n - 0.7, rn1b[0][0], outer_p, rp1b[1][0], outer_p + 0.7]
 
 
 def dda_cells():
