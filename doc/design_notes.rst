@@ -332,27 +332,31 @@ space rules with scripts/layout_rules.py and runs `signoff run signoff/slice.tom
 - **Narrow output tracks.** The eight output tracks, including the latch's input tracks, are
   drawn 0.2 um wide (the kit's minimum Metal3) instead of 0.3 um, which took 0.25 to 0.9 fF
   off each.
-- **Systematic offset bench.** benches/slice_offset.sp ramps the centre slice's differential
-  input from -1.5 to +1.5 mV in 0.25 mV a period at 400 MS/s, and the outermost slice's around
-  its own tap difference, with no mismatch, and prints the midpoint of the inputs at the last
-  low and the first high decision as offset_mv and offset_outer_mv. It has no row; run it with
-  `signoff sim signoff/slice.toml offset --corner typ --at mode=1 --at fclk=4e8`. On commit
-  81f4e4b it gives +0.013 and +0.011 mV at typ, +0.019 and -0.003 mV at slow_cold and +0.009
-  and +0.031 mV at fast_hot, each within the ramp's 0.125 mV, in 38 to 44 s of CPU a corner.
-  The slice has no systematic offset left, so the down steps that still fail are a slow
-  recovery, not a shifted threshold.
-- **Where the slice stands.** `make slice-pex JOBS="-j 2"` on commit 81f4e4b: zero DRC errors,
+- **Systematic offset bench.** benches/slice_offset.sp ramps the centre slice's differential input
+  from -1.5 to +1.5 mV in 0.25 mV a period at 400 MS/s, and the outermost slice's around its own
+  tap difference, with no mismatch, and prints the midpoint of the inputs at the last low and the
+  first high decision as offset_mv and offset_outer_mv. It has no row; run it with `signoff sim
+  signoff/slice.toml offset --corner typ --at mode=1 --at fclk=4e8`. On commits 81f4e4b and b08bf69
+  it gives +0.013 and +0.011 mV at typ, +0.019 and -0.003 mV at slow_cold and +0.009 and +0.031 mV
+  at fast_hot, each within the ramp's 0.125 mV, in 38 to 44 s of CPU a corner. The slice has no
+  systematic offset left, so the down steps that still fail are a slow recovery, not a shifted
+  threshold.
+- **MP beside its switch.** With both mode switches at the column's start, MP reached its
+  switch across the column and carried 6.1 fF against MN's 3.4 fF (commit 81f4e4b), which only
+  LP sees. A folded stage's MP switch now stands at the column's far end beside MP's lane, and
+  MP and MN carry 2.3 and 2.5 fF.
+- **Where the slice stands.** `make slice-pex JOBS="-j 2"` on commit b08bf69: zero DRC errors,
   LVS match, no rule violation and the layout fault caught. The output wiring fell by 11 to
   25 % (table below), least on stage 4's outputs, whose latch input tracks keep their length.
   fast_hot decides all four steps, worst 0.291 ns; typ decides three (down at the centre in
-  0.607 ns); slow_cold only the outer up step (0.933 ns), so the row still has no value.
+  0.605 ns); slow_cold only the outer up step (0.927 ns), so the row still has no value.
 
   =================  ==============  ==============  ============
-  Corner, step       Commit 8cbb571  Commit 81f4e4b  Limit
+  Corner, step       Commit 8cbb571  Commit b08bf69  Limit
   =================  ==============  ==============  ============
   typ, up            0.503, 0.400    0.365, 0.341    1.2 ns
-  typ, down          none, none      0.607, none     1.2 ns
-  slow_cold, up      none, none      none, 0.933     1.2 ns
+  typ, down          none, none      0.605, none     1.2 ns
+  slow_cold, up      none, none      none, 0.927     1.2 ns
   slow_cold, down    none, none      none, none      1.2 ns
   fast_hot, up       0.233, 0.225    0.223, 0.217    1.2 ns
   fast_hot, down     0.287, 0.313    0.276, 0.291    1.2 ns
@@ -364,7 +368,7 @@ space rules with scripts/layout_rules.py and runs `signoff run signoff/slice.tom
   and after):
 
   ======  ==============  ==============  =================
-  Stage   Commit 8cbb571  Commit 81f4e4b  Between the two
+  Stage   Commit 8cbb571  Commit b08bf69  Between the two
   ======  ==============  ==============  =================
   1       20.7, 19.5 fF   17.2, 16.5 fF   4.3, 3.2 fF
   2       11.6, 11.9 fF   9.4, 9.0 fF     2.6, 2.3 fF
@@ -372,28 +376,28 @@ space rules with scripts/layout_rules.py and runs `signoff run signoff/slice.tom
   4       10.7, 13.1 fF   9.3, 11.6 fF    2.2, 2.7 fF
   ======  ==============  ==============  =================
 
-- **What is left.** The outer down step at typ and every step but the outer up one at slow_cold.
-  Each stage's rising output is the one that its load charges, and in the down step that is the
-  negative output of every stage, which carries more than the positive one in stage 4: stage 4's
-  negative output reaches the input device on the latch's far half and carries 11.6 fF against 9.3
-  fF. With it scaled to 0.8 in the extracted netlist of commit ee8af11, typ decides the centre down
-  step (0.820 ns); with the positive one raised by 26 % instead, it still does not. The outer
-  slice's down step is the slowest at every corner. Routing alone is near its end here: the column
-  width, about 52 um, is set by the 185 um of load poly in four rows beside a 14 um pair row, so a
-  further fold gains little, and the wiring is at 0.8 to 0.9 of the first redraw's where slow_cold
-  needs about 0.5.
+- **What is left.** The outer down step at typ and every step but the outer up one at slow_cold are
+  still not decided. Each stage's rising output is the one that its load charges, and in the down
+  step that is the negative output of every stage, which carries more than the positive one in
+  stage 4: stage 4's negative output reaches the input device on the latch's far half and carries
+  11.6 fF against 9.3 fF. With it scaled to 0.8 in the extracted netlist of commit ee8af11, typ
+  decides the centre down step (0.820 ns); with the positive one raised by 26 % instead, it still
+  does not. The outer slice's down step is the slowest at every corner. Routing alone is near its
+  end here: the column width, about 52 um, is set by the 185 um of load poly in four rows beside a
+  14 um pair row, so a further fold gains little, and the wiring is at 0.75 to 0.89 of the first
+  redraw's where slow_cold needs about 0.5.
 - **Circuit change that would close slow_cold.** More bandwidth in stages 3 and 4: half the short
   load (11.5 um) with twice the tail current (8u/1u tail devices), which keeps the output common
   mode. Edited into the extracted netlist of commit 81f4e4b at slow_cold it decides all four steps,
   worst 1.155 ns (up 0.569 and 0.534 ns, down 0.843 and 1.155 ns); in stages 2 to 4 alike, worst
-  0.765 ns. With only the three switched cells doubled, so that LP keeps its current, worst 1.408
-  ns at slow_cold and 0.449 ns at typ. The cost is 80 uA a stage, 160 uA for each slice, about 1.3
-  mW for the converter at 1.2 V against the 1.52 mW left under the 6 mW fast-mode bound (4.48 mW
-  now), and by our estimate the halved load lowers each stage's gain from about 2.7 to about 2, so
-  the preamplifier gain (36.8 in fast mode, row minimum 20) and the input-referred noise and offset
-  must be measured on the schematic, and LP must keep its load (a longer long segment) and its gain
-  (21.5 at slow_cold, minimum 20). The circuit files are unchanged: these figures come from netlist
-  edits and were not run through the converter's rows.
+  0.765 ns, but for 2.0 mW more, over the power bound. With the load halved and only the three switched cells' tails doubled, so that LP keeps
+  its current, worst 1.408 ns at slow_cold and 0.449 ns at typ. The cost is 80 uA a stage, 160 uA
+  for each slice, about 1.3 mW for the converter at 1.2 V against the 1.52 mW left under the 6 mW
+  fast-mode bound (4.48 mW now), and by our estimate the halved load lowers each stage's gain from
+  about 2.7 to about 2, so the preamplifier gain (36.8 in fast mode, row minimum 20) and the
+  input-referred noise and offset must be measured on the schematic, and LP must keep its load (a
+  longer long segment) and its gain (21.5 at slow_cold, minimum 20). The circuit files are
+  unchanged: these figures come from netlist edits and were not run through the converter's rows.
 - **Trim search on the extracted slice.** In the offset bench at typ (two seeds, `signoff sim
   signoff/sumflash.toml offset --corner typ --samples 2`) the centre slice's search ended at
   code 0 in both seeds, leaving 1.66 and 2.04 mV, while the outermost slice trimmed to -0.32
