@@ -386,18 +386,32 @@ space rules with scripts/layout_rules.py and runs `signoff run signoff/slice.tom
   end here: the column width, about 52 um, is set by the 185 um of load poly in four rows beside a
   14 um pair row, so a further fold gains little, and the wiring is at 0.75 to 0.89 of the first
   redraw's where slow_cold needs about 0.5.
-- **Circuit change that would close slow_cold.** More bandwidth in stages 3 and 4: half the short
-  load (11.5 um) with twice the tail current (8u/1u tail devices), which keeps the output common
-  mode. Edited into the extracted netlist of commit 81f4e4b at slow_cold it decides all four steps,
-  worst 1.155 ns (up 0.569 and 0.534 ns, down 0.843 and 1.155 ns); in stages 2 to 4 alike, worst
-  0.765 ns, but for 2.0 mW more, over the power bound. With the load halved and only the three switched cells' tails doubled, so that LP keeps
-  its current, worst 1.408 ns at slow_cold and 0.449 ns at typ. The cost is 80 uA a stage, 160 uA
-  for each slice, about 1.3 mW for the converter at 1.2 V against the 1.52 mW left under the 6 mW
-  fast-mode bound (4.48 mW now), and by our estimate the halved load lowers each stage's gain from
-  about 2.7 to about 2, so the preamplifier gain (36.8 in fast mode, row minimum 20) and the
-  input-referred noise and offset must be measured on the schematic, and LP must keep its load (a
-  longer long segment) and its gain (21.5 at slow_cold, minimum 20). The circuit files are
-  unchanged: these figures come from netlist edits and were not run through the converter's rows.
+- **Circuit change that would close slow_cold.** More current into a smaller load in stages 3 and
+  4; in the edits below the tail current weighed more than the load's time constant. Edited into
+  the extracted netlist at slow_cold and typ (the resistors and tail devices of the two stages
+  changed in place, so the wiring is that of the present layout):
+
+  ======================================================  ===========  ========  ========
+  Stages 3 and 4, fast mode                               slow_cold    typ       Power
+  ======================================================  ===========  ========  ========
+  now: 23 um short load, four 20 uA tails (80 uA)         0.927 up     0.605     4.48 mW
+  11.5 um load, four 40 uA tails (160 uA)                 1.155        --        +1.3 mW
+  11.5 um load, three switched tails at 40 uA (140 uA)    1.408        0.449     +1.0 mW
+  10.8 um load, three switched tails at 50 uA (170 uA)    1.042        0.427     +1.5 mW
+  ======================================================  ===========  ========  ========
+
+  The figures are the worst of the four steps in ns; the first row gives the one step decided at
+  slow_cold and the worst of the three decided at typ. The second and third rows ran on the netlist
+  of commit 81f4e4b, the last on that of commit b08bf69, whose output wiring is the same to
+  0.03 fF. The power column is for the converter at 1.2 V against its 6 mW fast-mode bound. The
+  second row doubles the current of the cell that stays on in LP, through the LP load of four times
+  the short segment, so it breaks LP; the last two keep LP's current and, with the long segment
+  lengthened to keep the LP load, its gain. Only the last row meets 1.2 ns, and it takes the whole
+  power margin (5.99 mW), so we leave the circuit files unchanged: the figures come from netlist
+  edits and were not run through the converter's rows. A change must be judged on the schematic
+  with the preamplifier gain (36.8 in fast mode, 21.5 at slow_cold in LP, minimum 20), noise,
+  offset, headroom and power rows; by our estimate the smaller load lowers each stage's fast-mode
+  gain from about 2.7 to about 2.
 - **Trim search on the extracted slice.** In the offset bench at typ (two seeds, `signoff sim
   signoff/sumflash.toml offset --corner typ --samples 2`) the centre slice's search ended at
   code 0 in both seeds, leaving 1.66 and 2.04 mV, while the outermost slice trimmed to -0.32
