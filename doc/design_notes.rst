@@ -345,6 +345,24 @@ space rules with scripts/layout_rules.py and runs `signoff run signoff/slice.tom
   switch across the column and carried 6.1 fF against MN's 3.4 fF (commit 81f4e4b), which only
   LP sees. A folded stage's MP switch now stands at the column's far end beside MP's lane, and
   MP and MN carry 2.3 and 2.5 fF.
+- **Attempts in order.** Wiring from `signoff extract signoff/slice.toml slice` (positive and
+  negative output of stages 1 to 4), delays from `signoff sim signoff/slice.toml delay --corner
+  CORNER` or `make slice-pex JOBS="-j 2"` (centre up, centre down, outer up, outer down, in ns;
+  -- is a step not decided):
+
+  =======  ===================================  ====================  ==============  =======================
+  Commit   Wiring, fF                           typ                   slow_cold       fast_hot
+  =======  ===================================  ====================  ==============  =======================
+  8cbb571  20.7/19.5 11.6/11.9 12.1/12.3        0.503 -- 0.400 --     -- -- -- --     0.233 0.287 0.225 0.313
+           10.7/13.1
+  8f1280f  18.0/17.1 9.8/9.2 9.5/9.8 10.0/12.6  not run               -- -- 1.381 --  not run
+  ee8af11  18.0/17.1 9.7/9.2 9.5/9.7 9.9/12.5   0.381 -- 0.351 --     -- -- 1.260 --  0.225 0.280 0.219 0.297
+  23a3b86  17.2/16.5 9.4/9.0 9.2/9.4 9.3/11.6   0.365 0.607 0.341 --  -- -- 0.933 --  0.223 0.276 0.217 0.291
+  b08bf69  17.2/16.5 9.5/9.0 9.2/9.4 9.4/11.6   0.365 0.605 0.341 --  -- -- 0.927 --  0.223 0.276 0.217 0.291
+  =======  ===================================  ====================  ==============  =======================
+
+  Commit 8f1280f, the first fold, failed DRC (Sal.d) and was measured at slow_cold alone.
+
 - **Where the slice stands.** `make slice-pex JOBS="-j 2"` on commit b08bf69: zero DRC errors,
   LVS match, no rule violation and the layout fault caught. The output wiring fell by 11 to
   25 % (table below), least on stage 4's outputs, whose latch input tracks keep their length.
