@@ -130,7 +130,8 @@ Trim DAC
   2 um, with VBT at 0.37 to 0.24 V. The gate area of the unit sources grows from 136 to 496 um2 a slice, and
   the drawn slice from 436 to 558 um in length at the same 29.9 um height, with DRC and LVS
   passing (`signoff run signoff/slice.toml --only lvs,drc` on the commit that drew it). The
-  extracted slice's delay bench was not rerun on the longer array. On the schematic the delay
+  extracted slice's delay bench, run later on the folded layout with these units, gave the same
+  delays as with the 2.2 um units (see Drawn slice). On the schematic the delay
   at typ is unchanged at 0.206, 0.220 and 0.230 ns (fast, LP, 500 MS/s, `signoff sim ... delay
   --corner typ`), and the offset bench at typ over seeds 1 to 3 (`signoff sim ... offset --corner
   typ --samples 3 --at mode=1 --at fclk=4e8`) gave the same raw offsets as the 2.2 um units and
