@@ -17,6 +17,7 @@ endif
 all: rtl
 
 include mk/logic.mk
+include mk/sweeps.mk
 
 # WHOLE CONVERTER AT TYPICAL
 # The post script of the convert bench prints the sampled codes into its own log. signoff sim
