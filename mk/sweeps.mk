@@ -7,6 +7,8 @@
 SWEEPS   := build/sweeps
 CROSSING := sweeps/crossings.toml
 JOBS     ?= 3
+TAG      ?=
+THRESHOLD_SAMPLES ?= 6
 
 LOCKED_CORNERS   := typ,slow_cold,fast_hot
 CROSSING_CORNERS := slow_cold,slow_hot,fast_hot_low_supply,slow_cold_fast_passives,fast_hot_slow_passives
@@ -24,7 +26,7 @@ crossings_trim         := $(CROSSING) trim --corner $(CROSSING_CORNERS) --sample
 corners_convert        := $(CONFIG) convert --corner $(LOCKED_CORNERS)
 corners_convert_switch := $(CONFIG) convert_switch --corner $(LOCKED_CORNERS) --at mode=0 --at fclk=1e8
 mc_offset              := $(CONFIG) offset --corner typ --samples 200
-mc_thresholds          := $(CONFIG) thresholds --corner typ --samples 6
+mc_thresholds          := $(CONFIG) thresholds --corner typ --samples $(THRESHOLD_SAMPLES)
 
 .PHONY: corners mc results $(CORNER_STEPS) $(MC_STEPS)
 
@@ -34,15 +36,16 @@ corners: rtl
 mc: rtl
 	@$(MAKE) --no-print-directory $(MC_STEPS); $(MAKE) --no-print-directory results
 
-# signoff sim runs up to JOBS samples at once, one ngspice thread each
+# signoff sim runs up to JOBS samples at once, one ngspice thread each. TAG (+NAME) keeps the
+# record of a part of a step, such as one corner of it, beside the others.
 $(CORNER_STEPS) $(MC_STEPS):
 	@mkdir -p $(SWEEPS)
 	@{ echo "command: $(SIGNOFF) sim $($@) -j $(JOBS)"; \
-	   echo "commit: $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice benches meas rtl signoff sweeps || echo ' with local changes')"; } > $(SWEEPS)/$@.log
-	-python3 scripts/cpu_watch.py $(SWEEPS)/$@.csv -- \
-	  $(SIGNOFF) sim $($@) -j $(JOBS) --out build/signoff/sweep.$@ >> $(SWEEPS)/$@.log 2>&1; \
-	  echo "exit status: $$?" >> $(SWEEPS)/$@.log
-	@tail -n 3 $(SWEEPS)/$@.log
+	   echo "commit: $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice benches meas rtl signoff sweeps || echo ' with local changes')"; } > $(SWEEPS)/$@$(TAG).log
+	-python3 scripts/cpu_watch.py $(SWEEPS)/$@$(TAG).csv -- \
+	  $(SIGNOFF) sim $($@) -j $(JOBS) --out build/signoff/sweep.$@$(TAG) >> $(SWEEPS)/$@$(TAG).log 2>&1; \
+	  echo "exit status: $$?" >> $(SWEEPS)/$@$(TAG).log
+	@tail -n 3 $(SWEEPS)/$@$(TAG).log
 
 results:
 	python3 scripts/results.py $(SWEEPS) doc/results.rst

@@ -8,6 +8,7 @@ values.csv. Figures are copied as signoff printed them; the verdicts are signoff
 
 import csv
 import re
+import statistics
 import sys
 import tomllib
 from pathlib import Path
@@ -90,19 +91,18 @@ def read_values(path):
 
 
 def table(groups, rows):
-    lines = [".. list-table::", "   :header-rows: 1", "",
-             "   * - Row", "     - Corner and conditions", "     - Samples", "     - Least", "     - Greatest",
-             "     - Limit", "     - Netlist"]
+    lines = [".. csv-table::", '   :header: "Row", "Corner and conditions", "Samples", "Least", "Greatest", "Mean and sigma", "Limit", "Netlist"', ""]
     for (name, point, unit, netlist), values in groups.items():
         numbers = [value for _, value in values]
         low = min(values, key=lambda pair: pair[1])
         high = max(values, key=lambda pair: pair[1])
         seeds = [sample for sample, _ in values if sample is not None]
-        count = f"{len(seeds)} (seeds {min(seeds)} to {max(seeds)})" if seeds else "none"
+        count = f"{len(seeds)}, seeds {min(seeds)} to {max(seeds)}" if seeds else "none"
         where = lambda pair: f" (seed {pair[0]})" if pair[0] is not None and len(numbers) > 1 else ""
-        lines += [f"   * - {name}", f"     - {point}", f"     - {count}",
-                  f"     - {low[1]:.4g} {unit}{where(low)}", f"     - {high[1]:.4g} {unit}{where(high)}",
-                  f"     - {limit_text(rows.get(name))}", f"     - {netlist}"]
+        spread = f"{statistics.mean(numbers):.4g} and {statistics.stdev(numbers):.3g} {unit}" if len(numbers) > 2 else ""
+        cells = [name, point, count, f"{low[1]:.4g} {unit}{where(low)}", f"{high[1]:.4g} {unit}{where(high)}", spread,
+                 limit_text(rows.get(name)), netlist]
+        lines.append("   " + ", ".join(f'"{cell}"' for cell in cells))
     return lines
 
 
@@ -112,14 +112,12 @@ def literal(lines):
 
 def section(root, folder, step, title, rows, corners):
     log = folder / f"{step}.log"
-    if not log.is_file():
-        return None
     header, summaries, verdicts, status = read_log(log, corners)
-    cpu = read_cpu(folder / f"{step}.csv")
+    cpu = read_cpu(log.with_suffix(".csv"))
     groups = read_values(root / "build" / "signoff" / f"sweep.{step}" / "spec" / "values.csv")
     lines = [title, "~" * len(title), ""]
     lines.append(f"Run ``{header.get('command', 'command not recorded')}`` on commit {header.get('commit', 'not recorded')}, "
-                 f"step ``make {step}``.")
+                 f"step ``make {step.split('+')[0]}``.")
     if status is None:
         lines.append("The log has no exit status, so the step did not finish.")
     else:
@@ -150,11 +148,12 @@ def main(argv):
         return 1
     generated, missing = [], []
     for step, title in STEPS.items():
-        lines = section(root, folder, step, title, rows, corners)
-        if lines is None:
+        parts = [folder / f"{step}.log"] * (folder / f"{step}.log").is_file() + sorted(folder.glob(f"{step}+*.log"))
+        if not parts:
             missing.append(step)
-        else:
-            generated += lines
+        for log in parts:
+            tag = log.stem.partition("+")[2]
+            generated += section(root, folder, log.stem, title + f", {tag}" * bool(tag), rows, corners)
     if missing:
         generated += ["Not run: " + ", ".join(f"``make {step}``" for step in missing) + ".", ""]
     head, rest = text.split(BEGIN, 1)
