@@ -14,7 +14,7 @@ LOCKED_CORNERS   := typ,slow_cold,fast_hot
 CROSSING_CORNERS := slow_cold,slow_hot,fast_hot_low_supply,slow_cold_fast_passives,fast_hot_slow_passives
 SHORT_BENCHES    := delay noise headroom startup startup_release
 
-CORNER_STEPS := crossings_short crossings_offset crossings_trim corners_short corners_thresholds \
+CORNER_STEPS := crossings_short crossings_offset crossings_trim crossings_thresholds corners_short corners_thresholds \
                 corners_convert corners_convert_switch
 MC_STEPS     := mc_offset mc_thresholds
 
@@ -23,6 +23,7 @@ corners_thresholds     := $(CONFIG) thresholds --corner $(LOCKED_CORNERS)
 crossings_short        := $(CROSSING) $(SHORT_BENCHES) --corner $(CROSSING_CORNERS)
 crossings_offset       := $(CROSSING) offset --corner $(CROSSING_CORNERS) --samples 2
 crossings_trim         := $(CROSSING) trim --corner $(CROSSING_CORNERS) --samples 3
+crossings_thresholds   := $(CROSSING) thresholds --corner $(CROSSING_CORNERS) --samples 2
 corners_convert        := $(CONFIG) convert --corner $(LOCKED_CORNERS)
 corners_convert_switch := $(CONFIG) convert_switch --corner $(LOCKED_CORNERS) --at mode=0 --at fclk=1e8
 mc_offset              := $(CONFIG) offset --corner typ --samples 200

@@ -19,6 +19,7 @@ END = ".. End of the generated section."
 STEPS = {
     "crossings_short": "Crossings, short benches",
     "crossings_trim": "Crossings, trim",
+    "crossings_thresholds": "Crossings, thresholds",
     "mc_offset": "Mismatch, offset at typ",
     "mc_thresholds": "Mismatch, thresholds at typ",
     "corners_convert": "Whole converter, convert",
