@@ -136,6 +136,29 @@ Bias
 - **Finger width.** Wide single fingers model differently from the narrow ones they copy, so
   every copied device keeps the finger width of its original.
 
+Crossings of the ranges
+-----------------------
+
+Found by the crossing steps of ``make corners``, whose runs the corner and mismatch sweeps
+record. None of them is mended yet.
+
+- **Headroom lost when hot at the low supply.** The headroom row reads -26.8 mV at slow_hot
+  (ss, 1.08 V, 105 C) and -75.0 mV at fast_hot_low_supply (ff, 1.08 V, 105 C), against 91.8 mV
+  at slow_cold and 143.8 mV at fast_hot_slow_passives. A copy of each run's deck that prints
+  every device below 50 mV shows the tails of gain stages 2 to 4 at 19, 10 and -27 mV at
+  slow_hot, at both common modes, and at fast_hot_low_supply the DDA input pairs in triode at
+  the 0.90 V common mode (-75 mV on the outermost slice, -44.5 mV at the centre) with the
+  stage-4 tail at -8 mV. The locked corners put the low supply only at the cold end.
+- **Trim range short at the same corners.** The trim range falls to 20.3 mV in fast mode at
+  slow_hot and to 19.6 mV in LP at fast_hot_low_supply (3 seeds, own row at least 22 mV). In the
+  19.6 mV sample each bit alone moves the input by at least 0.78 mV a unit, so the 31 units
+  should give at least 24 mV: the full-scale trim compresses there. That the triode devices
+  above cause it was not separated.
+- **Preamplifier gain low with fast passives when cold.** In LP at slow_cold_fast_passives (ss,
+  1.08 V, -40 C, rppd and MIM bcs) the preamplifier gain is 18.9, below the own row's 20; the
+  DDA gain is 1.74 there against 1.80 at slow_cold, and the three later stages 10.9 against
+  11.9. The cause is not separated.
+
 Offset search
 -------------
 
