@@ -103,7 +103,12 @@ installed on the machine. Only a last line of `SIGNOFF PASS` from `signoff run` 
 ```
 make typ MODE=fast    # whole converter at typical: calibration and a 64-cycle ramp, codes printed
 make test             # pytest, then signoff run on every configuration in signoff/
+make corners          # every bench at every corner and at the crossings, the converter in both modes
+make mc               # offset over 200 seeds and thresholds over 6 seeds a mode, at typ
 ```
+
+make corners and make mc run outside CI, for hours of CPU. Their steps and results, failures
+too, are in doc/results.rst, which `make results` rewrites from the steps' logs.
 
 `make typ MODE=lp` runs the LP case, which starts fast and recalibrates in LP, and `make cal`
 runs a calibration alone and prints the seven trim codes. `make powerup` runs the converter from
@@ -122,4 +127,5 @@ it; its result is recorded below. `signoff sim signoff/sumflash.toml dc_offset -
 | benches/ | ngspice decks of the signoff benches |
 | meas/ | Python measurements that the benches call, tested in tests/ |
 | signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review and design notes |
+| sweeps/ | the configuration of the crossings, kept out of signoff/ so that CI does not run it |
+| doc/ | design review, design notes and the results of the sweeps |
