@@ -9,6 +9,7 @@ CROSSING := sweeps/crossings.toml
 JOBS     ?= 3
 TAG      ?=
 THRESHOLD_SAMPLES ?= 6
+THRESHOLD_SEED    ?= 0
 
 LOCKED_CORNERS   := typ,slow_cold,fast_hot
 CROSSING_CORNERS := slow_cold,slow_hot,fast_hot_low_supply,slow_cold_fast_passives,fast_hot_slow_passives
@@ -27,7 +28,7 @@ crossings_thresholds   := $(CROSSING) thresholds --corner $(CROSSING_CORNERS) --
 corners_convert        := $(CONFIG) convert --corner $(LOCKED_CORNERS)
 corners_convert_switch := $(CONFIG) convert_switch --corner $(LOCKED_CORNERS) --at mode=0 --at fclk=1e8
 mc_offset              := $(CONFIG) offset --corner typ --samples 200
-mc_thresholds          := $(CONFIG) thresholds --corner typ --samples $(THRESHOLD_SAMPLES)
+mc_thresholds          := $(CONFIG) thresholds --corner typ --samples $(THRESHOLD_SAMPLES) --seed $(THRESHOLD_SEED)
 
 .PHONY: corners mc results $(CORNER_STEPS) $(MC_STEPS)
 

@@ -50,7 +50,8 @@ def limit_text(row):
         parts.append(f"at least {row['min']:g}")
     if "max" in row:
         parts.append(f"at most {row['max']:g}")
-    return " and ".join(parts) + " (stretch)" * bool(row.get("stretch"))
+    bound = " and ".join(parts) + " (stretch)" * bool(row.get("stretch"))
+    return bound + ", bound at typ alone" * (row.get("corners") == ["typ"])
 
 
 def read_log(path, corners):
