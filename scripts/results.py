@@ -18,6 +18,7 @@ END = ".. End of the generated section."
 
 STEPS = {
     "crossings_short": "Crossings, short benches",
+    "crossings_offset": "Crossings, offset",
     "crossings_trim": "Crossings, trim",
     "crossings_thresholds": "Crossings, thresholds",
     "mc_offset": "Mismatch, offset at typ",
@@ -148,7 +149,7 @@ def main(argv):
     if BEGIN not in text or END not in text:
         print(f"{out} has no generated section between its marks", file=sys.stderr)
         return 1
-    generated, missing = [], []
+    generated, missing, summary = [], [], []
     for step, title in STEPS.items():
         parts = [folder / f"{step}.log"] * (folder / f"{step}.log").is_file() + sorted(folder.glob(f"{step}+*.log"))
         if not parts:
@@ -156,8 +157,16 @@ def main(argv):
         for log in parts:
             tag = log.stem.partition("+")[2]
             generated += section(root, folder, log.stem, title + f", {tag}" * bool(tag), rows, corners)
+            status = read_log(log, corners)[3]
+            cpu = read_cpu(log.with_suffix(".csv")) or (0, 0.0, 0.0)
+            summary.append([log.stem, "unfinished" if status is None else str(status), str(cpu[0]), f"{cpu[1]:.0f} s"])
+    total = sum(float(row[3][:-2]) for row in summary)
+    head = [".. csv-table::", '   :header: "Step", "Exit status", "ngspice runs", "CPU"', ""]
+    head += ["   " + ", ".join(f'"{cell}"' for cell in row) for row in summary]
+    head += ["", f"In all {sum(int(row[2]) for row in summary)} ngspice runs and {total:.0f} s of CPU ({total / 3600:.2f} hours).", ""]
     if missing:
-        generated += ["Not run: " + ", ".join(f"``make {step}``" for step in missing) + ".", ""]
+        head += ["Not run: " + ", ".join(f"``make {step}``" for step in missing) + ".", ""]
+    generated = head + generated
     head, rest = text.split(BEGIN, 1)
     tail = rest.split(END, 1)[1]
     out.write_text(head + BEGIN + "\n\n" + "\n".join(generated) + "\n" + END + tail)
