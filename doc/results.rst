@@ -3,9 +3,11 @@ Corner and mismatch sweeps
 
 These runs are too long for CI and are made by ``make corners`` and ``make mc`` (mk/sweeps.mk).
 Every figure here is from the schematic view of the circuits, benches and configuration of
-commit 562cabc, with the PDK's corner and mismatch models. Those files are unchanged on the
-commits that the runs name, which add only the sweeps. The slice is not drawn yet, so no
-figure here comes from an extracted layout.
+commit 562cabc, with the PDK's corner and mismatch models. The commits that the runs name
+change none of spice/, benches/, meas/, rtl/ or the configuration; they add the sweeps and
+narrow one line of the pending list. The slice was not drawn at 562cabc, so no figure here
+comes from an extracted layout, and the delay rows here stay those of the schematic once the
+slice is drawn.
 
 Corners
 -------
@@ -46,12 +48,12 @@ TAG=+slow_cold``).
    "crossings_short", "corners", "delay, noise, headroom, startup, startup_release", "the five crossing corners, no mismatch"
    "crossings_offset", "corners", "offset", "the five crossing corners, seeds 1 and 2"
    "crossings_trim", "corners", "trim", "the five crossing corners, seeds 1 to 3, both modes"
+   "crossings_thresholds", "corners", "thresholds", "the five crossing corners, seeds 1 and 2, both modes"
    "corners_short", "corners", "delay, noise, headroom, startup, startup_release, offset, trim", "the three locked corners, with the rows' own seeds"
    "corners_thresholds", "corners", "thresholds", "the three locked corners, seeds 1 and 2, both modes"
    "corners_convert", "corners", "convert", "the three locked corners, both modes, no mismatch"
    "corners_convert_switch", "corners", "convert_switch", "the three locked corners, LP after a mode change"
    "mc_offset", "mc", "offset", "typ, fast mode, seeds 1 to 200"
-   "crossings_thresholds", "corners", "thresholds", "the five crossing corners, seeds 1 and 2, both modes"
    "mc_thresholds", "mc", "thresholds", "typ, both modes, THRESHOLD_SAMPLES seeds (6), another draw with THRESHOLD_SEED"
 
 The convert benches calibrate through the offset search in SystemVerilog, co-simulated with
@@ -75,7 +77,7 @@ known of their causes.
    "trim_range (own), 3 seeds", "at least 22 mV", "fast_hot_low_supply, LP", "19.61 to 21.51 mV", ""
    "preamp_gain (own)", "20 to 60", "slow_cold_fast_passives, LP", "18.93", "21.46 to 44.29"
 
-- The headroom misses are devices in triode. At slow_hot the tails of gain stages 2 to 4 sit at
+- The headroom misses are devices whose Vds falls below Vdsat. At slow_hot the tails of gain stages 2 to 4 sit at
   19, 10 and -27 mV, and at fast_hot_low_supply the DDA input pairs are in triode at the 0.90 V
   common mode (-75 mV on the outermost slice) with the stage-4 tail at -8 mV. These device
   figures come from ngspice on copies of the two runs' headroom decks, changed only to print
@@ -85,7 +87,10 @@ known of their causes.
 - The preamplifier gain miss is in LP with fast passives when cold. Fast mode reads 27.6 there.
 - Offset before trim is 4.60 to 7.75 mV and after trim at most 1.13 mV at every crossing, with
   two seeds, so the offset search still reaches its 2 mV there although the trim range is
-  short. The whole converter at fast_hot_low_supply in LP is in the generated section below.
+  short.
+- The whole converter with mismatch (thresholds, seeds 1 and 2) calibrates and converts at the
+  three crossing cases where the misses are, fast_hot_low_supply in both modes, slow_hot in fast
+  mode and slow_cold_fast_passives in LP: 0.125 LSB and no code error in every run.
 - An earlier command, ``signoff sim sweeps/crossings.toml delay offset noise headroom startup
   startup_release`` at the same five corners with ``--samples 2 -j 3`` on commit 562cabc with
   the crossings configuration of 7e81991, gave the same nominal figures and ran the short
@@ -119,11 +124,34 @@ ramp, with no mismatch, so every trim code is 0.
 
    "slow_cold", "fast", "0", "0.143 LSB", "2.62 mW", "1532 s"
    "slow_cold", "LP", "0", "0.165 LSB", "0.91 mW", "759 s"
-   FAST_HOT_ROWS
+   "fast_hot", "fast", "0", "0.143 LSB", "7.40 mW", "1461 s"
+   "fast_hot", "LP", "0", "0.143 LSB", "2.45 mW", "739 s"
 
-The power rows bind at typ alone, so their verdicts at the other corners are figures only.
+The power rows bind at typ alone, so their verdicts at the other corners are figures only:
+signoff sim prints power_fast and power_lp as missed at fast_hot (7.40 mW against 6 mW, 2.45 mW
+against 1.8 mW).
 
-RUNS
+What was run
+------------
+
+The steps in the generated section ran with at most three ngspice runs at a time, one thread
+each, and used 18909 s of CPU in 303 runs. The earlier crossing command above added 1336 s in 94
+runs, and the two headroom decks printed by device a few seconds each.
+
+Some steps ran for part of their corners or seeds, with a tag:
+
+- corners_convert at slow_cold and at fast_hot, both modes. Its typ runs are the ones that CI
+  and ``make typ`` make, and were not run here.
+- crossings_thresholds at the crossing cases of the misses alone (fast_hot_low_supply in both
+  modes, slow_hot in fast mode, slow_cold_fast_passives in LP), one mode a run, so 8 of its 20
+  runs.
+- mc_thresholds as seeds 1 to 4 (``THRESHOLD_SAMPLES=4``) and the other draw of seeds 10001 and
+  10002 (``THRESHOLD_SAMPLES=2 THRESHOLD_SEED=1``), 6 seeds a mode in all, in place of one
+  6-seed command.
+
+Not run in this pass: corners_short and corners_thresholds, which repeat what CI runs at the
+three locked corners on every landing, and corners_convert_switch, the LP run through a mode
+change, at any corner.
 
 .. Generated by scripts/results.py from build/sweeps; make results rewrites it up to the end mark.
 
@@ -133,17 +161,17 @@ RUNS
    "crossings_short", "1", "39", "528 s"
    "crossings_offset", "0", "10", "350 s"
    "crossings_trim", "1", "30", "148 s"
-   "crossings_thresholds+fast_hot_low_supply_fast", "unfinished", "0", "0 s"
+   "crossings_thresholds+fast_hot_low_supply_fast", "0", "2", "486 s"
    "crossings_thresholds+fast_hot_low_supply_lp", "0", "2", "551 s"
    "crossings_thresholds+slow_cold_fast_passives_lp", "0", "2", "517 s"
    "crossings_thresholds+slow_hot_fast", "0", "2", "408 s"
    "mc_offset", "0", "200", "8574 s"
    "mc_thresholds", "0", "8", "1873 s"
-   "mc_thresholds+seed1", "unfinished", "0", "0 s"
-   "corners_convert+fast_hot", "unfinished", "0", "0 s"
+   "mc_thresholds+seed1", "0", "4", "983 s"
+   "corners_convert+fast_hot", "1", "2", "2200 s"
    "corners_convert+slow_cold", "0", "2", "2291 s"
 
-In all 295 ngspice runs and 15240 s of CPU (4.23 hours).
+In all 303 ngspice runs and 18909 s of CPU (5.25 hours).
 
 Not run: ``make corners_convert_switch``, ``make corners_short``, ``make corners_thresholds``.
 
@@ -356,7 +384,31 @@ Crossings, thresholds, fast_hot_low_supply_fast
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Run ``signoff sim sweeps/crossings.toml thresholds --corner fast_hot_low_supply --at mode=1 --at fclk=4e8 --samples 2 -j 1`` on commit 0999637, step ``make crossings_thresholds``.
-The log has no exit status, so the step did not finish.
+signoff sim exited with status 0 (every row met and every run finished).
+CPU: 2 ngspice runs, 486 s of user time, the longest 252 s.
+
+.. csv-table::
+   :header: "Row", "Corner and conditions", "Samples", "Least", "Greatest", "Mean and sigma", "Limit", "Netlist"
+
+   "thresholds_fast", "fast_hot_low_supply fclk=400000000.0 mode=1.0", "2, seeds 1 to 2", "0.125 LSB (seed 1)", "0.125 LSB (seed 1)", "", "at most 0.25", "schematic"
+   "thresholds_lp", "fast_hot_low_supply fclk=400000000.0 mode=1.0", "2, seeds 1 to 2", "0.125 LSB (seed 1)", "0.125 LSB (seed 1)", "", "at most 0.25", "schematic"
+   "function_fast", "fast_hot_low_supply fclk=400000000.0 mode=1.0", "2, seeds 1 to 2", "0 samples (seed 1)", "0 samples (seed 1)", "", "at most 0", "schematic"
+   "function_lp", "fast_hot_low_supply fclk=400000000.0 mode=1.0", "2, seeds 1 to 2", "0 samples (seed 1)", "0 samples (seed 1)", "", "at most 0", "schematic"
+
+signoff's verdicts on the rows of this step, as printed:
+
+::
+
+   row thresholds_fast, met on the schematic: 0.125 LSB (at most 0.25) at fast_hot_low_supply fclk=400000000.0 mode=1.0 sample 1; 2 values from 0.125 to 0.125
+   row thresholds_lp, met on the schematic: 0.125 LSB (at most 0.25) at fast_hot_low_supply fclk=400000000.0 mode=1.0 sample 1; 2 values from 0.125 to 0.125
+   row function_fast, met on the schematic: 0 samples (at most 0) at fast_hot_low_supply fclk=400000000.0 mode=1.0 sample 1; 2 values from 0 to 0
+   row function_lp, met on the schematic: 0 samples (at most 0) at fast_hot_low_supply fclk=400000000.0 mode=1.0 sample 1; 2 values from 0 to 0
+
+Every figure that the benches printed, by point, as signoff sim summarised it:
+
+::
+
+   thresholds fast_hot_low_supply fclk=400000000.0 mode=1.0 mismatch: trim_code_0=-3..-0(sigma 2.12), trim_code_1=-7..-5(sigma 1.41), trim_code_2=-1..2(sigma 2.12), trim_code_3=-2..2(sigma 2.83), trim_code_4=-4..9(sigma 9.19), trim_code_5=-4..8(sigma 8.49), trim_code_6=-2..2(sigma 2.83), threshold_t0_lsb=0.125, threshold_t1_lsb=0.125, threshold_t2_lsb=0.125, threshold_t3_lsb=0.125, threshold_t4_lsb=0.125, threshold_t5_lsb=0.125, threshold_t6_lsb=0.125, error_lsb=0.125, code_errors=0, power_mw=5.2134..5.3795(sigma 0.117)
 
 Crossings, thresholds, fast_hot_low_supply_lp
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -509,13 +561,63 @@ Mismatch, thresholds at typ, seed1
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Run ``signoff sim signoff/sumflash.toml thresholds --corner typ --samples 2 --seed 1 -j 1`` on commit 7753733, step ``make mc_thresholds``.
-The log has no exit status, so the step did not finish.
+signoff sim exited with status 0 (every row met and every run finished).
+CPU: 4 ngspice runs, 983 s of user time, the longest 294 s.
+
+.. csv-table::
+   :header: "Row", "Corner and conditions", "Samples", "Least", "Greatest", "Mean and sigma", "Limit", "Netlist"
+
+   "thresholds_fast", "typ fclk=400000000.0 mode=1", "2, seeds 10001 to 10002", "0.125 LSB (seed 10001)", "0.125 LSB (seed 10001)", "", "at most 0.25", "schematic"
+   "thresholds_lp", "typ fclk=100000000.0 mode=0", "2, seeds 10001 to 10002", "0.125 LSB (seed 10001)", "0.125 LSB (seed 10001)", "", "at most 0.25", "schematic"
+   "function_fast", "typ fclk=400000000.0 mode=1", "2, seeds 10001 to 10002", "0 samples (seed 10001)", "0 samples (seed 10001)", "", "at most 0", "schematic"
+   "function_lp", "typ fclk=100000000.0 mode=0", "2, seeds 10001 to 10002", "0 samples (seed 10001)", "0 samples (seed 10001)", "", "at most 0", "schematic"
+
+signoff's verdicts on the rows of this step, as printed:
+
+::
+
+   row thresholds_fast, met on the schematic: 0.125 LSB (at most 0.25) at typ fclk=400000000.0 mode=1 sample 10001; 2 values from 0.125 to 0.125
+   row thresholds_lp, met on the schematic: 0.125 LSB (at most 0.25) at typ fclk=100000000.0 mode=0 sample 10001; 2 values from 0.125 to 0.125
+   row function_fast, met on the schematic: 0 samples (at most 0) at typ fclk=400000000.0 mode=1 sample 10001; 2 values from 0 to 0
+   row function_lp, met on the schematic: 0 samples (at most 0) at typ fclk=100000000.0 mode=0 sample 10001; 2 values from 0 to 0
+
+Every figure that the benches printed, by point, as signoff sim summarised it:
+
+::
+
+   thresholds typ fclk=400000000.0 mode=1 mismatch: trim_code_0=-6..-5(sigma 0.707), trim_code_1=0..1(sigma 0.707), trim_code_2=-2..1(sigma 2.12), trim_code_3=-0..3(sigma 2.12), trim_code_4=-0..3(sigma 2.12), trim_code_5=0..5(sigma 3.54), trim_code_6=1..5(sigma 2.83), threshold_t0_lsb=0.125, threshold_t1_lsb=0.125, threshold_t2_lsb=0.125, threshold_t3_lsb=0.125, threshold_t4_lsb=0.125, threshold_t5_lsb=0.125, threshold_t6_lsb=0.125, error_lsb=0.125, code_errors=0, power_mw=4.3562..4.598(sigma 0.171)
+   thresholds typ fclk=100000000.0 mode=0 mismatch: trim_code_0=-13..-3(sigma 7.07), trim_code_1=6..14(sigma 5.66), trim_code_2=-10..-6(sigma 2.83), trim_code_3=6..18(sigma 8.49), trim_code_4=-3..6(sigma 6.36), trim_code_5=-2..16(sigma 12.7), trim_code_6=-3..11(sigma 9.9), threshold_t0_lsb=0.125, threshold_t1_lsb=0.125, threshold_t2_lsb=0.125, threshold_t3_lsb=0.125, threshold_t4_lsb=0.125, threshold_t5_lsb=0.125, threshold_t6_lsb=0.125, error_lsb=0.125, code_errors=0, power_mw=1.4694..1.5463(sigma 0.0544)
 
 Whole converter, convert, fast_hot
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Run ``signoff sim signoff/sumflash.toml convert --corner fast_hot -j 2`` on commit cb77eb1, step ``make corners_convert``.
-The log has no exit status, so the step did not finish.
+signoff sim exited with status 1 (a row missed or a run failed).
+CPU: 2 ngspice runs, 2200 s of user time, the longest 1461 s.
+
+.. csv-table::
+   :header: "Row", "Corner and conditions", "Samples", "Least", "Greatest", "Mean and sigma", "Limit", "Netlist"
+
+   "power_fast", "fast_hot fclk=400000000.0 mode=1", "none", "7.396 mW", "7.396 mW", "", "at most 6, bound at typ alone", "schematic"
+   "power_lp", "fast_hot fclk=100000000.0 mode=0", "none", "2.451 mW", "2.451 mW", "", "at most 1.8, bound at typ alone", "schematic"
+   "function_typ_fast", "fast_hot fclk=400000000.0 mode=1", "none", "0 samples", "0 samples", "", "at most 0, bound at typ alone", "schematic"
+   "function_typ_lp", "fast_hot fclk=100000000.0 mode=0", "none", "0 samples", "0 samples", "", "at most 0, bound at typ alone", "schematic"
+
+signoff's verdicts on the rows of this step, as printed:
+
+::
+
+   row power_fast, missed on the schematic: 7.3965 mW (at most 6) at fast_hot fclk=400000000.0 mode=1
+   row power_lp, missed on the schematic: 2.4507 mW (at most 1.8) at fast_hot fclk=100000000.0 mode=0
+   row function_typ_fast, met on the schematic: 0 samples (at most 0) at fast_hot fclk=400000000.0 mode=1
+   row function_typ_lp, met on the schematic: 0 samples (at most 0) at fast_hot fclk=100000000.0 mode=0
+
+Every figure that the benches printed, by point, as signoff sim summarised it:
+
+::
+
+   convert fast_hot fclk=400000000.0 mode=1: trim_code_0=-0, trim_code_1=0, trim_code_2=-0, trim_code_3=0, trim_code_4=0, trim_code_5=0, trim_code_6=0, threshold_t0_lsb=0.1365, threshold_t1_lsb=0.1143, threshold_t2_lsb=0.0921, threshold_t3_lsb=0.0699, threshold_t4_lsb=0.092, threshold_t5_lsb=0.1143, threshold_t6_lsb=0.1429, error_lsb=0.1429, code_errors=0, power_mw=7.3965
+   convert fast_hot fclk=100000000.0 mode=0: trim_code_0=-0, trim_code_1=-0, trim_code_2=-0, trim_code_3=-0, trim_code_4=-0, trim_code_5=-0, trim_code_6=-0, threshold_t0_lsb=0.1365, threshold_t1_lsb=0.1143, threshold_t2_lsb=0.0921, threshold_t3_lsb=0.0698, threshold_t4_lsb=0.0921, threshold_t5_lsb=0.1143, threshold_t6_lsb=0.1429, error_lsb=0.1429, code_errors=0, power_mw=2.4507
 
 Whole converter, convert, slow_cold
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
