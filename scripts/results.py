@@ -113,11 +113,11 @@ def literal(lines):
     return ["::", ""] + [f"   {line}" for line in lines] + [""]
 
 
-def section(root, folder, step, title, rows, corners):
+def section(runs, folder, step, title, rows, corners):
     log = folder / f"{step}.log"
     header, summaries, verdicts, status = read_log(log, corners)
     cpu = read_cpu(log.with_suffix(".csv"))
-    groups = read_values(root / "build" / "signoff" / f"sweep.{step}" / "spec" / "values.csv")
+    groups = read_values(runs / f"sweep.{step}" / "spec" / "values.csv")
     lines = [title, "~" * len(title), ""]
     lines.append(f"Run ``{header.get('command', 'command not recorded')}`` on commit {header.get('commit', 'not recorded')}, "
                  f"step ``make {step.split('+')[0]}``.")
@@ -139,11 +139,12 @@ def section(root, folder, step, title, rows, corners):
 
 
 def main(argv):
-    if len(argv) != 3:
-        print("usage: results.py SWEEPS_FOLDER RESULTS.rst", file=sys.stderr)
+    if len(argv) not in (3, 4):
+        print("usage: results.py SWEEPS_FOLDER RESULTS.rst [SIGNOFF_FOLDER]", file=sys.stderr)
         return 2
     folder, out = Path(argv[1]), Path(argv[2])
     root = Path(__file__).resolve().parent.parent
+    runs = Path(argv[3]) if len(argv) == 4 else root / "build" / "signoff"
     rows, corners = load_limits(root)
     text = out.read_text() if out.is_file() else ""
     if BEGIN not in text or END not in text:
@@ -156,7 +157,7 @@ def main(argv):
             missing.append(step)
         for log in parts:
             tag = log.stem.partition("+")[2]
-            generated += section(root, folder, log.stem, title + f", {tag}" * bool(tag), rows, corners)
+            generated += section(runs, folder, log.stem, title + f", {tag}" * bool(tag), rows, corners)
             status = read_log(log, corners)[3]
             cpu = read_cpu(log.with_suffix(".csv")) or (0, 0.0, 0.0)
             summary.append([log.stem, "unfinished" if status is None else str(status), str(cpu[0]), f"{cpu[1]:.0f} s"])
