@@ -18,6 +18,7 @@ all: rtl
 
 include mk/logic.mk
 include mk/layout.mk
+include mk/sweeps.mk
 
 # WHOLE CONVERTER AT TYPICAL
 # The post script of the convert bench prints the sampled codes into its own log. signoff sim
