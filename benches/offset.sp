@@ -8,8 +8,9 @@
 * SUPPLIES, REFERENCES AND BIAS
 .param mode=1 fclk=4e8
 * The configuration's 1e-13 C charge tolerance moved the trip points by up to 0.16 mV, and stopped
-* one fast_hot sample on a too small time step
-.option chgtol=1e-14
+* one fast_hot sample on a too small time step. Another fast_hot sample stopped at 101 ns on node
+* VREFP with the configuration's 1 Tohm shunt and ran through with 10 Gohm.
+.option chgtol=1e-14 rshunt=1e10
 VVDDA VDDA 0 {vdd}
 VVREFP REFP_SRC 0 0.90
 VVREFN REFN_SRC 0 0.80

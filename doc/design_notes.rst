@@ -337,6 +337,12 @@ Simulation
   the decision one period later. A bit's switched node slews from VDDA down to its load at the
   bit's own current, which took 2.2 ns for B4 at typ, so every decision was read before its
   step had arrived. The deck now reads each bit at least 8 ns after setting it.
+- **Searched offset run stopped at 101 ns.** A run of the whole signoff configuration (commit
+  8b8f8d4) lost fast_hot sample 12 of the offset bench on a too small time step on node VREFP at
+  101 ns, and with the 8 um trim units sample 4 stopped at the same time (`signoff sim ... offset
+  --corner fast_hot --samples 12`). With a 10 Gohm shunt on every node the sample ran through, and
+  at typ, seeds 1 to 3, every code and trimmed offset stayed the same and every raw offset moved by
+  less than 0.001 mV, so the offset bench takes the 10 Gohm shunt.
 - **Charge tolerance of the searched offset.** With the configuration's 1e-13 C the searched
   offsets moved by up to 0.09 mV from a run at 1e-14 C (typ, seeds 1 to 3), so the offset bench
   keeps 1e-14 C.

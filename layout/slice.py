@@ -474,29 +474,21 @@ def logic(x0, nmos, pmos, low, high, mirror=None, ends={}):
         left_n, left_p = reach("nmos", nmos, centre_n), reach("pmos", pmos, centre_p)
         start_n += max(left_n, left_p) - left_n
         start_p += max(left_n, left_p) - left_p
-    x = start_n
-    for k, (w, l, ng, d, g, s) in enumerate(nmos):
-        device = Mos("nmos", w, l, ng, x, Y_TAIL, d, g, s, gate="top", pin="right" if k > centre_n else "left")
-        for net in {d, s}:
-            if net == "VSS":
-                device.rail(net, Y_VSS + 0.5)
-            else:
-                device.join(net, "up" if net == d else "down")
-                device.tap_one(net, Y_TAIL + device.wf / 2, low[net])
-        device.gate_to(low[g])
-        x += device.width + PITCH_GAP
-    end = x
-    x = start_p
-    for k, (w, l, ng, d, g, s) in enumerate(pmos):
-        device = Mos("pmos", w, l, ng, x, Y_PMOS, d, g, s, gate="bot", pin="right" if k > centre_p else "left")
-        for net in {d, s}:
-            if net == "VDDA":
-                device.rail(net, Y_VDD + 0.5)
-            else:
-                device.join(net, "down" if net == d else "up")
-                device.tap_one(net, Y_PMOS + device.wf / 2, high[net])
-        device.gate_to(high[g])
-        x += device.width + PITCH_GAP
+    def row(kind, devices, x, y, rail, rail_y, gate, centre, taps, toward_drain):
+        for k, (w, l, ng, d, g, s) in enumerate(devices):
+            device = Mos(kind, w, l, ng, x, y, d, g, s, gate=gate, pin="right" if k > centre else "left")
+            for net in {d, s}:
+                if net == rail:
+                    device.rail(net, rail_y)
+                else:
+                    device.join(net, toward_drain if net == d else {"up": "down", "down": "up"}[toward_drain])
+                    device.tap_one(net, y + device.wf / 2, taps[net])
+            device.gate_to(taps[g])
+            x += device.width + PITCH_GAP
+        return x
+
+    end = row("nmos", nmos, start_n, Y_TAIL, "VSS", Y_VSS + 0.5, "top", centre_n, low, "up")
+    x = row("pmos", pmos, start_p, Y_PMOS, "VDDA", Y_VDD + 0.5, "bot", centre_p, high, "down")
     x = max(x, end)
     for net in sorted(set(low) & set(high)):
         if net in ends:
