@@ -16,9 +16,9 @@ XLOGIC CLK_CAL RST_N MODE_PIN CLK T0 T1 T2 T3 T4 T5 T6 MODEQ CAL
 * In a run without mismatch the seven comparators decide every calibration vote from exactly zero.
 * With the configuration's 1 Tohm shunt a typ fast run stopped on a too small time step at 239 to
 * 274 ns, and with trapezoidal integration at 67 ns. A 1 Gohm shunt on every node (1 nA at 1 V)
-* runs it through with the configuration's 1e-13 C, in 35 % less CPU than 10 Gohm with 1e-14 C,
-* with the same codes and thresholds and 0.5 % less power.
-.option rshunt=1e9
+* runs it through with the configuration's 1e-13 C. A relative tolerance of 2e-3 then keeps the
+* fast run under 20 minutes of CPU, with the same codes and thresholds within 1e-4 LSB.
+.option rshunt=1e9 reltol=2e-3
 
 * Only the ramp is kept, which keeps the record small.
 * LP runs keep 200 ps as their largest step: at 400 ps a slow_cold LP sample stopped on a too small step

@@ -376,6 +376,13 @@ Simulation
   by other runs). Trapezoidal integration with the 1 Gohm shunt had used 18 minutes of CPU, no
   less, when it was stopped. The benches that co-simulate the logic (convert, convert_switch,
   cal and powerup) take the 1 Gohm shunt.
+- **Converter run over 20 minutes of CPU in the signoff run.** In a whole signoff run of commit
+  8b8f8d4 with four runs at a time the typ fast convert run took 1,295 s of CPU. With the
+  relative tolerance at 2e-3 in place of the configuration's 1e-3 the same run on the circuits of
+  commit 165edc9 took 967 s, with the same seven codes (0), thresholds within 1e-4 LSB of those
+  above, no code error and 4.485 mW (`signoff sim ... convert --corner typ`, fast). The
+  co-simulated benches take the looser tolerance; the offset, delay and thresholds benches keep
+  1e-3.
 
 Drawn slice
 -----------
