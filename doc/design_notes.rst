@@ -333,6 +333,12 @@ Simulation
   typ, seeds 1 to 3, it found the codes of the co-simulated run (centre and outermost: 0 and -5,
   -3 and -7, 1 and 0), and every raw and trimmed figure within 0.02 mV of it, at about 39 s of
   CPU a sample with the machine loaded (`signoff sim ... offset --samples 3`, commit 562cabc).
+- **Thresholds rows paid for a whole calibration too.** The thresholds bench now runs the same
+  search on all seven slices of the whole converter, its trim pins driven from deck sources. At
+  typ in fast mode it found the codes 0, -5, 3, 1, 9, -4, -1 (seed 1) and -3, -7, -2, -2, -3, 8,
+  1 (seed 2), the codes that the co-simulated offset search had found in the signoff run of
+  commit b0e74bc, with 0.125 LSB and no code error, at about 235 s of CPU a seed with the machine
+  loaded (`signoff sim ... thresholds --samples 2`, commit 562cabc).
 - **Trim codes that came out as single bits.** The first cut of that search set a bit and read
   the decision one period later. A bit's switched node slews from VDDA down to its load at the
   bit's own current, which took 2.2 ns for B4 at typ, so every decision was read before its

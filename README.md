@@ -62,6 +62,40 @@ seed. It samples the convert bench's ramp now. On its first four-sample ramp, wh
 29 mV/ns, seed 2 read code 4 where 5 was due at +36.7 mV (commit 6e7ad34). On the 64-cycle ramp
 seed 2 read every code right and found the trim codes -3, -8, -2, -2, -4, 9 and 2 for T0 to T6.
 
+## How the benches find their trims
+
+The converter is trimmed in three ways, each named in its bench's first line:
+
+| Rows | Bench | Trim found by |
+|---|---|---|
+| function_typ_fast, function_typ_lp, power_fast, power_lp | convert | the offset search in RTL, co-simulated in ngspice (d_cosim, Icarus), from reset at 100 MHz, as the product runs it |
+| thresholds_fast, thresholds_lp, function_fast, function_lp | thresholds | a search that the deck runs on the seven slices' own decisions at the sample clock with CAL high: the sign, then B4 to B0, each bit read at least 8 ns after it is set |
+| offset_raw, offset_trim | offset | the same search on the centre and outermost slices, between a raw and a trimmed bisection |
+| trim_step, trim_step_min, trim_range, threshold_cm | trim, common_mode | DC operating points over the trim codes |
+
+The deck's search and the RTL found the same seven codes at typ in fast mode for seeds 1 and 2
+(see the design notes, Simulation). `make corners` runs the co-simulated search at every corner
+in both modes, and its results are in doc/results.rst.
+
+## Drawn slice
+
+![slice layout](doc/slice_layout.png)
+
+layout/slice.py draws one comparator slice from the kit's PCells in a single row, 497 um by
+30 um: trim DAC, cal switches, DDA, gain stages 2 to 4 with folded loads, latch and SR latch.
+The DDA's unit cells are interdigitated (A B B A A B B A), each stage's cells mirror in turn, the
+trim unit sources stand in columns mirrored about the array's centre with a dummy column at each
+end, and the latch is mirrored about its tail. `make slice-pex` draws it, runs
+scripts/layout_rules.py (LU.b and the wide-line space rules) and `signoff run
+signoff/slice.toml`, which checks DRC and LVS, extracts capacitance and simulates the extracted
+slice. The extracted slice misses its delay row at typ and slow_cold (listed in signoff/pending):
+its stage outputs carry 9 to 17 fF of wiring, where the schematic's wire-load estimates are 2 to
+3 fF, and the preamplifier has not recovered from the 1 LSB overdrive of the other sign at the
+latch edge. Until it meets that row the converter configuration keeps simulating the schematic
+slice with its estimated wire loads, so every figure of signoff/sumflash.toml is a schematic
+figure. The design notes (Drawn slice) record the three layouts tried and a circuit change that
+would close slow_cold at the cost of the whole fast-mode power margin.
+
 ## CI time
 
 A nanosecond of the whole converter in fast mode costs about 1 to 2 s of CPU, against 0.33 s in
@@ -119,12 +153,18 @@ make mc               # offset over 200 seeds and thresholds over 6 seeds a mode
 make corners and make mc run outside CI, for hours of CPU. Their steps and results, failures
 too, are in doc/results.rst, which `make results` rewrites from the steps' logs.
 
-`make typ MODE=lp` runs the LP case, which starts fast and recalibrates in LP, and `make cal`
-runs a calibration alone and prints the seven trim codes. `make powerup` runs the converter from
-a 1 us VDDA ramp with RST_N released 2 us after VDDA passes 90 %, then a calibration and the
-convert bench's 64-cycle ramp, for two mismatch seeds at typ. It takes about an hour of CPU a seed, so CI does not run
-it; its result is recorded below. `signoff sim signoff/sumflash.toml dc_offset --corner slow_cold
---samples 60` gives the DC offset of the preamplifier by stage over 60 seeds.
+`make typ MODE=lp` runs the LP case, which holds MODE low from reset, and `make cal` runs a
+calibration alone and prints the seven trim codes. The run through a mode change (fast, then LP
+with a second calibration) is the bench convert_switch, which `make corners` runs. `make powerup`
+runs the converter from a 1 us VDDA ramp with RST_N released 2 us after VDDA passes 90 %, then a
+calibration and the convert bench's 64-cycle ramp, for two mismatch seeds at typ. It takes about
+an hour of CPU a seed, so CI does not run it. `signoff sim signoff/sumflash.toml dc_offset
+--corner slow_cold --samples 60` gives the DC offset of the preamplifier by stage over 60 seeds.
+
+```
+make slice-pex        # draw the slice, run the own rule script, then signoff run signoff/slice.toml
+make slice-png        # redraw doc/slice_layout.png
+```
 
 ## Layout of the repository
 
@@ -135,6 +175,9 @@ it; its result is recorded below. `signoff sim signoff/sumflash.toml dc_offset -
 | tb/ | the self-checking Icarus testbench of the offset search |
 | benches/ | ngspice decks of the signoff benches |
 | meas/ | Python measurements that the benches call, tested in tests/ |
-| signoff/ | the configuration, the locked limits and the pending list |
+| scripts/ | the test command, the layout rule script, the CPU watch of the signoff runs and the writer of the sweeps' results |
+| tests/ | pytest tests of meas/, the layout rule script and the results writer, with their inputs and the planted faults' patches in tests/cases/ |
+| layout/ | slice.py, the KLayout script that draws the comparator slice |
+| signoff/ | the configurations, the locked limits and the pending list |
 | sweeps/ | the configuration of the crossings, kept out of signoff/ so that CI does not run it |
 | doc/ | design review, design notes and the results of the sweeps |
