@@ -8,14 +8,17 @@
 * SUPPLIES, REFERENCES AND BIAS
 .param mode=1 fclk=4e8
 * The configuration's 1e-13 C charge tolerance moved the trip points by up to 0.16 mV, and stopped
-* one fast_hot sample on a too small time step. Another fast_hot sample stopped at 101 ns on node
-* VREFP with the configuration's 1 Tohm shunt and ran through with 10 Gohm.
+* one fast_hot sample on a too small time step. Two more fast_hot samples stopped on node VREFP,
+* which the 10 ohm source leaves with almost no capacitance, so the reference pins carry 1 pF of
+* decoupling and every node a 10 Gohm shunt.
 .option chgtol=1e-14 rshunt=1e10
 VVDDA VDDA 0 {vdd}
 VVREFP REFP_SRC 0 0.90
 VVREFN REFN_SRC 0 0.80
 RREFP REFP_SRC VREFP 10
 RREFN REFN_SRC VREFN 10
+CREFP VREFP 0 1p
+CREFN VREFN 0 1p
 XLAD VREFP VREFN TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 0 ladder
 XBIAS TAP6 TAP2 VBN VBT VDDA 0 bias
 VFCLK FCLK 0 {fclk}

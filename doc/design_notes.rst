@@ -348,7 +348,13 @@ Simulation
   101 ns, and with the 8 um trim units sample 4 stopped at the same time (`signoff sim ... offset
   --corner fast_hot --samples 12`). With a 10 Gohm shunt on every node the sample ran through, and
   at typ, seeds 1 to 3, every code and trimmed offset stayed the same and every raw offset moved by
-  less than 0.001 mV, so the offset bench takes the 10 Gohm shunt.
+  less than 0.001 mV, so the offset bench takes the 10 Gohm shunt. The signoff run of `bash
+  .ci/run` on commit 4c43d66 then lost fast_hot sample 20 at 16 ns, again on VREFP, which the
+  10 ohm source leaves with almost no capacitance. A 1 pF decoupling capacitor on each reference
+  pin, a 1 Gohm shunt, trapezoidal integration and a relative tolerance of 5e-4 each ran that
+  sample through (raw offsets within 0.003 mV of each other). The bench takes the capacitors:
+  all 20 fast_hot samples then ran through, and at typ, seeds 1 to 3, every code and trimmed
+  offset stayed the same and every raw offset moved by less than 0.001 mV.
 - **Charge tolerance of the searched offset.** With the configuration's 1e-13 C the searched
   offsets moved by up to 0.09 mV from a run at 1e-14 C (typ, seeds 1 to 3), so the offset bench
   keeps 1e-14 C.
