@@ -324,7 +324,10 @@ Simulation
   of commit 9ca4880, the VBT source before its eightfold increase and the co-simulated runs'
   options before their 1 Gohm shunt). Its trim codes, -3, -8, -2, -2, -4, 9 and 2, differ from
   those of the 2.2 um units by one step on T1, T4, T5 and T6, so the slow ramp is not the only
-  change between the two runs.
+  change between the two runs. On commit 165edc9 (the eightfold VBT source, the 1 Gohm shunt)
+  `make powerup` read every code right for both seeds, with READY high and FAULT low over the
+  ramp, seed 1 with the codes 0, -5, 3, 1, 9, -5, -1 and seed 2 with -3, -7, -2, -2, -4, 8, 1,
+  at about 2,810 s of CPU a seed (niced, beside other runs).
 - **Offset rows paid for a whole calibration.** Each offset sample ran the co-simulated offset
   search for 1 us at 100 MHz before its trimmed bisection, about 300 to 480 s of CPU a sample.
   The offset bench now finds the trim code itself: a DC sweep places the raw bisection, which

@@ -106,11 +106,9 @@ project. Where that test is not built yet, it is listed in signoff/pending.
      - RST_N must stay low for 2 us after VDDA reaches 90 % with the references settled, as
        the README's Use section states.
      - The power-up run (make powerup, outside CI for its hour of CPU): VDDA ramps in 1 us,
-       RST_N rises 2 us after 90 %, then a calibration and four samples. At typ READY rose
-       with FAULT low for both seeds; seed 2's seven trim codes equal those that the thresholds
-       run of the same seed found from a settled bias, and seed 1's differ on one slice by one
-       step. Seed 2 read one of its four codes wrong on the fast ramp, which is listed in
-       signoff/pending (see the design notes).
+       RST_N rises 2 us after 90 %, then a calibration and the convert bench's 64-cycle ramp.
+       On commit 165edc9 both seeds at typ held READY high and FAULT low over the ramp and read
+       every code right (threshold error 0.143 and 0.137 LSB).
    * - D2
      - serious
      - An offset bench at zero reference difference flatters the trim step and the raw offset,
@@ -189,7 +187,8 @@ project. Where that test is not built yet, it is listed in signoff/pending.
        due at +36.7 mV.
      - The power-up bench samples the convert bench's 64-cycle ramp, 1.4 mV/ns in fast mode.
      - `make powerup` (outside CI): seed 2 at typ read all 65 codes right with READY high and
-       FAULT low (design notes, Simulation).
+       FAULT low (design notes, Simulation), and on commit 165edc9, with the final bias and
+       simulator options, both seeds did.
    * - R18
      - minor
      - The power rows count VDDA and the reference, not the logic.

@@ -53,14 +53,15 @@ build/signoff/sumflash/spec/table.md. Rows with mismatch give the range over the
 | Tail and pair headroom (own row) | at least 50 mV | 172 mV | 92 mV, slow_cold (trim replica) | signoff run, headroom |
 | Preamplifier gain, both modes (own row) | 20 to 60 | 36.8 fast, 28.6 LP | 21.5, slow_cold LP | signoff run, noise |
 | Preamplifier DC offset sigma, fast, 60 seeds | | 3.90 mV centre, 3.99 mV outermost | 3.97 mV centre (fast_hot), 4.05 mV outermost (slow_cold) | `signoff sim ... dc_offset --samples 60`, on commit bb97a1e, whose preamplifier is the present one |
-| Power-up with calibration, typ, seed 2 | | READY high and FAULT low, no code error on the 64-cycle ramp, threshold error 0.143 LSB | | `signoff sim signoff/sumflash.toml powerup --corner typ --samples 2 --at mode=1 --at fclk=4e8` (the recipe of `make powerup`) with the 8 um trim units of commit 9ca4880, the VBT source before its eightfold increase and the co-simulated runs' options before their 1 Gohm shunt (commit e0e369e); seed 1 was stopped before it finished |
+| Power-up with calibration, typ, seeds 1 and 2 | | READY high and FAULT low over the whole ramp, no code error on the 64-cycle ramp, threshold error 0.143 and 0.137 LSB | | `make powerup` on commit 165edc9, whose circuits and converter benches are those of the signoff run above except the 2e-3 relative tolerance and the offset bench's changes |
 
 The threshold error is the bench's own resolution: its ramp moves 1/8 LSB a sample and the
 figure includes half a step, so 0.125 LSB means that every transition fell between the two
 samples around its ideal threshold. The power-up run is not part of CI, for its hour of CPU a
-seed. It samples the convert bench's ramp now. On its first four-sample ramp, which moved
-29 mV/ns, seed 2 read code 4 where 5 was due at +36.7 mV (commit 6e7ad34). On the 64-cycle ramp
-seed 2 read every code right and found the trim codes -3, -8, -2, -2, -4, 9 and 2 for T0 to T6.
+seed. It samples the convert bench's ramp. On its first four-sample ramp, which moved 29 mV/ns,
+seed 2 read code 4 where 5 was due at +36.7 mV (commit 6e7ad34). On the 64-cycle ramp both seeds
+read every code right; seed 1 found the trim codes 0, -5, 3, 1, 9, -5 and -1 for T0 to T6 and
+seed 2 found -3, -7, -2, -2, -4, 8 and 1.
 
 ## How the benches find their trims
 
