@@ -21,38 +21,43 @@ set at start-up and on every mode change by an offset search in SystemVerilog.
 
 ## Results
 
-Every figure below comes from the schematic (no layout exists yet), with the PDK's corner
-models. Unless the Run column says otherwise, it comes from the signoff run of `bash .ci/run` on
-a clean clone of commit b0e74bc (after it, the trim rows gained their slow_cold and fast_hot
-corners, and the rest of the commits change documents and add one row to the pending list),
-whose report is build/signoff/sumflash/report.json with its table in
-build/signoff/sumflash/spec/table.md. Rows with mismatch give the range over their seeds.
+Unless the Run column says otherwise, every figure below comes from the signoff run of
+`bash .ci/run` on a clean clone of commit 36575f3, with an empty HOME, on this machine's 8 cores
+(exit 0, both configurations SIGNOFF OPEN with only listed items open). Its reports are
+build/signoff/sumflash/report.json and build/signoff/slice/report.json, with their tables in
+spec/table.md beside them. The converter configuration simulates the schematic slice with its
+estimated wire loads (see Drawn slice below), so its figures are schematic figures, with the
+PDK's corner models; the slice configuration simulates the extracted slice. Rows with mismatch
+give the range over their seeds.
 
-| Figure | Limit | Typ | Worst corner | Run |
+| Figure | Limit | Typ | Worst corner | View and run |
 |---|---|---|---|---|
-| Delay, fast, 2 mV overdrive | 1.2 ns | 0.21 ns | 0.34 ns, slow_cold | signoff run, delay |
-| Delay, LP | 4 ns | 0.22 ns | 0.41 ns, slow_cold | signoff run, delay |
-| Delay at 500 MS/s (stretch) | 0.95 ns | 0.23 ns | 0.51 ns, slow_cold | signoff run, delay |
-| Offset before trim, fast, 20 seeds a corner | +-15 mV | -10.34 to 7.29 mV | -10.81 to 7.49 mV, fast_hot | signoff run, offset |
-| Offset after trim, fast, same seeds | 2 mV | at most 1.20 mV | 1.20 mV, typ | signoff run, offset |
-| Noise, fast, a .noise estimate | 1.2 mV rms | 0.30 mV | 0.34 mV, fast_hot | signoff run, noise |
-| Threshold error after calibration, fast, 2 seeds | 0.25 LSB | 0.125 LSB | 0.125 LSB, every corner | signoff run, thresholds |
-| Threshold error after calibration, LP, 2 seeds | 0.25 LSB | 0.125 LSB | 0.125 LSB, every corner | signoff run, thresholds |
-| Code errors with mismatch, fast, 2 seeds | 0 | 0 | 0, every corner | signoff run, thresholds |
-| Code errors with mismatch, LP, 2 seeds | 0 | 0 | 0, every corner | signoff run, thresholds |
-| Code errors, fast ramp after calibration | 0 | 0 (threshold error 0.143 LSB, no mismatch) | | signoff run, convert |
-| Code errors, LP ramp after a mode change | 0 | 0 (threshold error 0.143 LSB, no mismatch) | | signoff run, convert |
-| Power, fast, 400 MS/s | 6 mW | 4.48 mW | | signoff run, convert |
-| Power, LP, 100 MS/s | 1.8 mW | 1.51 mW | | signoff run, convert |
-| Bias start-up, 1 us ramp | 2 us | 0.16 us | 0.35 us, slow_cold | signoff run, startup |
-| Bias start-up from the dead state (own row) | 2 us | 0.48 us | 0.56 us, slow_cold | signoff run, startup_release |
-| Trim step between adjacent codes, all 63 codes, both modes, 20 seeds a corner (own row) | 1.3 mV | 0.99 mV fast, 1.17 mV LP | 1.23 mV, fast_hot LP | `signoff sim ... trim --samples 20` at each corner and mode, commit 111db4c |
-| Smallest step between adjacent codes, same seeds (own row) | at least 0 | 0.55 mV fast, 0.47 mV LP | 0.31 mV, slow_cold LP | the same runs |
-| Trim range, either sign, same seeds (own row) | at least 22 mV | 26.5 mV fast, 27.0 mV LP | 23.7 mV, slow_cold fast | the same runs |
-| Threshold after trim, input common mode 0.84 and 0.86 V, both modes, 20 seeds a corner (own row) | 2 mV | 1.27 mV fast, 1.65 mV LP | 1.65 mV, typ LP | `signoff sim ... common_mode --samples 20` at each corner and mode, circuits of commit 9ca4880 |
-| Tail and pair headroom (own row) | at least 50 mV | 172 mV | 92 mV, slow_cold (trim replica) | signoff run, headroom |
-| Preamplifier gain, both modes (own row) | 20 to 60 | 36.8 fast, 28.6 LP | 21.5, slow_cold LP | signoff run, noise |
-| Preamplifier DC offset sigma, fast, 60 seeds | | 3.90 mV centre, 3.99 mV outermost | 3.97 mV centre (fast_hot), 4.05 mV outermost (slow_cold) | `signoff sim ... dc_offset --samples 60`, on commit bb97a1e, whose preamplifier is the present one |
+| Delay, fast, 2 mV overdrive, the drawn slice alone | 1.2 ns | no value: the outer down step is not decided | no value at slow_cold; 0.291 ns at fast_hot | extracted, signoff run of signoff/slice.toml, delay (listed in signoff/pending) |
+| Delay, fast, 2 mV overdrive | 1.2 ns | 0.21 ns | 0.34 ns, slow_cold | schematic, delay |
+| Delay, LP | 4 ns | 0.22 ns | 0.41 ns, slow_cold | schematic, delay |
+| Delay at 500 MS/s (stretch) | 0.95 ns | 0.23 ns | 0.50 ns, slow_cold | schematic, delay |
+| Offset before trim, fast, 20 seeds a corner | +-15 mV | -10.35 to 7.31 mV | -10.82 to 7.47 mV, fast_hot | schematic, offset |
+| Offset after trim, fast, same seeds | 2 mV | at most 1.18 mV | 1.26 mV, fast_hot | schematic, offset |
+| Noise, fast, a .noise estimate | 1.2 mV rms | 0.30 mV | | schematic, noise |
+| Threshold error after calibration, fast, 2 seeds | 0.25 LSB | 0.125 LSB | 0.125 LSB, every corner | schematic, thresholds |
+| Threshold error after calibration, LP, 2 seeds | 0.25 LSB | 0.125 LSB | 0.125 LSB, every corner | schematic, thresholds |
+| Code errors with mismatch, fast, 2 seeds | 0 | 0 | 0, every corner | schematic, thresholds |
+| Code errors with mismatch, LP, 2 seeds | 0 | 0 | 0, every corner | schematic, thresholds |
+| Code errors, fast ramp after calibration by the RTL | 0 | 0 (threshold error 0.143 LSB, no mismatch) | | schematic, convert |
+| Code errors, LP ramp after calibration by the RTL | 0 | 0 (threshold error 0.143 LSB, no mismatch) | | schematic, convert |
+| Power, fast, 400 MS/s | 6 mW | 4.48 mW | | schematic, convert |
+| Power, LP, 100 MS/s | 1.8 mW | 1.51 mW | | schematic, convert |
+| Bias start-up, 1 us ramp | 2 us | 0.22 us | 0.33 us, slow_cold | schematic, startup |
+| Bias start-up from the dead state (own row) | 2 us | 0.46 us | 0.48 us, slow_cold | schematic, startup_release |
+| Trim step between adjacent codes, all 63 codes, both modes, 20 seeds a corner (own row) | 1.3 mV | 0.99 mV fast, 1.17 mV LP | 1.23 mV, fast_hot LP | schematic, trim |
+| Smallest step between adjacent codes, same seeds (own row) | at least 0 | 0.55 mV fast, 0.47 mV LP | 0.31 mV, slow_cold LP | schematic, trim |
+| Trim range, either sign, same seeds (own row) | at least 22 mV | 26.5 mV fast, 27.0 mV LP | 23.7 mV, slow_cold fast | schematic, trim |
+| Threshold after trim, input common mode 0.84 and 0.86 V, both modes, 20 seeds a corner (own row) | 2 mV | 1.27 mV fast, 1.64 mV LP | 1.64 mV, typ LP | schematic, common_mode |
+| Tail and pair headroom, common mode 0.80 and 0.90 V (own row) | at least 50 mV | 172 mV | 92 mV, slow_cold (trim replica) | schematic, headroom |
+| Preamplifier gain, both modes (own row) | 20 to 60 | 36.8 fast, 28.6 LP | 21.5, slow_cold LP | schematic, noise |
+| Unknown outputs after reset, Icarus | 0 | 0 | | RTL, logic |
+| Slice DRC errors, LVS | 0, match | 0, match | | drawn slice, signoff run of signoff/slice.toml |
+| Preamplifier DC offset sigma, fast, 60 seeds | | 3.90 mV centre, 3.99 mV outermost | 3.97 mV centre (fast_hot), 4.05 mV outermost (slow_cold) | schematic, `signoff sim ... dc_offset --samples 60`, on commit bb97a1e, whose preamplifier is the present one |
 | Power-up with calibration, typ, seeds 1 and 2 | | READY high and FAULT low over the whole ramp, no code error on the 64-cycle ramp, threshold error 0.143 and 0.137 LSB | | `make powerup` on commit 165edc9, whose circuits and converter benches are those of the signoff run above except the 2e-3 relative tolerance and the offset bench's changes |
 
 The threshold error is the bench's own resolution: its ramp moves 1/8 LSB a sample and the
@@ -99,16 +104,28 @@ would close slow_cold at the cost of the whole fast-mode power margin.
 
 ## CI time
 
-A nanosecond of the whole converter in fast mode costs about 1 to 2 s of CPU, against 0.33 s in
-the plan: the typ fast convert deck of the signoff run of commit 6e7ad34, rerun alone with
-ngspice with the present converter options, took 1842 s of CPU for its 1.3 us. The signoff run
-of `bash .ci/run` on a clean clone of commit b0e74bc took 6176 s (103 minutes; 6182 s for the
-whole of .ci/run) on this machine's 8 cores, far over the 30 minutes that the plan aims at and
-close to the 120 minutes that CI allows (a niced power-up run shared the cores for its first ten
-minutes); the converter runs also carry the default charge tolerance, which cost the offset runs
-about 40 % more CPU (design notes, Simulation). Most of it is the 60 offset samples and the 14
-converter runs, each of which simulates a 1 us calibration. .ci/run prints the time of each
-step.
+`bash .ci/run` on a clean clone of commit 36575f3 took 1610 s (26.8 minutes) on this machine's
+8 cores, within the 30 minutes aimed at: 14 s of pytest, 56 s for the slice configuration and
+1533 s for the converter configuration. Its ngspice runs used 8,088 s of CPU in all (345 runs),
+which a 2-core machine would need about 68 minutes for, and no run took more than 986 s. .ci/run
+prints its wall time, the CPU of every signoff run, the five longest runs and their sum
+(scripts/cpu_watch.py samples the ngspice processes once a second). The CPU by bench:
+
+| Bench | Runs | CPU |
+|---|---|---|
+| thresholds | 12 | 2,390 s |
+| offset | 60 | 2,138 s |
+| convert | 2 | 1,453 s (fast 986 s, LP 466 s) |
+| trim (with the planted fault's runs) | 124 | 1,399 s |
+| common_mode | 120 | 330 s |
+| delay | 9 | 192 s |
+| the slice's delay, extracted | 3 | 112 s |
+| startup, startup_release, headroom, noise | 15 | 73 s |
+
+Before these changes the signoff run of commit b0e74bc took 6176 s on the same cores and about
+48,000 s of CPU. The offset and thresholds benches now find their trims by a search in the deck
+in place of a 1 us co-simulated calibration, and the co-simulated converter runs take a 1 Gohm
+node shunt and a relative tolerance of 2e-3 (design notes, Simulation).
 
 ## Use
 
@@ -140,9 +157,10 @@ larger threshold errors. The own row threshold_cm holds the trimmed threshold at
 ## Tools
 
 The project needs ngspice 45 with OSDI and XSPICE d_cosim, Icarus Verilog 13, the IHP SG13G2
-PDK under `$PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`, the sign-off command
-installed on the machine. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off;
-`SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
+PDK under `$PDK_ROOT`, KLayout 0.30 with the kit's PCells, Python 3 with numpy, pytest and the
+klayout module, and `signoff`, the sign-off command installed on the machine. Only a last line
+of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failing item
+is listed in `signoff/pending`.
 
 ```
 make typ MODE=fast    # whole converter at typical: calibration and a 64-cycle ramp, codes printed
