@@ -149,8 +149,9 @@ project. Where that test is not built yet, it is listed in signoff/pending.
        offset search calibrates the transistors at typ in CI and at every corner in make
        corners. The co-simulated runs take a 1 Gohm shunt, which cut the typ fast run from
        1,796 to 1,169 s of CPU (design notes, Simulation).
-     - .ci/run prints its wall time, the CPU of every signoff run and their sum (see the
-       README, CI time).
+     - .ci/run prints its wall time, the CPU of every signoff run and their sum. On a clean
+       clone of commit 36575f3 it took 1610 s on 8 cores and 8,088 s of simulator CPU, with no
+       run over 986 s (README, CI time).
    * - R14
      - serious
      - The trim_step row averaged each bit over its units. Between adjacent codes, with
