@@ -204,7 +204,7 @@ Latch and SR latch
 ------------------
 
 - **StrongARM latch too slow at slow_cold.** It took 0.68 to 0.75 ns to Q for 20 mV, because
-  Vtn + |Vtp| is about 1.25 V, above the 1.08 V supply, and the cross-coupled devices regenerate
+  The sum of the NMOS threshold and the PMOS threshold magnitude is about 1.25 V, above the 1.08 V supply, and the cross-coupled devices regenerate
   in weak inversion. A two-tail latch regenerates on a PMOS pair whose gates sit near ground,
   0.36 ns to Q at slow_cold.
 - **Standard-cell SR latch slow.** A NAND latch from the kit's cells with a buffer took 170 to
