@@ -23,8 +23,8 @@ include mk/sweeps.mk
 # WHOLE CONVERTER AT TYPICAL
 # The post script of the convert bench prints the sampled codes into its own log. signoff sim
 # judges the other mode's rows on this run too (power_lp on a fast run) and then exits 1, so the
-# recipe prints the codes first and then requires the rows of this mode alone. The slice runs
-# from its hand-written SPICE here; the signoff run simulates its extracted netlist.
+# recipe prints the codes first and then requires the rows of this mode alone. --schematic keeps
+# the hand-written slice here once the slice's layout key is in the configuration.
 typ: rtl
 	@mkdir -p build
 	$(SIGNOFF) sim $(CONFIG) convert --corner typ --schematic $(AT) | tee build/typ_$(MODE).log

@@ -204,7 +204,8 @@ Latch and SR latch
 ------------------
 
 - **StrongARM latch too slow at slow_cold.** It took 0.68 to 0.75 ns to Q for 20 mV, because
-  The sum of the NMOS threshold and the PMOS threshold magnitude is about 1.25 V, above the 1.08 V supply, and the cross-coupled devices regenerate
+  The sum of the NMOS threshold and the PMOS threshold magnitude is about 1.25 V, above the
+  1.08 V supply, and the cross-coupled devices regenerate
   in weak inversion. A two-tail latch regenerates on a PMOS pair whose gates sit near ground,
   0.36 ns to Q at slow_cold.
 - **Standard-cell SR latch slow.** A NAND latch from the kit's cells with a buffer took 170 to
@@ -370,8 +371,8 @@ Simulation
   input noise does not break the tie: during calibration CAL ties every input pair to its own
   references, so no input signal reaches the balanced pairs, and a trrandom source with 50 ps
   steps filled the run with breakpoints and slowed it so far that it was stopped. Only
-  mismatch, or the asymmetry of a drawn slice, breaks it, so the runs without mismatch keep the
-  10 Gohm shunt and the 1e-14 C charge tolerance.
+  mismatch, or the asymmetry of a drawn slice, breaks it, so the runs without mismatch keep a node
+  shunt (1 Gohm since, see below).
 - **Integration method of the converter runs.** On the first 300 ns of the typ fast convert deck
   (commit 562cabc, the machine loaded by other runs), gear with a 10 Gohm shunt and 1e-14 C took
   13,354 time points, 50,353 Newton iterations and 533 s of CPU, and trapezoidal integration
@@ -417,7 +418,8 @@ space rules with scripts/layout_rules.py and runs `signoff run signoff/slice.tom
   decided the up steps in 0.34 ns at typ, 0.59 ns at slow_cold and 0.24 ns at fast_hot (0.16 ns
   at typ on the schematic) and never decided the down steps within 1.5 clock periods, so the row
   had no value at any corner (`make slice-pex`, commit 21be28e). In the converter's delay bench at
-  typ the extracted slice gave no delay in fast mode, LP or at 500 MS/s, where the schematic gives
+  typ, with the slice's layout key in the converter configuration (commit 6ebd867, which the
+  converter configuration no longer follows), the extracted slice gave no delay in fast mode, LP or at 500 MS/s, where the schematic gives
   0.189, 0.200 and 0.200 ns (`signoff sim signoff/sumflash.toml delay --corner typ`, with and
   without `--schematic`). After the 1 LSB overdrive the first stage's time constant grows from
   about 160 to 230 ps and the later stages lag likewise, so at the latch edge stage 4 still holds
@@ -579,13 +581,24 @@ space rules with scripts/layout_rules.py and runs `signoff run signoff/slice.tom
   offset, headroom and power rows; by our estimate the smaller load lowers each stage's fast-mode
   gain from about 2.7 to about 2.
 - **Trim search on the extracted slice.** In the offset bench at typ (two seeds, `signoff sim
-  signoff/sumflash.toml offset --corner typ --samples 2`) the centre slice's search ended at
+  signoff/sumflash.toml offset --corner typ --samples 2` with the slice's layout key in the
+  converter configuration, commit 6ebd867) the centre slice's search ended at
   code 0 in both seeds, leaving 1.66 and 2.04 mV, while the outermost slice trimmed to -0.32
   and -0.04 mV. The schematic trims both seeds to 0.32 mV or less. The search decides on the
   slices' own decisions at the sample clock, so the late recovery above is the likely cause.
 
 The extracted slice costs two to three times the CPU of its schematic (user time from
-scripts/cpu_watch.py, typ, one run each):
+scripts/cpu_watch.py, typ, one run each, commit 6ebd867 with and without `--schematic`); its
+netlist has one device for each finger. So the converter configuration keeps the schematic slice
+until the drawn one meets its delay row.
+
+- **Wire-load estimates refused by LVS.** With the estimated wire loads back in the hand-written
+  blocks for the converter's schematic runs, `signoff run signoff/slice.toml --only lvs` failed:
+  the schematic held ideal elements (XC1, XC2 and 44 more cparasitic loads). make slice-gds now
+  writes build/layout/slice_lvs.spice, the slice's blocks without those lines, and the slice
+  configuration matches the layout against it; LVS then matched.
+
+The CPU figures:
 
 ==================  =========  ===========
 Run                 Schematic  Extracted

@@ -147,8 +147,9 @@ project. Where that test is not built yet, it is listed in signoff/pending.
      - The offset and thresholds benches find their trims by a search on the slices' own
        decisions at the sample clock (sign, then B4 to B0), in the deck. The co-simulated
        offset search calibrates the transistors at typ in CI and at every corner in make
-       corners. The co-simulated runs take a 1 Gohm shunt, which cut the typ fast run from
-       1,796 to 1,169 s of CPU (design notes, Simulation).
+       corners. The co-simulated runs take a 1 Gohm shunt and a relative tolerance of 2e-3,
+       which cut the typ fast run from 1,796 s to 986 s of CPU in the signoff run below
+       (design notes, Simulation).
      - .ci/run prints its wall time, the CPU of every signoff run and their sum. On a clean
        clone of commit 36575f3 it took 1610 s on 8 cores and 8,088 s of simulator CPU, with no
        run over 986 s (README, CI time).
@@ -161,7 +162,7 @@ project. Where that test is not built yet, it is listed in signoff/pending.
        the bias diode are 8 um long in place of 2.2 and 2 um, which divides their Vth sigma by
        1.9, and the bias's VBT source is eight times larger to charge their gates. Largest step
        1.23 mV (fast_hot, LP), smallest 0.31 mV (slow_cold, LP), least range 23.7 mV
-       (slow_cold, fast), 20 seeds.
+       (slow_cold, fast), 20 seeds, schematic, in the signoff run of commit 36575f3.
      - Own rows trim_step, trim_step_min and trim_range, 20 seeds at every corner in both modes;
        the planted fault trim_bit3_size.
    * - R15
@@ -171,7 +172,8 @@ project. Where that test is not built yet, it is listed in signoff/pending.
        to 5.83 mV at slow_cold in LP (20 seeds).
      - No circuit fix. DDA tails of 16 times the area (16u/4u) still left 3.05 mV. The README
        states the range in which 2 mV after trim holds, an input common mode within 10 mV of the
-       references'. There the largest error is 1.65 mV (typ, LP, 20 seeds).
+       references'. There the largest error is 1.64 mV (typ, LP, 20 seeds, schematic, signoff
+       run of commit 36575f3).
      - Own row threshold_cm, 20 seeds at every corner in both modes, with the input common mode
        at 0.84 and 0.86 V.
    * - R16

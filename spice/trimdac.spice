@@ -5,7 +5,7 @@
 * one DDA cell in LP, or four against four in fast mode, is a step near 1 mV at the centre and 1.3 mV
 * at most on an outer slice; widths scale binary, so mismatch scales with area
 * The units are long for matching. In weak inversion a unit's current error is its Vth error over
-* n*UT, and at 2.2 um the LP step between adjacent codes reached 1.69 mV and fell to -0.54 mV at
+* n*UT, and at 2.2 um the LP step between adjacent codes reached 1.68 mV and fell to -0.54 mV at
 * the major carries (slow_cold, 20 seeds).
 * The fast-mode three quarters stay on VBT in LP and dump to VDDA, so that a mode change moves no
 * gate charge on VBT.

@@ -21,7 +21,7 @@ set at start-up and on every mode change by an offset search in SystemVerilog.
 
 ## Results
 
-Unless the Run column says otherwise, every figure below comes from the signoff run of
+Unless its last column names another run, every figure below comes from the signoff run of
 `bash .ci/run` on a clean clone of commit 36575f3, with an empty HOME, on this machine's 8 cores
 (exit 0, both configurations SIGNOFF OPEN with only listed items open). Its reports are
 build/signoff/sumflash/report.json and build/signoff/slice/report.json, with their tables in
