@@ -51,7 +51,8 @@ project. Where that test is not built yet, it is listed in signoff/pending.
        in which MODEQ changes.
      - RTL testbench with MODE changing in every state (bench logic, in CI). The convert_switch bench
        starts fast, switches to LP and waits for READY before its ramp; for its second
-       calibration it runs in make corners, not in CI, whose LP convert run starts in LP.
+       calibration it is a step of make corners, not of CI, whose LP convert run starts in LP;
+       that step has not been run yet (doc/results.rst).
    * - R5
      - serious
      - A ladder of 150 ohm segments fed through 50 ohm loses 8 % of its span.

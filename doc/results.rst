@@ -7,7 +7,9 @@ commit 562cabc, with the PDK's corner and mismatch models. The commits that the 
 change none of spice/, benches/, meas/, rtl/ or the configuration; they add the sweeps and
 narrow one line of the pending list. The slice was not drawn at 562cabc, so no figure here
 comes from an extracted layout, and the delay rows here stay those of the schematic once the
-slice is drawn.
+slice is drawn. Since 562cabc the trim unit sources, the bias's VBT source and the offset and
+converter benches' simulator settings have changed (see the design notes); these sweeps were not
+rerun on them.
 
 Corners
 -------
