@@ -182,8 +182,8 @@ project. Where that test is not built yet, it is listed in signoff/pending.
      - `make typ MODE=fast` exits with an error and prints no codes, because `signoff sim`
        judges power_lp on the fast run.
      - The recipe prints the codes first and then requires only its own mode's rows.
-     - `make typ MODE=lp` run on commit e0e369e printed its codes and ended with its two rows
-       met (function_typ_lp, power_lp).
+     - `make typ MODE=lp` run on commit e0e369e and `make typ MODE=fast` on commit 20086d2 printed
+       their codes, ended with their two rows met and exited 0.
    * - R17
      - minor
      - The power-up bench judged its four samples on a ramp of 29 mV/ns, while the slice
