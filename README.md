@@ -122,6 +122,10 @@ prints its wall time, the CPU of every signoff run, the five longest runs and th
 | the slice's delay, extracted | 3 | 112 s |
 | startup, startup_release, headroom, noise | 15 | 73 s |
 
+The CPU figures grow with the load on the machine: the same run on commit 313abe3, made while a
+`make typ MODE=fast` ran beside it, took 2047 s and 10,079 s of CPU, and its fast convert run
+1,176 s, close to the 20 minutes that one run may take.
+
 Before these changes the signoff run of commit b0e74bc took 6176 s on the same cores and about
 48,000 s of CPU. The offset and thresholds benches now find their trims by a search in the deck
 in place of a 1 us co-simulated calibration, and the co-simulated converter runs take a 1 Gohm
