@@ -587,10 +587,58 @@ space rules with scripts/layout_rules.py and runs `signoff run signoff/slice.tom
   and -0.04 mV. The schematic trims both seeds to 0.32 mV or less. The search decides on the
   slices' own decisions at the sample clock, so the late recovery above is the likely cause.
 
+- **Reset equaliser, the fourth attempt.** The three attempts above (latch redraw, folded
+  loads and output tracks, more current in stages 3 and 4) left a slow recovery: every stage
+  starts its track half from the saturated state of the last decision, and a change of decision
+  must first undo it through the stage's own time constant. The slice now equalises every stage
+  once the latch has decided: a 1u/0.13u PMOS across each stage's output pair, gated by EQB, with
+  DONE = QP nand QN. In an edit of the extracted netlist of commit b08bf69 with two PMOS a stage
+  gated by QP and QN, all four steps were decided at every corner, worst 0.748 ns at slow_cold,
+  0.372 ns at typ and 0.257 ns at fast_hot.
+- **EQB released by the latch's reset.** The first drawn version made EQB the inverse of DONE.
+  The latch outputs take up to 0.6 ns of the 1.25 ns track half to reset at typ, so EQB rose late,
+  and its rise kicked each stage's positive output harder than the negative one: EQB coupled
+  0.47 fF to P and 0.17 fF to N in every stage, as the gate pin stood beside the P strip. The kick
+  was still in the chain at the latch edge, and typ and slow_cold decided only the up steps.
+  EQB is now DONE nand CLKL, so the clock edge releases it: typ 0.411 ns, slow_cold 1.127 ns and
+  fast_hot 0.272 ns, worst of the four steps (`signoff sim signoff/slice.toml delay --corner
+  CORNER`).
+- **EQB passing both outputs alike.** Each equaliser is drawn as two 0.5u halves with their gate
+  pins beside opposite outputs, and the EQB track runs below the two local output tracks behind
+  a VDDA shield. EQB then couples 0.29 to 0.34 fF to each output, within 12 aF between P and N;
+  slow_cold gave 0.965 ns. An intermediate version with EQB between the two local tracks coupled
+  1.1 and 1.3 fF and gave 0.79 ns, because its imbalance happened to offset the latch's.
+- **Latch output tracks.** CLKB's lower track lay beside QN alone, and CLKB and CLKL swing in
+  opposite directions at the latch edge. CLKB now runs below the tail track, and QN and QP lie
+  between two VSS tracks below and beside a VDDA track above; slow_cold gave 0.951 ns.
+- **Where the slice stands now.** `make slice-pex JOBS="-j 3"` on the commit that adds the
+  equaliser: zero DRC errors, LVS match, no rule violation, the layout fault caught and SIGNOFF
+  PASS. The delays, centre up, centre down, outer up and outer down, in ns:
+
+  =========  =====  =====  =====  =====
+  Corner     C up   C dn   O up   O dn
+  =========  =====  =====  =====  =====
+  typ        0.322  0.383  0.314  0.394
+  slow_cold  0.596  0.830  0.569  0.951
+  fast_hot   0.224  0.263  0.220  0.268
+  =========  =====  =====  =====  =====
+
+  On the schematic the delay is 0.200, 0.207 and 0.201 ns at typ and 0.322, 0.337 and 0.328 ns
+  at slow_cold (fast, LP, 500 MS/s, `signoff sim signoff/sumflash.toml delay --corner CORNER`).
+- **What is left in the latch.** The down steps at slow_cold still take 0.23 to 0.38 ns longer than
+  the up steps. Edits of the extracted netlist at slow_cold, made before the latch tracks moved
+  (0.965 ns), place the cause in the couplings
+  around the latch: with every capacitor between two signal nets moved to ground the four steps
+  take 0.304 to 0.345 ns; with only those touching the latch's nets (A, B, FN, FP, QP, QN, the
+  clocks, DONE, EQB and the SR latch) moved, 0.347 to 0.388 ns; with those of QP and QN alone,
+  0.465 to 0.692 ns; with those of the eight preamplifier outputs alone, 0.495 to 0.664 ns. QN
+  still carries 1.2 fF to CLKL against 0.45 fF for QP, and 14.2 fF to the rails against 7.6 fF.
+
 The extracted slice costs two to three times the CPU of its schematic (user time from
 scripts/cpu_watch.py, typ, one run each, commit 6ebd867 with and without `--schematic`); its
-netlist has one device for each finger. So the converter configuration keeps the schematic slice
-until the drawn one meets its delay row.
+netlist has one device for each finger. So the converter configuration keeps the schematic slice:
+the drawn slice meets its delay row in its own configuration, and every converter bench on it
+would take CI's simulator CPU from about 8,100 s past its 12,000 s budget.
 
 - **Wire-load estimates refused by LVS.** With the estimated wire loads back in the hand-written
   blocks for the converter's schematic runs, `signoff run signoff/slice.toml --only lvs` failed:

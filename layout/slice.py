@@ -372,6 +372,7 @@ def stage(x0, name, cells, pair, gates, outp, outn, loads, switch, inputs=None):
     while any(abs(x - head) < 0.8 for head in heads):
         x += 0.6
     jump(modeb, x, Y_LOW[3], Y_HIGH[2])
+    eq_end = equaliser(x + 1.0, heads + [x], outp, outn)
 
     # mode switches across the upper three quarters of the loads, and the inverter's PMOS
     # A folded stage's MP switch stands at the column's far end, beside its side's lane, so that
@@ -395,7 +396,39 @@ def stage(x0, name, cells, pair, gates, outp, outn, loads, switch, inputs=None):
     rise("MODE", *inverter_p.gate, Y_LOW[1])
     xp += inverter_p.width + PITCH_GAP
 
-    return max(x, pairs_end, end, xp) + 1.0
+    return max(x, pairs_end, end, xp, eq_end) + 1.0
+
+
+# The equaliser of a stage stands in the PMOS row beyond the mode devices. Its outputs reach it on
+# two Metal4 risers from the output tracks and two short Metal3 tracks over the row, and its gate
+# on the EQB track, which runs the length of the slice from the decision logic. EQB swings the
+# whole supply as the track half starts, so it must pass both outputs alike: its track runs under
+# the local tracks behind a VDDA shield, and the device is split into two halves whose gate pins
+# stand beside the P strip of one and the N strip of the other. With the pin beside the P strip
+# alone, P took 0.47 fF from EQB and N 0.17 fF, and the release put up to 40 mV on the last stage
+# at slow_cold.
+Y_EQB = 24.5
+Y_EQ_SHIELD = 25.3
+Y_EQ = {"p": 26.1, "n": 26.7}
+
+
+def equaliser(x, risers, outp, outn):
+    while any(abs(x - other) < 0.8 or abs(x + 1.0 - other) < 0.8 for other in risers):
+        x += 0.6
+    jump(outp, x, Y_NEXT["p"], Y_EQ["p"])
+    jump(outn, x + 1.0, Y_NEXT["n"], Y_EQ["n"])
+    left = Mos("pmos", 0.5, 0.13, 1, x + 2.2, Y_PMOS, outn, "EQB", outp, pin="left")
+    right = Mos("pmos", 0.5, 0.13, 1, x + 2.2 + left.width + PITCH_GAP, Y_PMOS, outn, "EQB", outp, pin="right")
+    for device in (left, right):
+        device.taps(outp, Y_PMOS + 0.5, Y_EQ["p"])
+        device.taps(outn, Y_PMOS + 0.5, Y_EQ["n"])
+        device.gate_to(Y_EQB)
+    on_track(outn, Y_EQ["n"], x)
+    on_track(outp, Y_EQ["p"], right.strips[-1][0])
+    shield_x = right.gate[0] + 0.8
+    on_track("VDDA", Y_EQ_SHIELD, x - 0.6)
+    jump("VDDA", shield_x, Y_EQ_SHIELD, Y_VDD + 0.5)
+    return shield_x + 0.4
 
 
 def folded_loads(x0, name, long, short, outp, outn, mp, mn):
@@ -517,12 +550,12 @@ def cal(x0):
 # beside it. Each pair of nets takes two neighbouring tracks between two quiet ones, so that the
 # two sides couple to the same nets: with the tracks in no such order, the couplings (QN onto B
 # alone, for one) gave the latch about 45 mV of offset at its input.
-LATCH_LOW = {"latch.TAIL": 6.4, "CLKL": 7.0, "latch.FN": 8.2, "latch.FP": 8.8, "latch.A": 10.0, "latch.B": 10.6,
-             "latch.CLKB": 13.6, "QN": 14.2, "QP": 14.8}
+LATCH_LOW = {"latch.CLKB": 5.8, "latch.TAIL": 6.4, "CLKL": 7.0, "latch.FN": 8.2, "latch.FP": 8.8, "latch.A": 10.0,
+             "latch.B": 10.6, "QN": 13.6, "QP": 14.2}
 LATCH_HIGH = {"CLKL": 15.6, "latch.CLKB": 16.2, "latch.X": 16.8, "latch.FN": 18.0, "latch.FP": 18.6,
               "latch.A": 19.8, "latch.B": 20.4, "QN": 21.6, "QP": 22.2}
 LATCH_INPUTS = (11.8, 12.4)
-LATCH_SHIELDS = {"VSS": (Y_VSS + 0.5, [7.6, 9.4, 11.2, 13.0]), "VDDA": (Y_VDD + 0.5, [17.4, 19.2, 21.0])}
+LATCH_SHIELDS = {"VSS": (Y_VSS + 0.5, [7.6, 9.4, 11.2, 13.0, 14.8]), "VDDA": (Y_VDD + 0.5, [17.4, 19.2, 21.0, 22.8])}
 
 
 def latch(x0, inp, inn):
@@ -551,6 +584,20 @@ def latch(x0, inp, inn):
         for x in (x0 + 2.0, end - 0.1 if net == "VSS" else end + 0.5):
             jump(net, x, rail, *ys)
     return end + 1.0
+
+
+def decision_logic(x0):
+    """DONE = QP nand QN on small gates, EQB = DONE nand CLKL; CLKL comes along its low latch track."""
+    nmos = [(1, 0.13, 1, "eq.DONE", "QP", "eq.ND"), (1, 0.13, 1, "eq.ND", "QN", "VSS"),
+            (1, 0.13, 1, "EQB", "eq.DONE", "eq.NE"), (1, 0.13, 1, "eq.NE", "CLKL", "VSS")]
+    pmos = [(0.5, 0.13, 1, "eq.DONE", "QP", "VDDA"), (0.5, 0.13, 1, "eq.DONE", "QN", "VDDA"),
+            (0.5, 0.13, 1, "EQB", "eq.DONE", "VDDA"), (1.5, 0.13, 1, "EQB", "CLKL", "VDDA")]
+    low = {"CLKL": LATCH_LOW["CLKL"], "eq.ND": 7.6, "eq.NE": 8.2, "eq.DONE": 10.0, "EQB": 10.6,
+           "QN": LATCH_LOW["QN"], "QP": LATCH_LOW["QP"]}
+    high = {"eq.DONE": 19.4, "EQB": 20.0, "CLKL": 20.6, "QN": LATCH_HIGH["QN"], "QP": LATCH_HIGH["QP"]}
+    x = logic(x0, nmos, pmos, low, high)
+    jump("EQB", x, high["EQB"], Y_EQB)
+    return x + 1.0
 
 
 def srlatch(x0):
@@ -737,6 +784,7 @@ jump("O4P", x - 0.7, Y_NEXT["p"], LATCH_INPUTS[0])
 jump("O4N", x + 0.5, Y_NEXT["n"], LATCH_INPUTS[1])
 x = latch(x, "O4P", "O4N")
 x = srlatch(x)
+x = decision_logic(x)
 rails(0.0, x)
 draw_tracks()
 label_ports()

@@ -19,13 +19,29 @@ XC1 GP VSS cparasitic c=3f
 XC2 GN VSS cparasitic c=3f
 
 * PREAMPLIFIER WITH TRIM ON THE FIRST LOADS
-XP GP GN REFP REFN O4P O4N O1P O1N VBN MODE VDDA VSS preamp
+XP GP GN REFP REFN O4P O4N O1P O1N EQB VBN MODE VDDA VSS preamp
 XT O1P O1N SIGN B4 B3 B2 B1 B0 VBT MODE VDDA VSS trimdac
 
 * DECISION
 XL O4P O4N CLKL QP QN VDDA VSS latch
 XSR QN QP OUT OUTB VDDA VSS srlatch
+
+* EQUALISE ONCE DECIDED
+* QP and QN are both high in reset and one falls on the decision, so DONE = QP nand QN, and
+* EQB = DONE nand CLKL equalises from the decision to the end of the latch half. The latch
+* outputs take up to 0.6 ns of the track half to reset, so the clock, not DONE, releases EQB.
+XMD1 DONE QP VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMD2 DONE QN VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMD3 DONE QP ND VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMD4 ND QN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+* the CLKL pull-up drives the line and four gates within 0.1 ns, on 2.5 um of clock load a slice
+XMD5 EQB DONE VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMD6 EQB CLKL VDDA VDDA sg13_lv_pmos w=1.5u l=0.13u ng=1
+XMD7 EQB DONE NE VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMD8 NE CLKL VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XC3 O4P VSS cparasitic c=2f
 XC4 O4N VSS cparasitic c=2f
 XC5 OUT VSS cparasitic c=5f
+* the EQB line runs the length of the slice
+XC6 EQB VSS cparasitic c=30f
 .ends slice
