@@ -3,10 +3,10 @@
 IVERILOG ?= iverilog
 VVP      ?= vvp
 
-LOGIC_RTL   := rtl/offset_search.sv
-LOGIC_COSIM := build/rtl/offset_search_cosim.vvp
-LOGIC_TB    := build/tb/offset_search_tb.vvp
-LOGIC_LOG   := build/tb/offset_search_tb.log
+LOGIC_RTL    := rtl/offset_search.sv
+LOGIC_MODEL  := model/comparator.sv
+LOGIC_COSIM  := build/rtl/offset_search_cosim.vvp
+LOGIC_TB     := build/tb/offset_search_tb.vvp
 
 .PHONY: rtl logic-test
 
@@ -17,11 +17,11 @@ $(LOGIC_COSIM): rtl/offset_search_cosim.sv $(LOGIC_RTL)
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s offset_search_cosim -o $@ $^
 
-$(LOGIC_TB): tb/offset_search_tb.sv tb/comparator_standin.sv $(LOGIC_RTL)
+# The comparators of the testbench are the real-number model, which reads its parameters
+# from the same file as the testbench.
+$(LOGIC_TB): tb/offset_search_tb.sv $(LOGIC_MODEL) $(LOGIC_RTL)
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s offset_search_tb -o $@ $^
 
-logic-test: $(LOGIC_TB)
-	$(VVP) -n $< > $(LOGIC_LOG)
-	@grep '^check .*FAIL' $(LOGIC_LOG) || true
-	@grep -E '^(failures|unknown_outputs) = [0-9]+$$' $(LOGIC_LOG)
+logic-test:
+	sh benches/logic.sh

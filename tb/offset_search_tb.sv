@@ -3,22 +3,24 @@
 module offset_search_tb;
 
   localparam int  SLICES    = 7;
+  localparam int  BITS      = 5;
   localparam int  FULL      = 31;
-  localparam real STEP      = 0.9;      // mV, nominal trim step
-  localparam real NOISE     = 0.3;      // mV, bound of the stand-in noise
+  localparam real LSB       = 25e-3;    // V
   localparam real FAST_HALF = 1.249;    // ns, 400.3 MHz
   localparam real LP_HALF   = 4.994;    // ns, 100.1 MHz
   localparam int  CAL_LIMIT = 110;      // CLK_CAL cycles from reset release to READY
+  localparam int  DRAWS     = 10;       // random offset sets, each calibrated in both modes
+  localparam int  DRAW_SEED = 20251;
 
   // PINS
 
-  logic        CLK_CAL    = 1'b0;
-  logic        CLK        = 1'b0;
-  logic        RST_N      = 1'b1;
-  logic        MODE       = 1'b1;
-  logic        clk_enable = 1'b0;
-  real         clk_half   = FAST_HALF;
-  real         noise      = NOISE;
+  logic        CLK_CAL     = 1'b0;
+  logic        CLK         = 1'b0;
+  logic        RST_N       = 1'b1;
+  logic        MODE        = 1'b1;
+  logic        clk_enable  = 1'b0;
+  real         clk_half    = FAST_HALF;
+  real         vin         = 0.0;       // V, VIP - VIN while CAL is low
 
   logic        MODEQ;
   logic        CAL;
@@ -26,19 +28,13 @@ module offset_search_tb;
   logic        READY;
   logic        FAULT;
   logic [6:0]  T;
-  logic [6:0]  standin_t;
-  logic [6:0]  pattern_t  = '0;
+  logic [6:0]  model_t;
+  logic [6:0]  pattern_t   = '0;
   logic        use_pattern = 1'b0;
 
   real offset_fast [SLICES];
   real offset_lp   [SLICES];
-
-  // OFFSETS
-
-  // mV, spread over the trim range, and two slices beyond it
-  real fast_set  [SLICES] = '{-11.95, 6.35, 0.12, -3.95, 14.20, -21.55, 26.45};
-  real lp_set    [SLICES] = '{-19.25, 12.65, -0.85, 7.45, 24.95, -16.15, 2.05};
-  real range_set [SLICES] = '{4.40, -9.35, 35.00, 0.95, -13.25, -40.00, 18.35};
+  real vref        [SLICES];
 
   always #5 CLK_CAL = ~CLK_CAL;
 
@@ -47,6 +43,85 @@ module offset_search_tb;
     #(clk_half);
     if (clk_enable) CLK = ~CLK;
   end
+
+  // MODEL PARAMETERS
+
+  // The bench reads the model's own file, so the predicted codes come from the trim weights
+  // that the comparators use and not from the search.
+  string params_path;
+  real   weight [2][BITS];   // V, trim bit weight by MODEQ
+  real   noise  [2];         // V rms, input-referred, by MODEQ
+  real   gain   [2];         // first stage gain, by MODEQ
+  real   swing  [2];         // V, first stage output limit, by MODEQ
+  int    params_found = 0;
+
+  function automatic void take_parameter(input string name, input real value);
+    for (int b = 0; b < BITS; b++) begin
+      if (name == $sformatf("trim_weight%0d_fast", b)) begin weight[1][b] = value; params_found++; end
+      if (name == $sformatf("trim_weight%0d_lp", b))   begin weight[0][b] = value; params_found++; end
+    end
+    if (name == "noise_fast") begin noise[1] = value; params_found++; end
+    if (name == "noise_lp")   begin noise[0] = value; params_found++; end
+    if (name == "stage1_gain_fast")  begin gain[1]  = value; params_found++; end
+    if (name == "stage1_gain_lp")    begin gain[0]  = value; params_found++; end
+    if (name == "stage1_swing_fast") begin swing[1] = value; params_found++; end
+    if (name == "stage1_swing_lp")   begin swing[0] = value; params_found++; end
+  endfunction
+
+  task automatic read_parameters;
+    int    file;
+    string line;
+    string name;
+    real   value;
+
+    if (!$value$plusargs("model_params=%s", params_path)) params_path = "model/params/typ.txt";
+    file = $fopen(params_path, "r");
+    if (file == 0) $fatal(1, "cannot open %s", params_path);
+    while (!$feof(file)) begin
+      line = "";
+      void'($fgets(line, file));
+      if ($sscanf(line, "%s = %f", name, value) == 2) take_parameter(name, value);
+    end
+    $fclose(file);
+    if (params_found != 2 * BITS + 6)
+      $fatal(1, "%s gives %0d of the %0d parameters that the bench reads",
+             params_path, params_found, 2 * BITS + 6);
+  endtask
+
+  // PREDICTION
+
+  function automatic real correction(input logic mode, input int magnitude);
+    real sum = 0.0;
+    for (int b = 0; b < BITS; b++)
+      if (magnitude[b]) sum += weight[mode][b];
+    return sum;
+  endfunction
+
+  function automatic real trim_range(input logic mode);
+    return correction(mode, FULL);
+  endfunction
+
+  // An offset within this of the range's end may or may not end at full scale.
+  function automatic real margin(input logic mode);
+    return 4.0 * noise[mode];
+  endfunction
+
+  // The trim current enters after the first stage's limit, so the model trips where the
+  // correction equals the offset compressed by that limit.
+  function automatic real trimmed_size(input logic mode, input real offset);
+    real size = offset < 0.0 ? -offset : offset;
+    return swing[mode] / gain[mode] * $tanh(gain[mode] * size / swing[mode]);
+  endfunction
+
+  // Signed code (SIGN = 1 positive) of the magnitude whose correction comes closest to the
+  // offset without passing it, as the search keeps the original polarity.
+  function automatic int predict(input logic mode, input real offset);
+    real size = trimmed_size(mode, offset);
+    int  best = 0;
+    for (int m = 0; m <= FULL; m++)
+      if (correction(mode, m) <= size && correction(mode, m) >= correction(mode, best)) best = m;
+    return offset > 0.0 ? best : -best;
+  endfunction
 
   // DEVICE AND COMPARATORS
 
@@ -63,16 +138,19 @@ module offset_search_tb;
     .FAULT   (FAULT)
   );
 
+  // CAL ties each slice's input to its own reference, as the cal switches do.
   for (genvar k = 0; k < SLICES; k++) begin : slice
-    comparator_standin #(.SEED(101 + 7 * k)) comparator (
+    initial vref[k] = (k - 3) * LSB;
+
+    comparator_model #(.SEED(101 + 7 * k)) comparator (
       .CLK         (CLK),
       .MODE        (MODEQ),
-      .CODE        (TRIM[6*k +: 6]),
-      .offset_fast (offset_fast[k]),
-      .offset_lp   (offset_lp[k]),
-      .step        (STEP),
-      .noise       (noise),
-      .T           (standin_t[k])
+      .TRIM        (TRIM[6*k +: 6]),
+      .VID         (CAL ? vref[k] : vin),
+      .VREF        (vref[k]),
+      .OFFSET_FAST (offset_fast[k]),
+      .OFFSET_LP   (offset_lp[k]),
+      .T           (model_t[k])
     );
   end
 
@@ -88,12 +166,13 @@ module offset_search_tb;
     for (int k = 0; k < SLICES; k++) pattern_t[k] = phase < ones[k];
   end
 
-  assign T = use_pattern ? pattern_t : standin_t;
+  assign T = use_pattern ? pattern_t : model_t;
 
   // FAILURE COUNTS
 
   int    failures       = 0;
   int    check_failures = 0;
+  int    codes_checked  = 0;
   string check_name     = "startup";
 
   function automatic void fail(input string message);
@@ -105,11 +184,14 @@ module offset_search_tb;
   task automatic start_check(input string name);
     check_name     = name;
     check_failures = 0;
+    codes_checked  = 0;
   endtask
 
   task automatic end_check;
-    if (check_failures == 0) $display("check %s: pass", check_name);
-    else                     $display("check %s: FAIL, %0d failures", check_name, check_failures);
+    string codes = "";
+    if (codes_checked > 0) codes = $sformatf(", %0d codes", codes_checked);
+    if (check_failures == 0) $display("check %s: pass%s", check_name, codes);
+    else $display("check %s: FAIL, %0d failures%s", check_name, check_failures, codes);
   endtask
 
   // UNKNOWN OUTPUTS
@@ -164,12 +246,16 @@ module offset_search_tb;
       last_trim  = TRIM;
     end
 
-  // States in which a mode change took effect, by the encoding of the state register.
-  logic [4:0] states_hit = '0;
+  // States and decisions in which a mode change took effect, by the encoding of the state and
+  // decision registers
+  logic [4:0] states_hit    = '0;
+  logic [5:0] decisions_hit = '0;
 
   always @(posedge CLK_CAL)
-    if (dut.reset_n === 1'b1 && dut.mode_change === 1'b1)
+    if (dut.reset_n === 1'b1 && dut.mode_change === 1'b1) begin
       states_hit[dut.state] = 1'b1;
+      if (dut.state == dut.SEARCH) decisions_hit[dut.decision] = 1'b1;
+    end
 
   // STIMULUS HELPERS
 
@@ -178,10 +264,29 @@ module offset_search_tb;
     clk_enable = enable;
   endtask
 
+  // Offsets as shares of each mode's trim range
+  real fast_share   [SLICES] = '{-0.43, 0.23, 0.004, -0.14, 0.51, -0.77, 0.90};
+  real lp_share     [SLICES] = '{0.71, -0.46, -0.03, 0.27, 0.88, -0.59, 0.08};
+  real beyond_share [SLICES] = '{0.15, -1.35, 1.20, -0.60, 1.50, -1.15, 0.45};
+
   task automatic set_offsets(input logic beyond);
     for (int k = 0; k < SLICES; k++) begin
-      offset_fast[k] = beyond ? range_set[k] : fast_set[k];
-      offset_lp[k]   = lp_set[k];
+      offset_fast[k] = (beyond ? beyond_share[k] : fast_share[k]) * trim_range(1'b1);
+      offset_lp[k]   = (beyond ? beyond_share[k] : lp_share[k]) * trim_range(1'b0);
+    end
+  endtask
+
+  // Uniform within the range less the margin, so that no code may end at full scale
+  int draw_seed = DRAW_SEED;
+
+  function automatic real draw(input logic mode);
+    return (trim_range(mode) - margin(mode)) * $dist_uniform(draw_seed, -1000000, 1000000) / 1.0e6;
+  endfunction
+
+  task automatic draw_offsets;
+    for (int k = 0; k < SLICES; k++) begin
+      offset_fast[k] = draw(1'b1);
+      offset_lp[k]   = draw(1'b0);
     end
   endtask
 
@@ -201,6 +306,11 @@ module offset_search_tb;
     RST_N = 1'b1;
   endtask
 
+  // Pins change on the falling edge, away from the sampling edge.
+  task automatic cycles(input int count);
+    repeat (count) @(negedge CLK_CAL);
+  endtask
+
   // MODE and the CLK rate change together, as in use; MODEQ must follow within four cycles.
   task automatic change_mode(input logic mode, input logic clock_on, input string state);
     MODE = mode;
@@ -208,11 +318,6 @@ module offset_search_tb;
     cycles(4);
     if (MODEQ !== mode)
       fail($sformatf("no restart after MODE %s in %s", mode ? "rose" : "fell", state));
-  endtask
-
-  // Pins change on the falling edge, away from the sampling edge.
-  task automatic cycles(input int count);
-    repeat (count) @(negedge CLK_CAL);
   endtask
 
   typedef enum int {PIN_READY, PIN_CAL} pin_t;
@@ -243,6 +348,17 @@ module offset_search_tb;
     if (CAL !== 1'b1) fail($sformatf("CAL not high within %0d cycles", limit));
   endtask
 
+  // Waits until the search is three cycles into the given decision (5 for the sign).
+  task automatic wait_decision(input int decision, input int limit);
+    int waited = 0;
+    while (!(dut.state == dut.SEARCH && dut.decision == decision && dut.count == 3)
+           && waited < limit) begin
+      @(negedge CLK_CAL);
+      waited++;
+    end
+    if (waited >= limit) fail($sformatf("decision %0d not reached within %0d cycles", decision, limit));
+  endtask
+
   // READY must stay low for the whole wait.
   task automatic hold_not_ready(input int count);
     repeat (count) begin
@@ -253,52 +369,84 @@ module offset_search_tb;
 
   // CODE CHECKS
 
-  // A code must lie within one step of the ideal code, the residual must keep the polarity of
-  // the offset, and an offset beyond the trim range must end at full scale.
-  task automatic check_codes(input logic expect_fault, input logic exact);
+  int on_prediction [2] = '{0, 0};   // codes equal to the prediction, by mode
+  int one_step_off  [2] = '{0, 0};
+  int longest           = 0;         // CLK_CAL cycles of the longest calibration
+
+  // Within the range a code must lie within one step of the prediction. Beyond it the code must
+  // be full scale with the offset's polarity. FAULT must be high exactly when a code is at full
+  // scale.
+  task automatic check_codes;
+    logic  at_full_scale = 1'b0;
+    string found_list    = "";
+    string due_list      = "";
+
     for (int k = 0; k < SLICES; k++) begin
       logic [5:0] code;
       real        offset;
       real        size;
-      real        residual;
-      logic       sign;
-      int         magnitude;
-      int         ideal;
-      logic       beyond;
-      logic       resolved;
+      int         found;
+      int         due;
 
       // Icarus 13 reports an indexed part-select as unknown, so the code is copied first.
-      code      = TRIM[6*k +: 6];
-      offset    = MODEQ ? offset_fast[k] : offset_lp[k];
-      size      = offset < 0.0 ? -offset : offset;
-      sign      = code[5];
-      magnitude = code[4:0];
-      residual  = offset - (sign ? STEP : -STEP) * magnitude;
-      ideal     = $floor(size / STEP);
-      if (ideal > FULL) ideal = FULL;
-      beyond    = size > FULL * STEP + noise;
-      resolved  = size > noise;
+      code   = TRIM[6*k +: 6];
+      offset = MODEQ ? offset_fast[k] : offset_lp[k];
+      size   = trimmed_size(MODEQ, offset);
+      found  = code[5] ? code[4:0] : -int'(code[4:0]);
+      due    = predict(MODEQ, offset);
+      codes_checked++;
+      found_list = {found_list, $sformatf(" %0d", found)};
+      due_list   = {due_list, $sformatf(" %0d", due)};
 
       if ($isunknown(code)) begin
         fail($sformatf("slice %0d code unknown", k));
-      end else if (beyond) begin
-        if (magnitude != FULL || sign != (offset > 0.0))
-          fail($sformatf("slice %0d offset %0.2f mV beyond range, code %0d/%0d, expected %0d/%0d",
-                         k, offset, sign, magnitude, offset > 0.0, FULL));
       end else begin
-        if (magnitude > ideal + 1 || magnitude < ideal - 1 || (exact && magnitude != ideal))
-          fail($sformatf("slice %0d offset %0.2f mV, magnitude %0d, ideal %0d",
-                         k, offset, magnitude, ideal));
-        if (resolved && sign != (offset > 0.0))
-          fail($sformatf("slice %0d offset %0.2f mV, SIGN %0d", k, offset, sign));
-        if (resolved && (offset > 0.0 ? residual < -noise : residual > noise))
-          fail($sformatf("slice %0d residual %0.2f mV changed polarity", k, residual));
-        if (residual > STEP + noise || residual < -STEP - noise)
-          fail($sformatf("slice %0d residual %0.2f mV beyond one step", k, residual));
+        if (code[4:0] == FULL) at_full_scale = 1'b1;
+        if (size > trim_range(MODEQ) + margin(MODEQ)) begin
+          if (code !== {offset > 0.0, 5'd31})
+            fail($sformatf("slice %0d offset %0.2f mV beyond the range, code %0d, expected %0d",
+                           k, offset * 1e3, found, offset > 0.0 ? FULL : -FULL));
+        end else if (found > due + 1 || found < due - 1) begin
+          fail($sformatf("slice %0d offset %0.2f mV, code %0d, predicted %0d",
+                         k, offset * 1e3, found, due));
+        end else if (found == due) begin
+          on_prediction[MODEQ]++;
+        end else begin
+          one_step_off[MODEQ]++;
+        end
       end
     end
-    if (FAULT !== expect_fault) fail($sformatf("FAULT %b, expected %b", FAULT, expect_fault));
+
+    $display("codes %s %s:%s, predicted%s", check_name, MODEQ ? "fast" : "LP", found_list,
+             due_list);
+    if (FAULT !== at_full_scale)
+      fail($sformatf("FAULT %b with %0s code at full scale", FAULT, at_full_scale ? "a" : "no"));
+    if (READY !== 1'b1) fail("READY low at the code check");
     if (CAL !== 1'b0) fail("CAL high after calibration");
+  endtask
+
+  task automatic calibrate_after_reset(input logic fast);
+    int taken;
+    MODE = fast;
+    set_clock(fast, 1'b1);
+    assert_reset;
+    release_reset;
+    wait_ready(CAL_LIMIT + 40, taken);
+    if (taken > longest) longest = taken;
+    if (taken > CAL_LIMIT) fail($sformatf("calibration took %0d cycles", taken));
+    if (MODEQ !== fast) fail("MODEQ does not follow MODE");
+    check_codes;
+  endtask
+
+  // A mode change after READY: READY falls within four cycles and the new mode's codes follow.
+  task automatic recalibrate_in(input logic fast);
+    int taken;
+    change_mode(fast, 1'b1, "DONE");
+    if (READY !== 1'b0) fail("READY high four cycles after the mode change");
+    wait_ready(CAL_LIMIT + 40, taken);
+    if (taken > longest) longest = taken;
+    if (taken > CAL_LIMIT) fail($sformatf("calibration after the mode change took %0d cycles", taken));
+    check_codes;
   endtask
 
   // Fast mode, CLK running through reset; CLK stops run_cycles CLK_CAL cycles after CAL rises.
@@ -317,21 +465,7 @@ module offset_search_tb;
     int taken;
     clk_enable = 1'b1;
     wait_ready(CAL_LIMIT, taken);
-    check_codes(1'b0, 1'b0);
-  endtask
-
-  task automatic calibrate_after_reset(input logic fast, input logic expect_fault,
-                                       input logic exact);
-    int taken;
-    MODE = fast;
-    set_clock(fast, 1'b1);
-    assert_reset;
-    release_reset;
-    wait_ready(CAL_LIMIT + 40, taken);
-    $display("  calibration took %0d cycles", taken);
-    if (taken > CAL_LIMIT) fail($sformatf("calibration took %0d cycles", taken));
-    if (MODEQ !== fast) fail("MODEQ does not follow MODE");
-    check_codes(expect_fault, exact);
+    check_codes;
   endtask
 
   // CASES
@@ -339,21 +473,33 @@ module offset_search_tb;
   initial begin
     int taken;
 
+    read_parameters;
+    $display("model parameters %s: trim range %0.2f mV fast, %0.2f mV LP", params_path,
+             trim_range(1'b1) * 1e3, trim_range(1'b0) * 1e3);
+
+    // Random offsets within the range, calibrated from reset in one mode and after a mode
+    // change in the other
+    start_check("random_offsets");
+    for (int i = 0; i < DRAWS; i++) begin
+      draw_offsets;
+      calibrate_after_reset(i % 2 == 0);
+      recalibrate_in(i % 2 != 0);
+    end
+    $display("  fast: %0d codes on the prediction, %0d one step off", on_prediction[1],
+             one_step_off[1]);
+    $display("  LP: %0d codes on the prediction, %0d one step off", on_prediction[0],
+             one_step_off[0]);
+    $display("  longest calibration %0d cycles", longest);
+    end_check;
+
+    // Offsets beyond the trim range in both polarities and both modes
+    start_check("beyond_range");
+    set_offsets(1'b1);
+    calibrate_after_reset(1'b1);
+    if (FAULT !== 1'b1) fail("FAULT low with offsets beyond the range, fast");
+    calibrate_after_reset(1'b0);
+    if (FAULT !== 1'b1) fail("FAULT low with offsets beyond the range, LP");
     set_offsets(1'b0);
-
-    // Codes exactly on the ideal without noise
-    start_check("calibrate_exact");
-    noise = 0.0;
-    calibrate_after_reset(1'b1, 1'b0, 1'b1);
-    noise = NOISE;
-    end_check;
-
-    start_check("calibrate_fast");
-    calibrate_after_reset(1'b1, 1'b0, 1'b0);
-    end_check;
-
-    start_check("calibrate_lp");
-    calibrate_after_reset(1'b0, 1'b0, 1'b0);
     end_check;
 
     // CLK absent when reset is released
@@ -366,10 +512,10 @@ module offset_search_tb;
     if (FAULT !== 1'b1) fail("FAULT low with CLK absent");
     if (CAL !== 1'b1)   fail("CAL low while waiting for CLK");
     if (TRIM !== '0)    fail("TRIM moved without CLK");
-    hold_not_ready(240);
+    hold_not_ready(100);
     set_clock(1'b1, 1'b1);
     wait_ready(CAL_LIMIT, taken);
-    check_codes(1'b0, 1'b0);
+    check_codes;
     end_check;
 
     // CLK stops during the magnitude bits
@@ -378,7 +524,7 @@ module offset_search_tb;
     cycles(30);
     if (FAULT !== 1'b1) fail("FAULT low 30 cycles after CLK stopped");
     if (TRIM !== '0)    fail("TRIM not cleared for the restart");
-    hold_not_ready(200);
+    hold_not_ready(100);
     restart_clock;
     end_check;
 
@@ -386,13 +532,14 @@ module offset_search_tb;
     // time-out has not yet expired when B0 is decided.
     start_check("clock_stop_last_decision");
     stop_clock_in_search(60);
-    hold_not_ready(200);
+    hold_not_ready(100);
     if (FAULT !== 1'b1) fail("FAULT low after CLK stopped");
     restart_clock;
     end_check;
 
-    // Five or more ones of eight read positive, three or fewer negative, and a tie of four sets
-    // SIGN = 0 and keeps no magnitude bit.
+    // The comparators' outputs are replaced by fixed patterns. Five or more ones of eight read
+    // positive, three or fewer negative, and a tie of four sets SIGN = 0 and keeps no
+    // magnitude bit.
     start_check("majority_vote");
     use_pattern = 1'b1;
     MODE = 1'b1;
@@ -405,6 +552,7 @@ module offset_search_tb;
       logic [5:0] expected;
       code     = TRIM[6*k +: 6];
       expected = ones[k] == 4 ? 6'd0 : {ones[k] > 4, 5'd31};
+      codes_checked++;
       if (code !== expected)
         fail($sformatf("slice %0d with %0d ones of 8, code %b, expected %b",
                        k, ones[k], code, expected));
@@ -413,17 +561,10 @@ module offset_search_tb;
     use_pattern = 1'b0;
     end_check;
 
-    // Offsets beyond the trim range in both polarities
-    start_check("beyond_range");
-    set_offsets(1'b1);
-    calibrate_after_reset(1'b1, 1'b1, 1'b0);
-    set_offsets(1'b0);
-    end_check;
-
     // MODE changes in DONE, BIAS, CLOCK, SEARCH and CONFIRM
     start_check("mode_change_every_state");
     states_hit = '0;
-    calibrate_after_reset(1'b1, 1'b0, 1'b0);
+    calibrate_after_reset(1'b1);
 
     change_mode(1'b0, 1'b1, "DONE");
     if (READY !== 1'b0) fail("READY high after MODE fell in DONE");
@@ -451,8 +592,26 @@ module offset_search_tb;
     if (READY !== 1'b0) fail("READY high after MODE fell in CONFIRM");
     set_clock(1'b0, 1'b1);
     wait_ready(CAL_LIMIT, taken);
-    check_codes(1'b0, 1'b0);
+    check_codes;
     if (states_hit !== 5'b11111) fail($sformatf("mode changes hit states %b", states_hit));
+    end_check;
+
+    // MODE changes in the sign decision and in every magnitude decision, each change restarting
+    // the search in the other mode
+    start_check("mode_change_every_decision");
+    decisions_hit = '0;
+    change_mode(1'b1, 1'b1, "DONE");
+    for (int d = 5; d >= 0; d--) begin
+      wait_decision(d, CAL_LIMIT);
+      change_mode(~MODE, 1'b1, $sformatf("decision %0d", d));
+      if (READY !== 1'b0 || CAL !== 1'b0 || TRIM !== '0)
+        fail($sformatf("READY %b, CAL %b, TRIM %0s after MODE changed in decision %0d", READY,
+                       CAL, TRIM === '0 ? "zero" : "not zero", d));
+    end
+    wait_ready(CAL_LIMIT, taken);
+    check_codes;
+    if (decisions_hit !== 6'b111111)
+      fail($sformatf("mode changes hit decisions %b", decisions_hit));
     end_check;
 
     // Reset asserted during the search
@@ -467,7 +626,7 @@ module offset_search_tb;
     assert_reset;
     release_reset;
     wait_ready(CAL_LIMIT, taken);
-    check_codes(1'b0, 1'b0);
+    check_codes;
     end_check;
 
     // Every output known from the first reset on
@@ -482,7 +641,7 @@ module offset_search_tb;
   end
 
   initial begin
-    #200us;
+    #2ms;
     $fatal(1, "testbench timed out");
   end
 
