@@ -5,8 +5,7 @@
 module offset_search_activity_tb;
 
   localparam int  SLICES    = 7;
-  localparam real STEP      = 0.9;     // mV, nominal trim step
-  localparam real NOISE     = 0.3;     // mV, bound of the stand-in noise
+  localparam real LSB       = 25e-3;   // V
   localparam real FAST_HALF = 1.249;   // ns, 400.3 MHz
   localparam int  CAL_LIMIT = 110;     // CLK_CAL cycles from reset release to READY
 
@@ -23,7 +22,7 @@ module offset_search_activity_tb;
   logic        FAULT;
   logic [6:0]  T;
 
-  // mV, the fast-mode offsets of the logic testbench
+  // mV, fast-mode offsets within the trim range
   real offset_fast [SLICES] = '{-11.95, 6.35, 0.12, -3.95, 14.20, -21.55, 26.45};
 
   always #5 CLK_CAL = ~CLK_CAL;
@@ -44,15 +43,18 @@ module offset_search_activity_tb;
     .FAULT   (FAULT)
   );
 
+  // CAL holds each slice's input on its own reference through the whole calibration.
   for (genvar k = 0; k < SLICES; k++) begin : slice
-    comparator_standin #(.SEED(101 + 7 * k)) comparator (
+    real reference = (k - 3) * LSB;
+
+    comparator_model #(.SEED(101 + 7 * k)) comparator (
       .CLK         (CLK),
       .MODE        (MODEQ),
-      .CODE        (TRIM[6*k +: 6]),
-      .offset_fast (offset_fast[k]),
-      .offset_lp   (0.0),
-      .step        (STEP),
-      .noise       (NOISE),
+      .TRIM        (TRIM[6*k +: 6]),
+      .VID         (reference),
+      .VREF        (reference),
+      .OFFSET_FAST (offset_fast[k] * 1e-3),
+      .OFFSET_LP   (0.0),
       .T           (T[k])
     );
   end

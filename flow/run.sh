@@ -55,14 +55,19 @@ done
 # The routed netlist runs one calibration in Icarus, and so does the RTL. Their lengths and
 # codes must agree, or the netlist's switching would describe another circuit.
 cells=$FLOW_HOME/platforms/ihp-sg13g2/verilog/sg13g2_stdcell.v
-bench="flow/activity_tb.sv tb/comparator_standin.sv"
+bench="flow/activity_tb.sv model/comparator.sv"
+# the comparator model at the logic bench's 50 ps step
+[ "$(grep -c '^time_step = ' model/params/typ.txt)" -eq 1 ] || fail "no single time_step in model/params/typ.txt"
+sed 's/^time_step = .*/time_step = 50e-12/' model/params/typ.txt > "$work/activity_params.txt" \
+  || fail "no model parameters"
 iverilog -g2012 -s offset_search_activity_tb -o "$work/activity_rtl.vvp" $bench \
   rtl/offset_search.sv > "$work/activity_build.log" 2>&1 \
   && iverilog -g2012 -s offset_search_activity_tb -o "$work/activity_netlist.vvp" $bench \
     "$results/6_final.v" "$cells" >> "$work/activity_build.log" 2>&1 \
   || fail "the activity bench did not build, see $work/activity_build.log"
-vvp -n "$work/activity_rtl.vvp" > "$work/activity_rtl.log" 2>&1 \
-  && vvp -n "$work/activity_netlist.vvp" +vcd="$work/activity.vcd" > "$work/activity_netlist.log" 2>&1 \
+vvp -n "$work/activity_rtl.vvp" +model_params="$work/activity_params.txt" > "$work/activity_rtl.log" 2>&1 \
+  && vvp -n "$work/activity_netlist.vvp" +model_params="$work/activity_params.txt" +vcd="$work/activity.vcd" \
+    > "$work/activity_netlist.log" 2>&1 \
   || fail "the activity bench stopped, see $work/activity_*.log"
 for run in rtl netlist; do
   ! grep -q "^READY not high" "$work/activity_$run.log" || fail "no READY in the $run calibration"
