@@ -20,6 +20,7 @@ include mk/logic.mk
 include mk/layout.mk
 include mk/sweeps.mk
 include mk/flow.mk
+include mk/datasheet.mk
 
 # WHOLE CONVERTER AT TYPICAL
 # The post script of the convert bench prints the sampled codes into its own log. signoff sim

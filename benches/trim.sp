@@ -41,6 +41,8 @@ set zero_c = "$&zero_c"
 set zero_o = "$&zero_o"
 let shift_c = (zero_c - out_c)/$slope_c*1000
 let shift_o = (zero_o - out_o)/$slope_o*1000
+* the transfer for the datasheet: code, then the centre and outermost shifts in mV
+wrdata trim_sign_high.txt shift_c shift_o
 let step_c = shift_c[0,30] - shift_c[1,31]
 let step_o = shift_o[0,30] - shift_o[1,31]
 let step_high = vecmax(step_c)
@@ -65,6 +67,7 @@ let out_c = v(xc3.o1p) - v(xc3.o1n)
 let out_o = v(xc6.o1p) - v(xc6.o1n)
 let shift_c = ($zero_c - out_c)/$slope_c*1000
 let shift_o = ($zero_o - out_o)/$slope_o*1000
+wrdata trim_sign_low.txt shift_c shift_o
 let step_c = shift_c[1,31] - shift_c[0,30]
 let step_o = shift_o[1,31] - shift_o[0,30]
 

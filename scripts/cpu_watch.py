@@ -1,11 +1,14 @@
 #!/usr/bin/env python3
 """Runs a command and records the user CPU time of every ngspice run under it, from /proc.
 
-A run's last second before it ends is not seen, so each figure is low by at most one second.
+A run's last second before it ends is not seen, so each figure is low by at most one second. The
+user time of the whole command, every process under it included (the flow's tools, Icarus, the
+benches' scripts), comes from the kernel's count for waited-for children.
 """
 
 import csv
 import os
+import resource
 import subprocess
 import sys
 import time
@@ -67,11 +70,13 @@ def main(argv):
         for pid, (seconds, deck) in sorted(seen.items()):
             writer.writerow([pid, f"{seconds:.1f}", deck])
 
+    everything = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     runs = sorted(seen.values(), reverse=True)
     total = sum(seconds for seconds, _ in runs)
     print(f"simulator cpu: {len(runs)} ngspice runs, {total:.0f} s of user time in all")
     for seconds, deck in runs[:5]:
         print(f"simulator cpu: {seconds:.0f} s {deck}")
+    print(f"all cpu: {everything:.0f} s of user time in all, every process of the command")
     over = [deck for seconds, deck in runs if seconds > LONGEST_RUN]
     if over:
         print(f"simulator cpu: {len(over)} runs over {LONGEST_RUN:.0f} s of CPU, the budget of one run")

@@ -27,5 +27,6 @@ for log in "$logs"/*.log; do
   fi
 done
 grep -h '^simulator cpu: [0-9]* ngspice runs' "$logs"/*.log | awk '{runs += $3; cpu += $6} END {printf "simulator cpu of every signoff run: %d ngspice runs, %d s of user time\n", runs, cpu}'
+grep -h '^all cpu: [0-9]* s' "$logs"/*.log | awk '{cpu += $3} END {printf "cpu of every signoff run, every process: %d s of user time\n", cpu}'
 rm -rf "$logs"
 exit $status
