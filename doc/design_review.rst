@@ -41,15 +41,23 @@ project. Where that test is not built yet, it is listed in signoff/pending.
      - The search starts only after a divided CLK toggle is seen through a synchroniser and
        restarts if it stops. FAULT flags a stopped clock or a code at full scale that still
        shows the original polarity.
-     - RTL testbench cases: CLK absent at reset release, CLK stopping mid-search, offset beyond
-       the trim range.
+     - Bench logic around the real-number comparator model (`signoff sim signoff/sumflash.toml
+       logic`, commit a5c7fa2, 0 failures). With CLK absent at reset release, READY stays low and
+       FAULT high for 160 cycles with TRIM at zero, and the codes are right once CLK starts. With
+       CLK stopping during the magnitude bits, or half a cycle before B1 so that B0 is decided on
+       stale samples, FAULT rises, TRIM is cleared and the search restarts to the right codes.
+       Offsets beyond the trim range end at full scale with their own polarity and FAULT high, in
+       both modes.
    * - R4
      - serious
      - MODE drove the analog directly, so READY stayed high for 180 ns while the analog ran in
        the new mode with the old trims.
      - The logic registers MODE and drives the analog mode as MODEQ. READY drops in the cycle
        in which MODEQ changes.
-     - RTL testbench with MODE changing in every state (bench logic, in CI). The convert_switch bench
+     - Bench logic (commit a5c7fa2, 0 failures): MODE changes in DONE, BIAS, CLOCK, SEARCH and
+       CONFIRM, and in the sign decision and each of B4 to B0. A monitor fails any edge on which
+       MODEQ changes while READY or CAL is high, and every restart ends on the model's codes.
+       The convert_switch bench
        starts fast, switches to LP and waits for READY before its ramp; for its second
        calibration it is a step of make corners, not of CI, whose LP convert run starts in LP;
        that step has not been run yet (doc/results.rst).
@@ -196,5 +204,17 @@ project. Where that test is not built yet, it is listed in signoff/pending.
    * - R18
      - minor
      - The power rows count VDDA and the reference, not the logic.
-     - The logic's power at 100 MHz from the OpenROAD flow, beside the power rows.
-     - Not built: the flow is listed in signoff/pending.
+     - The logic's power at 100 MHz from the OpenROAD flow, beside the power rows, with the
+       switching of a gate-level simulation of the routed netlist through one fast-mode
+       calibration.
+     - The bench flow (`make flow`, commit 082cfac): 742.5 uW from VDDD at typical, 1148.6 uW on
+       the kit's Liberty as read, in the README and the datasheet beside the power rows.
+   * - R19
+     - serious
+     - Found on the drawn slice: the extracted slice decided the down steps late or not at all
+       (no value for its delay row at typ and slow_cold), because every stage started its track
+       half from the saturated state of the last decision.
+     - A reset equaliser on every stage, from the latch's decision to the end of the latch half,
+       drawn so that its gate line passes both outputs alike (design notes, Drawn slice).
+     - `make slice-pex` on commit 7a97d1f: SIGNOFF PASS for the slice, delay at most 0.951 ns
+       (slow_cold), 0.394 ns at typ, 0.268 ns at fast_hot.

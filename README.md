@@ -32,7 +32,7 @@ give the range over their seeds.
 
 | Figure | Limit | Typ | Worst corner | View and run |
 |---|---|---|---|---|
-| Delay, fast, 2 mV overdrive, the drawn slice alone | 1.2 ns | no value: the outer down step is not decided | no value at slow_cold; 0.291 ns at fast_hot | extracted, signoff run of signoff/slice.toml, delay (listed in signoff/pending) |
+| Delay, fast, 2 mV overdrive, the drawn slice alone | 1.2 ns | 0.394 ns | 0.951 ns, slow_cold; 0.268 ns at fast_hot | extracted, signoff run of signoff/slice.toml, delay |
 | Delay, fast, 2 mV overdrive | 1.2 ns | 0.21 ns | 0.34 ns, slow_cold | schematic, delay |
 | Delay, LP | 4 ns | 0.22 ns | 0.41 ns, slow_cold | schematic, delay |
 | Delay at 500 MS/s (stretch) | 0.95 ns | 0.23 ns | 0.50 ns, slow_cold | schematic, delay |
@@ -83,6 +83,28 @@ The deck's search and the RTL found the same seven codes at typ in fast mode for
 (see the design notes, Simulation). `make corners` runs the co-simulated search at every corner
 in both modes, and its results are in doc/results.rst.
 
+## Offset search logic
+
+The offset search is verified in Icarus against seven instances of the real-number comparator
+model, whose parameter file also gives the bench its predicted codes (bench logic, in CI). Ten
+random offset sets within the trim range are calibrated in both modes, and each of the 140 codes
+must lie within one step of the prediction (123 equal it, 17 are one step off). Offsets beyond
+the range must end at full scale with FAULT high. The bench also covers a stopped or absent CLK,
+MODE changing in every state and decision of the search, and reset during the search. It runs
+the model with a 50 ps integration step, which gave the same codes as 5 ps at a tenth of the CPU,
+and it took 96 s of CPU (`signoff sim signoff/sumflash.toml logic`, commit a5c7fa2).
+
+`make flow` takes rtl/offset_search.sv through the kit's stock OpenROAD flow for sg13g2_stdcell
+at 100 MHz (bench flow, in CI): synthesis, floorplan, placement, clock tree and routing, the
+kit's KLayout DRC on the final GDS with the global density rules left to the top level, and
+timing at the slow and fast corners with 5 % derates, for CLK_CAL at 100 MHz and the CLK divider
+at 400 and 500 MHz. The logic's power comes from a gate-level simulation of the routed netlist
+through one fast-mode calibration, the busiest time for the logic, and stands beside the power
+rows, which count VDDA and the reference only. OpenSTA adds each input pin's default internal
+power to its state-dependent groups in every state, so the flow reads a copy of the typical
+Liberty in which the default applies only where no condition holds; the script prints the
+figure on the Liberty as read too.
+
 ## Drawn slice
 
 ![slice layout](doc/slice_layout.png)
@@ -94,13 +116,15 @@ trim unit sources stand in columns mirrored about the array's centre with a dumm
 end, and the latch is mirrored about its tail. `make slice-pex` draws it, runs
 scripts/layout_rules.py (LU.b and the wide-line space rules) and `signoff run
 signoff/slice.toml`, which checks DRC and LVS, extracts capacitance and simulates the extracted
-slice. The extracted slice misses its delay row at typ and slow_cold (listed in signoff/pending):
-its stage outputs carry 9 to 17 fF of wiring, where the schematic's wire-load estimates are 2 to
-3 fF, and the preamplifier has not recovered from the 1 LSB overdrive of the other sign at the
-latch edge. Until it meets that row the converter configuration keeps simulating the schematic
-slice with its estimated wire loads, so every figure of signoff/sumflash.toml is a schematic
-figure. The design notes (Drawn slice) record the three layouts tried and a circuit change that
-would close slow_cold at the cost of the whole fast-mode power margin.
+slice. Every preamplifier stage has a reset equaliser, a PMOS across its outputs that is on from
+the latch's decision to the end of the latch half, so each track half starts from zero rather
+than from the last decision. With it the extracted slice meets its delay row at every corner
+(`make slice-pex` on commit 7a97d1f: 0.394 ns at typ, 0.951 ns at slow_cold, 0.268 ns at
+fast_hot), where it had failed in three earlier layouts. The converter configuration still
+simulates the schematic slice with its estimated wire loads, because the extracted slice costs
+two to three times the CPU in every bench and would take CI past its budget (listed in
+signoff/pending), so every figure of signoff/sumflash.toml is a schematic figure. The design
+notes (Drawn slice) record the layouts tried, the netlist edits and what is left in the latch.
 
 ## CI time
 
@@ -195,7 +219,9 @@ make slice-png        # redraw doc/slice_layout.png
 |---|---|
 | spice/ | one hand-written subcircuit a block |
 | rtl/ | offset_search.sv and its d_cosim wrapper |
-| tb/ | the self-checking Icarus testbench of the offset search |
+| tb/ | the self-checking Icarus testbench of the offset search around the comparator model |
+| model/ | the real-number model of the comparators and the converter, with its parameter files |
+| flow/ | the OpenROAD flow script of the offset search, its constraints and its activity bench |
 | benches/ | ngspice decks of the signoff benches |
 | meas/ | Python measurements that the benches call, tested in tests/ |
 | scripts/ | the test command, the layout rule script, the CPU watch of the signoff runs and the writer of the sweeps' results |
