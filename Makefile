@@ -19,6 +19,7 @@ all: rtl
 include mk/logic.mk
 include mk/layout.mk
 include mk/sweeps.mk
+include mk/model.mk
 
 # WHOLE CONVERTER AT TYPICAL
 # The post script of the convert bench prints the sampled codes into its own log. signoff sim

@@ -1,9 +1,9 @@
-// Real-number model of one sumflash comparator: preamplifier, trim DAC, latch and SR latch.
+// Real-number model of one sumflash comparator: preamplifier with equalisers, trim DAC, latch and SR latch.
 
 `timescale 1ns/1ps
 
 module comparator_model #(parameter int SEED = 1) (
-  input  logic       CLK,          // latch phase high (CLK high latches, CLK low tracks and resets)
+  input  logic       CLK,          // latch phase high (CLK high latches, CLK low tracks)
   input  logic       MODE,         // 1 fast, 0 low-power (the analog's MODEQ)
   input  logic [5:0] TRIM,         // SIGN, B4..B0 of this slice
   input  real        VID,          // V, differential input VIP - VIN
@@ -18,17 +18,23 @@ module comparator_model #(parameter int SEED = 1) (
 
   // PARAMETERS, INDEX 1 FAST AND 0 LP
 
-  real gain   [2][STAGES];   // small-signal stage gain
-  real tau    [2][STAGES];   // s, stage time constant
-  real swing  [2][STAGES];   // V, differential output limit, I_tail R_L
-  real weight [2][BITS];     // V, input-referred trim weight of each magnitude bit
-  real trim_tau [2];         // s, trim settling
-  real noise    [2];         // V rms, input-referred
-  real latch_t0;             // s, latch delay at a large input
-  real latch_tau;            // s, regeneration time constant
-  real latch_swing;          // V, stage-4 signal that the latch resolves in latch_t0
-  real sr_delay;             // s, SR latch
-  real time_step;            // s, integration step
+  real input_tau [2];           // s, the input network: source, cal switches and the DDA's gates
+  real gain      [2][STAGES];   // stage gain in track
+  real tau       [2][STAGES];   // s, stage time constant in track
+  real swing     [2][STAGES];   // V, differential output limit
+  real equalised [2][STAGES];   // gain and time constant with the equaliser on, as a share of track
+  real weight    [2][BITS];     // V, input-referred trim weight of each magnitude bit
+  real trim_tau  [2];           // s, trim settling
+  real noise     [2];           // V rms, input-referred
+  real kick      [2];           // V, peak of the transient that the release leaves on stage 4
+  real kick_time [2];           // s, half the time from the release to that peak
+  real release_delay [2];       // s, CLK fall to release, after a negative and a positive decision
+  real latch_t0;                // s, latch decision at a large input
+  real latch_tau;               // s, regeneration time constant
+  real latch_swing;             // V, stage-4 signal that the latch resolves in latch_t0
+  real latch_offset;            // V, at the latch input
+  real sr_delay [2];            // s, SR latch, T falling and T rising
+  real time_step;               // s, integration step
 
   // PARAMETER FILE
   // One "name = value" a line in SI units, "#" starts a comment. A line that does not parse, a
@@ -81,21 +87,29 @@ module comparator_model #(parameter int SEED = 1) (
     $fclose(file);
 
     for (int m = 0; m < 2; m++) begin
+      input_tau[m] = param({"input_tau", suffix(m)});
       for (int k = 0; k < STAGES; k++) begin
-        gain[m][k]  = param($sformatf("stage%0d_gain%s", k + 1, suffix(m)));
-        tau[m][k]   = param($sformatf("stage%0d_tau%s", k + 1, suffix(m)));
-        swing[m][k] = param($sformatf("stage%0d_swing%s", k + 1, suffix(m)));
+        gain[m][k]      = param($sformatf("stage%0d_gain%s", k + 1, suffix(m)));
+        tau[m][k]       = param($sformatf("stage%0d_tau%s", k + 1, suffix(m)));
+        swing[m][k]     = param($sformatf("stage%0d_swing%s", k + 1, suffix(m)));
+        equalised[m][k] = param($sformatf("stage%0d_equalised%s", k + 1, suffix(m)));
       end
       for (int b = 0; b < BITS; b++)
         weight[m][b] = param($sformatf("trim_weight%0d%s", b, suffix(m)));
-      trim_tau[m] = param({"trim_tau", suffix(m)});
-      noise[m]    = param({"noise", suffix(m)});
+      trim_tau[m]  = param({"trim_tau", suffix(m)});
+      noise[m]     = param({"noise", suffix(m)});
+      kick[m]      = param({"equaliser_kick", suffix(m)});
+      kick_time[m] = param({"equaliser_kick_time", suffix(m)});
     end
-    latch_t0    = param("latch_t0");
-    latch_tau   = param("latch_tau");
-    latch_swing = param("latch_swing");
-    sr_delay    = param("srlatch_delay");
-    time_step   = param("time_step");
+    release_delay[0] = param("equaliser_release_low");
+    release_delay[1] = param("equaliser_release_high");
+    latch_t0     = param("latch_t0");
+    latch_tau    = param("latch_tau");
+    latch_swing  = param("latch_swing");
+    latch_offset = param("latch_offset");
+    sr_delay[0]  = param("srlatch_fall");
+    sr_delay[1]  = param("srlatch_rise");
+    time_step    = param("time_step");
 
     for (int i = 0; i < names.size(); i++)
       if (!used[i]) $fatal(1, "comparator_model: %s sets unknown parameter %s", path, names[i]);
@@ -103,63 +117,116 @@ module comparator_model #(parameter int SEED = 1) (
 
   // STATE
 
-  real v [STAGES];           // V, differential stage outputs
+  real v1 = 0.0, v2 = 0.0, v3 = 0.0, v4 = 0.0;   // V, differential stage outputs
   real correction = 0.0;     // V, settled part of the trim, input-referred
+  real trim_goal  = 0.0;     // V, what the present code and mode settle to
+  bit  shorted    = 1'b0;    // equalisers on, from a decision to their release in track
+  bit  positive   = 1'b0;    // the last decision
+  real released   = -1.0;    // ns, time of the last release
   int  seed       = SEED;
   int  edge_count = 0;
 
-  initial begin
-    for (int k = 0; k < STAGES; k++) v[k] = 0.0;
-    T = 1'b1;                // power-up state of the SR latch
-  end
+  initial T = 1'b1;          // power-up state of the SR latch
 
   // TRIM DAC TARGET
 
-  function automatic real trim_target(input logic [5:0] code, input int m);
+  function automatic real trim_target(input logic [5:0] code, input logic mode);
     real sum = 0.0;
     for (int b = 0; b < BITS; b++)
-      if (code[b]) sum += weight[m][b];
+      if (code[b]) sum += weight[mode ? 1 : 0][b];
     return code[5] ? sum : -sum;
   endfunction
 
+  // the weights are read at time 0, so a change at time 0 waits for them
+  always @(TRIM or MODE) begin
+    #0;
+    trim_goal = trim_target(TRIM, MODE);
+  end
+
   // PREAMPLIFIER AND TRIM
-  // Each stage relaxes towards its limited gain times its input:
+  // The input network passes the input through one pole to the DDA's gates, and each stage
+  // relaxes towards its limited gain times its input:
   //   tau_k dv_k/dt = -v_k + L_k tanh(A_k v_(k-1) / L_k)
+  // An equaliser across the outputs scales both the gain and the time constant by its share e_k.
   // The trim current enters the first stage's loads after its pair, so it adds -A_1 c to the
-  // first stage's target without passing its limit. Exact exponential steps keep every step
-  // size stable.
+  // first stage's target without passing its limit. Each step solves a stage exactly for its
+  // input held at the mean over the step, which keeps a step of a few picoseconds accurate.
+  // The coefficients are kept by mode and equaliser state in flat arrays and the stages are
+  // written out, which ran a record three times faster in Icarus than a loop over the stages.
+
+  real slope [16];           // A_k / L_k
+  real limit [16];           // e L_k
+  real decay [16];           // exp(-step / (e tau_k))
+  real trim_gain [4];        // e A_1
+  real trim_decay [2];
+  real input_decay [2];
 
   initial begin
-    real x, target, dt;
-    int  m;
+    real x, gates, mean, target, next, dt;
+    int  m, base;
+
     #0;
     dt = time_step * 1e9;
+    for (int n = 0; n < 2; n++) begin
+      for (int e = 0; e < 2; e++) begin
+        base = 4 * (2 * n + e);
+        for (int k = 0; k < STAGES; k++) begin
+          slope[base + k] = gain[n][k] / swing[n][k];
+          limit[base + k] = (e ? equalised[n][k] : 1.0) * swing[n][k];
+          decay[base + k] = $exp(-time_step / ((e ? equalised[n][k] : 1.0) * tau[n][k]));
+        end
+        trim_gain[2 * n + e] = (e ? equalised[n][0] : 1.0) * gain[n][0];
+      end
+      trim_decay[n]  = $exp(-time_step / trim_tau[n]);
+      input_decay[n] = $exp(-time_step / input_tau[n]);
+    end
+    gates     = 0.0;
+    trim_goal = trim_target(TRIM, MODE);
     forever begin
       #(dt);
       m = MODE ? 1 : 0;
-      correction += (trim_target(TRIM, m) - correction) * (1.0 - $exp(-time_step / trim_tau[m]));
-      x = VID - VREF + (MODE ? OFFSET_FAST : OFFSET_LP);
-      for (int k = 0; k < STAGES; k++) begin
-        target = swing[m][k] * $tanh(gain[m][k] * x / swing[m][k]);
-        if (k == 0) target -= gain[m][0] * correction;
-        x = v[k];            // input of the next stage, taken before this update
-        v[k] += (target - v[k]) * (1.0 - $exp(-time_step / tau[m][k]));
-      end
+      base = 4 * (2 * m + shorted);
+      correction = trim_goal + (correction - trim_goal) * trim_decay[m];
+      x      = VID - VREF + (MODE ? OFFSET_FAST : OFFSET_LP);
+      next   = x + (gates - x) * input_decay[m];
+      mean   = 0.5 * (gates + next);
+      gates  = next;
+      target = limit[base] * $tanh(slope[base] * mean) - trim_gain[2 * m + shorted] * correction;
+      next   = target + (v1 - target) * decay[base];
+      mean   = 0.5 * (v1 + next);
+      v1     = next;
+      target = limit[base + 1] * $tanh(slope[base + 1] * mean);
+      next   = target + (v2 - target) * decay[base + 1];
+      mean   = 0.5 * (v2 + next);
+      v2     = next;
+      target = limit[base + 2] * $tanh(slope[base + 2] * mean);
+      next   = target + (v3 - target) * decay[base + 2];
+      mean   = 0.5 * (v3 + next);
+      v3     = next;
+      target = limit[base + 3] * $tanh(slope[base + 3] * mean);
+      v4     = target + (v4 - target) * decay[base + 3];
     end
   end
 
   // LATCH AND SR LATCH
-  // The latch resolves the sign of stage 4 at the edge, with the input noise carried there by
-  // the small-signal gain, in latch_t0 + latch_tau ln(latch_swing / |v4|). A decision that
-  // does not come before CLK falls is lost and the SR latch keeps its state.
+  // The latch resolves the sign of stage 4 at the edge, less its own offset and with the input
+  // noise carried there by the small-signal gain, in latch_t0 + latch_tau ln(latch_swing / |v4|).
+  // A decision that does not come before CLK falls is lost, and the SR latch keeps its state.
+  // Once the latch has decided the equalisers short every stage until the reset has raised both
+  // latch outputs in track, which takes longer after a positive decision. Their release couples
+  // into the outputs unequally, which leaves k (s/2tau)^2 exp(2 - s/tau) on stage 4, s after it.
 
   always @(posedge CLK) begin
-    real total_gain, sample, magnitude, regeneration;
+    real total_gain, sample, magnitude, regeneration, since;
     int  m, this_edge;
     m = MODE ? 1 : 0;
     total_gain = 1.0;
     for (int k = 0; k < STAGES; k++) total_gain *= gain[m][k];
-    sample = v[STAGES-1] + total_gain * noise[m] * $dist_normal(seed, 0, 1000000) / 1.0e6;
+    sample = v4 - latch_offset + total_gain * noise[m] * $dist_normal(seed, 0, 1000000) / 1.0e6;
+    if (released >= 0.0) begin
+      since = ($realtime - released) * 1e-9 / kick_time[m];
+      sample += kick[m] * 0.25 * since * since * $exp(2.0 - since);
+    end
     regeneration = latch_t0;
     magnitude = sample < 0.0 ? -sample : sample;
     if (magnitude < latch_swing)
@@ -172,10 +239,27 @@ module comparator_model #(parameter int SEED = 1) (
       join_none
   end
 
-  task automatic decide(input int this_edge, input logic positive, input real regeneration);
+  task automatic decide(input int this_edge, input logic decision, input real regeneration);
     #(regeneration * 1e9);
-    if (CLK && edge_count == this_edge)
-      T <= #(sr_delay * 1e9) positive;
+    if (CLK && edge_count == this_edge) begin
+      shorted  = 1'b1;
+      positive = decision;
+      if (T !== decision) T <= #(sr_delay[decision] * 1e9) decision;
+    end
+  endtask
+
+  always @(negedge CLK)
+    if (shorted)
+      fork
+        release_equalisers(edge_count, release_delay[positive]);
+      join_none
+
+  task automatic release_equalisers(input int this_edge, input real delay);
+    #(delay * 1e9);
+    if (shorted && edge_count == this_edge) begin
+      shorted  = 1'b0;
+      released = $realtime;
+    end
   endtask
 
 endmodule
