@@ -18,7 +18,12 @@ XLOGIC CLK_CAL RST_N MODE_PIN CLK T0 T1 T2 T3 T4 T5 T6 MODEQ CAL
 * 274 ns, and with trapezoidal integration at 67 ns. A 1 Gohm shunt on every node (1 nA at 1 V)
 * runs it through with the configuration's 1e-13 C. A relative tolerance of 2e-3 then keeps the
 * fast run under 20 minutes of CPU, with the same codes and thresholds within 1e-4 LSB.
+* With the stages' equalisers and their decision gates the typ runs stopped again as the seven
+* latches decided, fast at 302 ns and LP at 945 ns. No one setting ran both through: fast runs
+* with gmin at 1e-11 S, LP with gmin at 1e-10 S and the charge tolerance at 1e-14 C, which stops
+* fast at 69 ns (design notes, Simulation). The control section sets them by mode.
 .option rshunt=1e9 reltol=2e-3
+.csparam fast_mode={mode}
 
 * Only the ramp is kept, which keeps the record small.
 * LP runs keep 200 ps as their largest step: at 400 ps a slow_cold LP sample stopped on a too small step
@@ -26,6 +31,11 @@ XLOGIC CLK_CAL RST_N MODE_PIN CLK T0 T1 T2 T3 T4 T5 T6 MODEQ CAL
 .control
 set wr_singlescale
 set wr_vecnames
+if fast_mode > 0.5
+  option gmin=1e-11
+else
+  option gmin=1e-10 chgtol=1e-14
+end
 run
 let level = v(vdda)[0]
 * signed trim codes at the start of the ramp, positive where SIGN is set

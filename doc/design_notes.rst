@@ -293,6 +293,20 @@ Simulation
 - **Too small a step in an offset run.** With the charge tolerance at 1e-13 C, fast_hot seed 2
   of the offset bench stopped during the trimmed bisection, twice (`signoff sim ... offset`). The
   offset bench keeps the default 1e-14 C, at about 40 % more CPU.
+- **Too small a step once the stages equalise.** With the equalisers and their decision gates the
+  typ converter runs of the signoff run of commit fe6c977 stopped on a too small time step as the
+  seven latches decided together, fast at 302 ns and LP at 945 ns. Reruns of copies of the two
+  decks, one change at a time: fast ran through 302 ns with gmin at 1e-11 S, with trapezoidal
+  integration, with a 50 ps largest step, or with 10 ps delays in the logic's input bridges, and
+  still stopped with reltol at 1e-3 (276 ns) or the charge tolerance at 1e-14 C alone (69 ns). LP
+  stopped with gmin at 1e-11 S (225 ns), with 10 ps bridges (305 ns) and with trapezoidal
+  integration (205 ns), and ran through 1 us with the equalisers' gates tied off or with gmin at
+  1e-10 S and 1e-14 C together, which stops fast at 69 ns. No one setting ran both modes
+  through, so the converter benches' control section sets gmin at 1e-11 S in fast mode and
+  gmin at 1e-10 S with 1e-14 C in LP. Both typ runs then ran through (`signoff sim
+  signoff/sumflash.toml convert --corner typ`): fast with no code error, LP with no code error,
+  0.143 LSB and 1.565 mW. Both shunts stay far below the nodes' conductances: 1e-10 S is a tenth
+  of the 1 Gohm shunt that every node already has.
 - **Raw offset found in LP mode.** The first offset deck bisected while reset held MODEQ low, so
   the raw offset was an LP figure, and a `let` on a node's name made its figure print as a table.
   The raw bisection now runs in the fast-mode window before CAL rises, and vector names avoid
@@ -657,3 +671,21 @@ delay, 500 MS/s     13 s       34 s
 offset, one sample  38 s       93 to 102 s
 ==================  =========  ===========
 
+
+Real-number model
+-----------------
+
+- **Schematic twice as fast as the drawn slice.** At fast_hot the schematic's worst step was
+  0.15 ns against 0.280 ns extracted (first drawn equaliser). With every extracted capacitor
+  placed on the schematic's nets, the schematic gave 0.219, 0.282, 0.217 and 0.289 ns against
+  0.212, 0.273, 0.210 and 0.280 ns, so the model's block decks carry that wiring.
+- **Release transient of the first drawn equaliser.** EQB coupled 0.45 fF into each positive
+  stage output and 0.15 fF into each negative one, and its release, 0.75 to 0.79 ns after CLKL
+  fell at typ, left about 50 mV on stage 4 at the next edge: about +3.8 mV of input offset at
+  400 MS/s, which a calibration trims and the zero-trim down steps of the delay bench could not
+  overcome, so model_delay had no value. A kick on each stage output did not follow the
+  transistors' fast return to zero, so the model adds one fitted transient to stage 4. With the
+  clock-released and balanced equaliser (Drawn slice above) the fitted kick fell from 53 to
+  10 mV, both steps are decided, and the model bench gives model_delay 10.3 % at typ (model
+  0.435 ns against the extracted slice's 0.394 ns, `signoff sim signoff/sumflash.toml model
+  --corner typ`, commit dcdbf32).

@@ -56,6 +56,13 @@ give the range over their seeds.
 | Tail and pair headroom, common mode 0.80 and 0.90 V (own row) | at least 50 mV | 172 mV | 92 mV, slow_cold (trim replica) | schematic, headroom |
 | Preamplifier gain, both modes (own row) | 20 to 60 | 36.8 fast, 28.6 LP | 21.5, slow_cold LP | schematic, noise |
 | Unknown outputs after reset, Icarus | 0 | 0 | | RTL, logic |
+| Offset search, self-checking bench around the model, failures | 0 | 0 | | RTL and model, logic |
+| Model against the extracted slice, fast-mode delay error | 20 % | 10.3 % (model 0.435 ns, extracted 0.394 ns) | | model, model |
+| Effective bits at Nyquist, 400 MS/s (stretch) | at least 2.8 | 3.02 | | model, model |
+| Offset search through OpenROAD: DRC and routing violations | 0 | 0 | | routed netlist, flow |
+| Worst setup slack, slow and fast corners, 5 % derate | at least 0 | 0.887 ns (CLK divider at 500 MHz, slow) | | routed netlist, flow |
+| Worst hold slack, same | at least 0 | 0.107 ns (fast) | | routed netlist, flow |
+| Logic power from VDDD, one fast-mode calibration, beside the power rows (no row) | | 742.5 uW (1148.6 uW on the kit's Liberty as read) | | routed netlist, flow |
 | Slice DRC errors, LVS | 0, match | 0, match | | drawn slice, signoff run of signoff/slice.toml |
 | Preamplifier DC offset sigma, fast, 60 seeds | | 3.90 mV centre, 3.99 mV outermost | 3.97 mV centre (fast_hot), 4.05 mV outermost (slow_cold) | schematic, `signoff sim ... dc_offset --samples 60`, on commit bb97a1e, whose preamplifier is the present one |
 | Power-up with calibration, typ, seeds 1 and 2 | | READY high and FAULT low over the whole ramp, no code error on the 64-cycle ramp, threshold error 0.143 and 0.137 LSB | | `make powerup` on commit 165edc9, whose circuits and converter benches are those of the signoff run above except the 2e-3 relative tolerance and the offset bench's changes |
@@ -104,6 +111,35 @@ rows, which count VDDA and the reference only. OpenSTA adds each input pin's def
 power to its state-dependent groups in every state, so the flow reads a copy of the typical
 Liberty in which the default applies only where no condition holds; the script prints the
 figure on the Liberty as read too.
+
+## Real-number model
+
+model/comparator.sv models one comparator in real numbers, and model/sumflash.sv places seven of
+them behind the ladder with a thermometer output. The input passes one pole, each of the four
+stages relaxes as tau_k dv_k/dt = L_k tanh(A_k v_(k-1)/L_k) - v_k, the trim current enters the
+first stage's target, and the latch resolves stage 4 less its own offset, with the input-referred
+noise, in t0 + tau_L ln(V_L/|v4|), before the SR latch adds its rise or fall delay. Once the latch
+has decided, the equalisers scale each stage's gain and time constant by their share until their
+release in track. MODE selects the fast or LP parameters. The parameters are in
+model/params/typ.txt, written by the model bench at typ, or in any file given by
++model_params=PATH.
+
+The model bench (`signoff sim signoff/sumflash.toml model --corner typ`, in CI) fits the
+parameters from five block decks on the schematic's cells, with the drawn slice's extracted
+wiring placed on the schematic's nets, then runs the model on the delay bench's steps and on a
+1024-sample sine at 199.6 MHz, and holds the model's delay to the extracted slice's own delay run.
+On commit dcdbf32 the model gave 0.340, 0.422, 0.332 and 0.435 ns for the four steps against the
+extracted slice's worst of 0.394 ns (model_delay 10.3 %, at most 20 %) and an ENOB of 3.02 at
+Nyquist (stretch row, at least 2.8), in about 100 s of CPU. The records too long for CI run on the
+model after a calibration by the RTL, on the committed parameters with seed 1:
+
+| Command | Record | Result |
+|---|---|---|
+| `make model-linearity` | ramp of +-110 mV, 16384 samples fast and 8192 LP | fast DNL 0.045 and INL 0.033 LSB, LP DNL 0.074 and INL 0.062 LSB, no bubble |
+| `make model-spectrum` | 16384 samples, 8191 cycles at 400 MS/s | SINAD 19.92 dB, ENOB 3.02, SFDR 26.1 dB |
+| `make model-calibration SEEDS=50` | 50 seeds, both modes | CALIBRATION_RESULT |
+
+All three ran on commit cac163d, whose parameters the model bench fitted to the present slice.
 
 ## Drawn slice
 
@@ -186,7 +222,8 @@ larger threshold errors. The own row threshold_cm holds the trimmed threshold at
 
 The project needs ngspice 45 with OSDI and XSPICE d_cosim, Icarus Verilog 13, the IHP SG13G2
 PDK under `$PDK_ROOT`, KLayout 0.30 with the kit's PCells, Python 3 with numpy, pytest and the
-klayout module, and `signoff`, the sign-off command installed on the machine. Only a last line
+klayout module (and matplotlib for `make datasheet`), and `signoff`, the sign-off command installed
+on the machine. Only a last line
 of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failing item
 is listed in `signoff/pending`.
 
