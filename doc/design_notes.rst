@@ -417,8 +417,8 @@ Simulation
 Drawn slice
 -----------
 
-layout/slice.py draws the slice from the kit's PCells in one row, 497 um by 30 um: trim DAC, cal
-switches, DDA, stages 2 to 4, latch and SR latch. The DDA's eight unit cells stand in the order
+layout/slice.py draws the slice from the kit's PCells in one row, 517 um by 30 um (497 um before
+the equalisers and their decision gates): trim DAC, cal switches, DDA, stages 2 to 4, latch and SR latch. The DDA's eight unit cells stand in the order
 A B B A A B B A, each stage's four cells mirror in turn, the trim units stand in columns of eight
 mirrored about the array's centre with a dummy column at each end, and a substrate tie and a
 well tie run along the whole slice. Stages 2 to 4 start with their pairs and fold their loads
@@ -689,3 +689,12 @@ Real-number model
   10 mV, both steps are decided, and the model bench gives model_delay 10.3 % at typ (model
   0.435 ns against the extracted slice's 0.394 ns, `signoff sim signoff/sumflash.toml model
   --corner typ`, commit dcdbf32).
+- **LP trim settling as a time constant.** The signoff run of commit 6b22649 failed logic_bench
+  with 9 failures: six random offset sets and three other cases ended up to three steps from the
+  predicted code, all in LP. The trim bench's step from code 0 to 31 in LP waits about 18 ns while
+  the unit sources' drains slew, then moves within about 25 ns, and the model took it as one
+  31 ns time constant from the step, whose tail was still 8 % short when the search's votes were
+  taken. The logic bench with that constant at the fast mode's 3.6 ns gave no failure. The model
+  now holds each code for a dead time before its time constant (LP 15.7 ns and 15.8 ns, fast
+  2.3 ns and 1.3 ns, fitted from the step's 10 % and 63 % points), and the logic bench gives no
+  failure (`signoff sim signoff/sumflash.toml logic`, 35 s of CPU).

@@ -653,3 +653,26 @@ Every figure that the benches printed, by point, as signoff sim summarised it:
    convert slow_cold fclk=100000000.0 mode=0: trim_code_0=-0, trim_code_1=-0, trim_code_2=-0, trim_code_3=-0, trim_code_4=-0, trim_code_5=-0, trim_code_6=-0, threshold_t0_lsb=0.1365, threshold_t1_lsb=0.1143, threshold_t2_lsb=0.0921, threshold_t3_lsb=0.0698, threshold_t4_lsb=0.0921, threshold_t5_lsb=0.1651, threshold_t6_lsb=0.1429, error_lsb=0.1651, code_errors=0, power_mw=0.9149
 
 .. End of the generated section.
+
+Real-number model records
+-------------------------
+
+The long records run on the model after a calibration by rtl/offset_search.sv, on the
+parameters that the model bench fitted at typ (model/params/typ.txt), with the offsets of a
+mismatch draw of 3.9 mV sigma around the systematic ones. All three ran on commit cac163d.
+
+.. csv-table::
+   :header: "Command", "Record", "Result"
+
+   "make model-linearity", "ramp of +-110 mV, 16384 samples fast, 8192 LP, seed 1", "fast: DNL 0.045 LSB, INL 0.033 LSB; LP: DNL 0.074 LSB, INL 0.062 LSB; no bubble"
+   "make model-spectrum", "16384 samples, 8191 cycles at 400 MS/s, seed 1", "SINAD 19.92 dB, ENOB 3.02, SFDR 26.1 dB, no bubble"
+   "make model-calibration SEEDS=50", "seeds 1 to 50, each from reset in fast mode and in LP", "READY in 50 of 50 and FAULT in none, both modes; threshold error after calibration mean 0.042 LSB and at most 0.060 LSB fast (seed 35), mean 0.068 LSB and at most 0.100 LSB LP (seed 8)"
+
+Drawn slice
+-----------
+
+`make slice-pex JOBS="-j 3"` on commit 7a97d1f: SIGNOFF PASS for the slice configuration, with
+zero DRC errors, an LVS match, a capacitance extraction, no violation of the own rule script and
+the layout fault caught. The delay of the extracted slice after the 2 mV step in fast mode, in ns
+(centre up, centre down, outer up, outer down): typ 0.322, 0.383, 0.314, 0.394; slow_cold 0.596,
+0.830, 0.569, 0.951; fast_hot 0.224, 0.263, 0.220, 0.268, against at most 1.2 ns.

@@ -225,8 +225,9 @@ def release(table, vdd):
 
 def trim(dc, tran, slope, tau_first, suffix, start=1e-9):
     """Input-referred weight of each magnitude bit, from the first stage's output over its codes,
-    and the trim's time constant, from the 63 % point of the step from code 0 to 31 less the first
-    stage's own time constant."""
+    and the trim's settling as a dead time and a time constant, from the 10 % and 63 % points of
+    the step from code 0 to 31, less the first stage's own time constant. The unit sources' drains
+    slew before their current arrives, most of all in LP, where the step waits about 18 ns."""
     codes = np.round(dc["code"]).astype(int)
     if not np.array_equal(codes, np.arange(32)):
         raise MeasureError("the trim sweep does not hold the codes 0 to 31 in order")
@@ -241,11 +242,17 @@ def trim(dc, tran, slope, tau_first, suffix, start=1e-9):
     moved = (out - initial) / (final - initial)
     if not (abs(moved[-1] - 1) < 0.02 and np.abs(moved[time < start]).max() < 0.02):
         raise MeasureError("the trim step had not settled on code 31's operating point by the end of its transient")
-    reached = crossings(time, moved, 1 - math.exp(-1), True)
-    reached = reached[reached > start]
-    if reached.size == 0:
-        raise MeasureError("the trim step never reached 63 %")
-    values[f"trim_tau{suffix}"] = max(float(reached[0] - start) - tau_first, tau_first)
+    points = []
+    for level in (0.1, 1 - math.exp(-1)):
+        reached = crossings(time, moved, level, True)
+        reached = reached[reached > start]
+        if reached.size == 0:
+            raise MeasureError(f"the trim step never reached {level:.0%}")
+        points.append(float(reached[0]))
+    # r(t) = 1 - exp(-(t - start - delay) / tau) passes 10 % at delay + tau ln(1/0.9)
+    tau = (points[1] - points[0]) / (1 - math.log(1 / 0.9))
+    values[f"trim_tau{suffix}"] = max(tau - tau_first, tau_first)
+    values[f"trim_delay{suffix}"] = max(points[0] - start - tau * math.log(1 / 0.9), 0.0)
     return values
 
 

@@ -25,6 +25,7 @@ module comparator_model #(parameter int SEED = 1) (
   real equalised [2][STAGES];   // gain and time constant with the equaliser on, as a share of track
   real weight    [2][BITS];     // V, input-referred trim weight of each magnitude bit
   real trim_tau  [2];           // s, trim settling
+  real trim_delay [2];          // s, dead time before the trim current moves
   real noise     [2];           // V rms, input-referred
   real kick      [2];           // V, peak of the transient that the release leaves on stage 4
   real kick_time [2];           // s, half the time from the release to that peak
@@ -97,6 +98,7 @@ module comparator_model #(parameter int SEED = 1) (
       for (int b = 0; b < BITS; b++)
         weight[m][b] = param($sformatf("trim_weight%0d%s", b, suffix(m)));
       trim_tau[m]  = param({"trim_tau", suffix(m)});
+      trim_delay[m] = param({"trim_delay", suffix(m)});
       noise[m]     = param({"noise", suffix(m)});
       kick[m]      = param({"equaliser_kick", suffix(m)});
       kick_time[m] = param({"equaliser_kick_time", suffix(m)});
@@ -137,10 +139,11 @@ module comparator_model #(parameter int SEED = 1) (
     return code[5] ? sum : -sum;
   endfunction
 
-  // the weights are read at time 0, so a change at time 0 waits for them
+  // the weights are read at time 0, so a change at time 0 waits for them; a code then reaches
+  // the first stage after the dead time of its mode, which is kept for every change in flight
   always @(TRIM or MODE) begin
     #0;
-    trim_goal = trim_target(TRIM, MODE);
+    trim_goal <= #(trim_delay[MODE ? 1 : 0] * 1e9) trim_target(TRIM, MODE);
   end
 
   // PREAMPLIFIER AND TRIM

@@ -123,11 +123,11 @@ def test_release_needs_a_release_and_a_long_record():
 
 # TRIM AND OFFSET
 
-def trim_tables(weight=0.9e-3, tau=3e-9, slope=1.9):
+def trim_tables(weight=0.9e-3, tau=3e-9, slope=1.9, delay=0.0):
     codes = np.arange(32.0)
     dc = {"code": codes, "out1": 0.001 - slope * weight * codes}
-    time = np.arange(0, 30e-9, 50e-12)
-    moved = np.where(time > 1e-9, 1 - np.exp(-(time - 1e-9) / tau), 0.0)
+    time = np.arange(0, 60e-9, 50e-12)
+    moved = np.where(time > 1e-9 + delay, 1 - np.exp(-(time - 1e-9 - delay) / tau), 0.0)
     tran = {"time": time, "out1": 0.001 - slope * weight * 31 * moved}
     return dc, tran
 
@@ -137,6 +137,13 @@ def test_trim_weights_and_settling():
     assert values["trim_weight0_fast"] == pytest.approx(0.9e-3, rel=1e-3)
     assert values["trim_weight4_fast"] == pytest.approx(16 * 0.9e-3, rel=1e-3)
     assert values["trim_tau_fast"] == pytest.approx(3e-9 - 0.3e-9, rel=0.02)
+    assert values["trim_delay_fast"] == pytest.approx(0.0, abs=0.05e-9)
+
+
+def test_trim_dead_time():
+    values = model.trim(*trim_tables(tau=5e-9, delay=15e-9), 1.9, 1.4e-9, "_lp")
+    assert values["trim_delay_lp"] == pytest.approx(15e-9, abs=0.1e-9)
+    assert values["trim_tau_lp"] == pytest.approx(5e-9 - 1.4e-9, rel=0.03)
 
 
 def test_trim_needs_its_sign_and_its_codes():
@@ -147,7 +154,7 @@ def test_trim_needs_its_sign_and_its_codes():
     with pytest.raises(MeasureError):
         model.trim(dc, tran, 1.9, 0.3e-9, "_fast")
     with pytest.raises(MeasureError):
-        model.trim(*trim_tables(tau=20e-9), 1.9, 0.3e-9, "_fast")
+        model.trim(*trim_tables(tau=40e-9), 1.9, 0.3e-9, "_fast")
 
 
 def test_offsets_are_added_to_the_input():

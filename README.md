@@ -137,7 +137,7 @@ model after a calibration by the RTL, on the committed parameters with seed 1:
 |---|---|---|
 | `make model-linearity` | ramp of +-110 mV, 16384 samples fast and 8192 LP | fast DNL 0.045 and INL 0.033 LSB, LP DNL 0.074 and INL 0.062 LSB, no bubble |
 | `make model-spectrum` | 16384 samples, 8191 cycles at 400 MS/s | SINAD 19.92 dB, ENOB 3.02, SFDR 26.1 dB |
-| `make model-calibration SEEDS=50` | 50 seeds, both modes | CALIBRATION_RESULT |
+| `make model-calibration SEEDS=50` | 50 seeds, both modes | READY in 50 of 50 and no FAULT in either mode; threshold error after calibration at most 0.060 LSB fast (mean 0.042) and 0.100 LSB LP (mean 0.068) |
 
 All three ran on commit cac163d, whose parameters the model bench fitted to the present slice.
 
@@ -145,8 +145,9 @@ All three ran on commit cac163d, whose parameters the model bench fitted to the 
 
 ![slice layout](doc/slice_layout.png)
 
-layout/slice.py draws one comparator slice from the kit's PCells in a single row, 497 um by
-30 um: trim DAC, cal switches, DDA, gain stages 2 to 4 with folded loads, latch and SR latch.
+layout/slice.py draws one comparator slice from the kit's PCells in a single row, 517 um by
+30 um: trim DAC, cal switches, DDA, gain stages 2 to 4 with folded loads and their equalisers, latch,
+SR latch and the equalisers' decision gates.
 The DDA's unit cells are interdigitated (A B B A A B B A), each stage's cells mirror in turn, the
 trim unit sources stand in columns mirrored about the array's centre with a dummy column at each
 end, and the latch is mirrored about its tail. `make slice-pex` draws it, runs
