@@ -695,6 +695,6 @@ Real-number model
   the unit sources' drains slew, then moves within about 25 ns, and the model took it as one
   31 ns time constant from the step, whose tail was still 8 % short when the search's votes were
   taken. The logic bench with that constant at the fast mode's 3.6 ns gave no failure. The model
-  now holds each code for a dead time before its time constant (LP 15.7 ns and 15.8 ns, fast
-  2.3 ns and 1.3 ns, fitted from the step's 10 % and 63 % points), and the logic bench gives no
+  now holds each code for a dead time before its time constant (LP 15.7 ns, then 15.8 ns; fast
+  2.3 ns, then 1.3 ns; fitted from the step's 10 % and 63 % points), and the logic bench gives no
   failure (`signoff sim signoff/sumflash.toml logic`, 35 s of CPU).

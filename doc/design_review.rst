@@ -160,8 +160,9 @@ project. Where that test is not built yet, it is listed in signoff/pending.
        which cut the typ fast run from 1,796 s to 986 s of CPU in the signoff run below
        (design notes, Simulation).
      - .ci/run prints its wall time, the CPU of every signoff run and their sum. On a clean
-       clone of commit 36575f3 it took 1610 s on 8 cores and 8,088 s of simulator CPU, with no
-       run over 986 s (README, CI time).
+       clone of commit 14f3199, with the model, the logic bench, the flow and all four planted
+       faults, it took 1952 s on 8 cores, 9,055 s of ngspice CPU and 9,552 s for every process,
+       with no run over 948 s, and ended SIGNOFF PASS for both configurations (README, CI time).
    * - R14
      - serious
      - The trim_step row averaged each bit over its units. Between adjacent codes, with
@@ -207,8 +208,9 @@ project. Where that test is not built yet, it is listed in signoff/pending.
      - The logic's power at 100 MHz from the OpenROAD flow, beside the power rows, with the
        switching of a gate-level simulation of the routed netlist through one fast-mode
        calibration.
-     - The bench flow (`make flow`, commit 082cfac): 742.5 uW from VDDD at typical, 1148.6 uW on
-       the kit's Liberty as read, in the README and the datasheet beside the power rows.
+     - The bench flow in the signoff run of commit 14f3199: 743.5 uW from VDDD at typical,
+       1149.6 uW on the kit's Liberty as read, in the README and the datasheet beside the power
+       rows.
    * - R19
      - serious
      - Found on the drawn slice: the extracted slice decided the down steps late or not at all

@@ -659,14 +659,14 @@ Real-number model records
 
 The long records run on the model after a calibration by rtl/offset_search.sv, on the
 parameters that the model bench fitted at typ (model/params/typ.txt), with the offsets of a
-mismatch draw of 3.9 mV sigma around the systematic ones. All three ran on commit cac163d.
+mismatch draw of 3.9 mV sigma around the systematic ones. All three ran on commit 14f3199.
 
 .. csv-table::
    :header: "Command", "Record", "Result"
 
-   "make model-linearity", "ramp of +-110 mV, 16384 samples fast, 8192 LP, seed 1", "fast: DNL 0.045 LSB, INL 0.033 LSB; LP: DNL 0.074 LSB, INL 0.062 LSB; no bubble"
+   "make model-linearity", "ramp of +-110 mV, 16384 samples fast, 8192 LP, seed 1", "fast: DNL 0.045 LSB, INL 0.033 LSB; LP: DNL 0.050 LSB, INL 0.033 LSB; no bubble"
    "make model-spectrum", "16384 samples, 8191 cycles at 400 MS/s, seed 1", "SINAD 19.92 dB, ENOB 3.02, SFDR 26.1 dB, no bubble"
-   "make model-calibration SEEDS=50", "seeds 1 to 50, each from reset in fast mode and in LP", "READY in 50 of 50 and FAULT in none, both modes; threshold error after calibration mean 0.042 LSB and at most 0.060 LSB fast (seed 35), mean 0.068 LSB and at most 0.100 LSB LP (seed 8)"
+   "make model-calibration SEEDS=50", "seeds 1 to 50, each from reset in fast mode and in LP", "READY in 50 of 50 and FAULT in none, both modes; threshold error after calibration mean 0.042 LSB and at most 0.060 LSB fast (seed 35), mean 0.054 LSB and at most 0.090 LSB LP (seed 24)"
 
 Drawn slice
 -----------

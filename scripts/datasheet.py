@@ -38,13 +38,6 @@ def git(root, *args):
                           check=True).stdout.strip()
 
 
-def tree_name(root):
-    """The commit of the tree, marked when files that git tracks differ from it."""
-    commit = git(root, "rev-parse", "--short=7", "HEAD")
-    changed = git(root, "status", "--porcelain", "--untracked-files=no")
-    return commit + (" with uncommitted changes" if changed else "")
-
-
 def checked_report(root, name):
     """report.json of a signoff run, after its input hashes are compared with the tree's files."""
     path = root / "build" / "signoff" / name / "report.json"
@@ -83,6 +76,14 @@ def figures(log):
         if match:
             found[match.group(1)] = float(match.group(2))
     return found
+
+
+def signoff_commit(root):
+    """The commit of the signoff runs, as the test command stamped it."""
+    path = root / "build" / "signoff_commit.txt"
+    if not path.is_file():
+        raise RunError(f"{path} is missing: run make test first")
+    return path.read_text().strip().removeprefix("commit ")
 
 
 def stamp(root):
@@ -166,6 +167,15 @@ def verdict(report, name):
     return "not judged"
 
 
+def stretch_verdict(row, every):
+    """A stretch row gates nothing, so its word comes from its own bounds."""
+    if not every:
+        return "stretch, not measured"
+    inside = all((row.get("min") is None or value >= row["min"]) and
+                 (row.get("max") is None or value <= row["max"]) for value in every)
+    return "stretch, met" if inside else "stretch, missed"
+
+
 def characteristics(rows, values, report):
     """One line a row: name, limit, typical, range over corners and seeds, unit, view, verdict."""
     lines = []
@@ -177,8 +187,7 @@ def characteristics(rows, values, report):
             limit += " (stretch)"
         typical = [item["value"] for item in measured if item["corner"] == "typ"]
         every = [item["value"] for item in measured]
-        views = sorted({VIEWS.get(name.split("_")[0], item["netlist"]) if item["netlist"] == "configured"
-                        else item["netlist"] for item in measured})
+        views = sorted({VIEWS.get(name.split("_")[0], item["netlist"]) for item in measured})
         lines.append([
             row.get("about", name),
             limit,
@@ -186,7 +195,7 @@ def characteristics(rows, values, report):
             "" if not every else format_range(every),
             row.get("unit", ""),
             ", ".join(views) if views else "not measured",
-            verdict(report, name) if every or not row.get("stretch") else "not measured",
+            stretch_verdict(row, every) if row.get("stretch") else verdict(report, name),
         ])
     return lines
 
@@ -296,7 +305,7 @@ def write(root, out_rst, png_folder, draw=True):
     report = checked_report(root, "sumflash")
     slice_report = checked_report(root, "slice")
     values = read_values(root / "build/signoff/sumflash/spec/values.csv")
-    tree = tree_name(root)
+    tree = signoff_commit(root)
     runs_commit, commands = stamp(root)
 
     slice_runs = {}
@@ -310,14 +319,15 @@ def write(root, out_rst, png_folder, draw=True):
     if draw:
         plots(png_folder, values, slice_runs, sweeps, transfers)
 
-    signoff_run = f"signoff run of commit {tree} (verdicts {report['verdict']} and {slice_report['verdict']})"
+    signoff_run = f"signoff run of commit {tree}"
     sweep_run = f"make datasheet-runs on commit {runs_commit}"
     text = [HEADER, TEMPLATE_TOP]
 
     text.append("## Sources\n")
     text.append(md_table(["Source", "Run", "View"], [
-        ["Characteristics, corners, offset, trim, power", f"signoff/sumflash.toml, {signoff_run}", "schematic"],
-        ["Delay of the drawn slice", f"signoff/slice.toml, {signoff_run}", "extracted"],
+        ["Characteristics, corners, offset, trim, power", f"signoff/sumflash.toml, {signoff_run}, SIGNOFF {report['verdict']}", "schematic"],
+        ["Model, logic and flow rows", f"signoff/sumflash.toml, {signoff_run}", "model, RTL, routed netlist"],
+        ["Delay of the drawn slice", f"signoff/slice.toml, {signoff_run}, SIGNOFF {slice_report['verdict']}", "extracted"],
         ["Delay against overdrive", sweep_run, "schematic, and extracted in fast mode"],
     ]) + "\n")
     text.append("\nThe commands of make datasheet-runs were:\n")
@@ -425,7 +435,8 @@ centre and outermost slices' four steps. A point is left out where a step is not
 ![Trim DAC transfer](datasheet_trim.png)
 
 Trim DAC transfer of the centre slice at typ and the step between adjacent codes, 20 seeds a
-mode, each code a DC operating point (schematic, {signoff_run}, bench trim).
+mode, each code a DC operating point (schematic, {signoff_run}, bench trim). Sign and magnitude
+give two zero codes, so the step at code 0 is the one between them.
 
 ![Power by mode](datasheet_power.png)
 

@@ -10,6 +10,9 @@ start=$SECONDS
 python3 -m pytest -q tests || status=1
 echo "time pytest: $((SECONDS - start)) s"
 
+# the commit of these runs, for the datasheet
+{ printf 'commit %s' "$(git rev-parse --short=7 HEAD)"; git diff --quiet HEAD -- . || printf ' with uncommitted changes'; echo; } > build/signoff_commit.txt
+
 for config in signoff/*.toml; do
   case "$config" in *.limits.toml) continue ;; esac
   name=$(basename "$config" .toml)

@@ -21,9 +21,12 @@ set at start-up and on every mode change by an offset search in SystemVerilog.
 
 ## Results
 
+The datasheet, doc/datasheet.md, gathers these figures with their curves; `make datasheet-runs`
+then `make datasheet` rebuild it from a signoff run of `make test`.
+
 Unless its last column names another run, every figure below comes from the signoff run of
-`bash .ci/run` on a clean clone of commit 36575f3, with an empty HOME, on this machine's 8 cores
-(exit 0, both configurations SIGNOFF OPEN with only listed items open). Its reports are
+`bash .ci/run` on a clean clone of commit 14f3199, with an empty HOME, on this machine's 8 cores
+(exit 0, both configurations SIGNOFF PASS). Its reports are
 build/signoff/sumflash/report.json and build/signoff/slice/report.json, with their tables in
 spec/table.md beside them. The converter configuration simulates the schematic slice with its
 estimated wire loads (see Drawn slice below), so its figures are schematic figures, with the
@@ -33,11 +36,11 @@ give the range over their seeds.
 | Figure | Limit | Typ | Worst corner | View and run |
 |---|---|---|---|---|
 | Delay, fast, 2 mV overdrive, the drawn slice alone | 1.2 ns | 0.394 ns | 0.951 ns, slow_cold; 0.268 ns at fast_hot | extracted, signoff run of signoff/slice.toml, delay |
-| Delay, fast, 2 mV overdrive | 1.2 ns | 0.21 ns | 0.34 ns, slow_cold | schematic, delay |
-| Delay, LP | 4 ns | 0.22 ns | 0.41 ns, slow_cold | schematic, delay |
-| Delay at 500 MS/s (stretch) | 0.95 ns | 0.23 ns | 0.50 ns, slow_cold | schematic, delay |
-| Offset before trim, fast, 20 seeds a corner | +-15 mV | -10.35 to 7.31 mV | -10.82 to 7.47 mV, fast_hot | schematic, offset |
-| Offset after trim, fast, same seeds | 2 mV | at most 1.18 mV | 1.26 mV, fast_hot | schematic, offset |
+| Delay, fast, 2 mV overdrive | 1.2 ns | 0.200 ns | 0.322 ns, slow_cold | schematic, delay |
+| Delay, LP | 4 ns | 0.207 ns | 0.337 ns, slow_cold | schematic, delay |
+| Delay at 500 MS/s (stretch) | 0.95 ns | 0.201 ns | 0.328 ns, slow_cold | schematic, delay |
+| Offset before trim, fast, 20 seeds a corner | +-15 mV | -9.79 to 8.30 mV | -10.32 mV fast_hot, 8.87 mV slow_cold | schematic, offset |
+| Offset after trim, fast, same seeds | 2 mV | at most 1.01 mV | 1.16 mV, fast_hot | schematic, offset |
 | Noise, fast, a .noise estimate | 1.2 mV rms | 0.30 mV | | schematic, noise |
 | Threshold error after calibration, fast, 2 seeds | 0.25 LSB | 0.125 LSB | 0.125 LSB, every corner | schematic, thresholds |
 | Threshold error after calibration, LP, 2 seeds | 0.25 LSB | 0.125 LSB | 0.125 LSB, every corner | schematic, thresholds |
@@ -45,14 +48,14 @@ give the range over their seeds.
 | Code errors with mismatch, LP, 2 seeds | 0 | 0 | 0, every corner | schematic, thresholds |
 | Code errors, fast ramp after calibration by the RTL | 0 | 0 (threshold error 0.143 LSB, no mismatch) | | schematic, convert |
 | Code errors, LP ramp after calibration by the RTL | 0 | 0 (threshold error 0.143 LSB, no mismatch) | | schematic, convert |
-| Power, fast, 400 MS/s | 6 mW | 4.48 mW | | schematic, convert |
-| Power, LP, 100 MS/s | 1.8 mW | 1.51 mW | | schematic, convert |
+| Power, fast, 400 MS/s | 6 mW | 4.68 mW | | schematic, convert |
+| Power, LP, 100 MS/s | 1.8 mW | 1.57 mW | | schematic, convert |
 | Bias start-up, 1 us ramp | 2 us | 0.22 us | 0.33 us, slow_cold | schematic, startup |
 | Bias start-up from the dead state (own row) | 2 us | 0.46 us | 0.48 us, slow_cold | schematic, startup_release |
-| Trim step between adjacent codes, all 63 codes, both modes, 20 seeds a corner (own row) | 1.3 mV | 0.99 mV fast, 1.17 mV LP | 1.23 mV, fast_hot LP | schematic, trim |
-| Smallest step between adjacent codes, same seeds (own row) | at least 0 | 0.55 mV fast, 0.47 mV LP | 0.31 mV, slow_cold LP | schematic, trim |
-| Trim range, either sign, same seeds (own row) | at least 22 mV | 26.5 mV fast, 27.0 mV LP | 23.7 mV, slow_cold fast | schematic, trim |
-| Threshold after trim, input common mode 0.84 and 0.86 V, both modes, 20 seeds a corner (own row) | 2 mV | 1.27 mV fast, 1.64 mV LP | 1.64 mV, typ LP | schematic, common_mode |
+| Trim step between adjacent codes, all 63 codes, both modes, 20 seeds a corner (own row) | 1.3 mV | 1.02 mV fast, 1.12 mV LP | 1.19 mV, fast_hot LP | schematic, trim |
+| Smallest step between adjacent codes, same seeds (own row) | at least 0 | 0.58 mV fast, 0.63 mV LP | 0.45 mV, slow_cold fast | schematic, trim |
+| Trim range, either sign, same seeds (own row) | at least 22 mV | 26.4 mV fast, 27.3 mV LP | 23.6 mV, slow_cold fast | schematic, trim |
+| Threshold after trim, input common mode 0.84 and 0.86 V, both modes, 20 seeds a corner (own row) | 2 mV | 1.25 mV fast, 1.24 mV LP | 1.47 mV, slow_cold LP | schematic, common_mode |
 | Tail and pair headroom, common mode 0.80 and 0.90 V (own row) | at least 50 mV | 172 mV | 92 mV, slow_cold (trim replica) | schematic, headroom |
 | Preamplifier gain, both modes (own row) | 20 to 60 | 36.8 fast, 28.6 LP | 21.5, slow_cold LP | schematic, noise |
 | Unknown outputs after reset, Icarus | 0 | 0 | | RTL, logic |
@@ -62,7 +65,7 @@ give the range over their seeds.
 | Offset search through OpenROAD: DRC and routing violations | 0 | 0 | | routed netlist, flow |
 | Worst setup slack, slow and fast corners, 5 % derate | at least 0 | 0.887 ns (CLK divider at 500 MHz, slow) | | routed netlist, flow |
 | Worst hold slack, same | at least 0 | 0.107 ns (fast) | | routed netlist, flow |
-| Logic power from VDDD, one fast-mode calibration, beside the power rows (no row) | | 742.5 uW (1148.6 uW on the kit's Liberty as read) | | routed netlist, flow |
+| Logic power from VDDD, one fast-mode calibration, beside the power rows (no row) | | 743.5 uW (1149.6 uW on the kit's Liberty as read) | | routed netlist, flow |
 | Slice DRC errors, LVS | 0, match | 0, match | | drawn slice, signoff run of signoff/slice.toml |
 | Preamplifier DC offset sigma, fast, 60 seeds | | 3.90 mV centre, 3.99 mV outermost | 3.97 mV centre (fast_hot), 4.05 mV outermost (slow_cold) | schematic, `signoff sim ... dc_offset --samples 60`, on commit bb97a1e, whose preamplifier is the present one |
 | Power-up with calibration, typ, seeds 1 and 2 | | READY high and FAULT low over the whole ramp, no code error on the 64-cycle ramp, threshold error 0.143 and 0.137 LSB | | `make powerup` on commit 165edc9, whose circuits and converter benches are those of the signoff run above except the 2e-3 relative tolerance and the offset bench's changes |
@@ -95,11 +98,13 @@ in both modes, and its results are in doc/results.rst.
 The offset search is verified in Icarus against seven instances of the real-number comparator
 model, whose parameter file also gives the bench its predicted codes (bench logic, in CI). Ten
 random offset sets within the trim range are calibrated in both modes, and each of the 140 codes
-must lie within one step of the prediction (123 equal it, 17 are one step off). Offsets beyond
+must lie within one step of the prediction (92 equal it and 48 are one step off, on the
+parameters of commit 14f3199). Offsets beyond
 the range must end at full scale with FAULT high. The bench also covers a stopped or absent CLK,
 MODE changing in every state and decision of the search, and reset during the search. It runs
-the model with a 50 ps integration step, which gave the same codes as 5 ps at a tenth of the CPU,
-and it took 96 s of CPU (`signoff sim signoff/sumflash.toml logic`, commit a5c7fa2).
+the model with a 50 ps integration step, which gave the same codes as 5 ps at a tenth of the CPU
+(commit a5c7fa2), and it took 35 s of CPU (`signoff sim signoff/sumflash.toml logic`, commit
+14f3199).
 
 `make flow` takes rtl/offset_search.sv through the kit's stock OpenROAD flow for sg13g2_stdcell
 at 100 MHz (bench flow, in CI): synthesis, floorplan, placement, clock tree and routing, the
@@ -135,11 +140,11 @@ model after a calibration by the RTL, on the committed parameters with seed 1:
 
 | Command | Record | Result |
 |---|---|---|
-| `make model-linearity` | ramp of +-110 mV, 16384 samples fast and 8192 LP | fast DNL 0.045 and INL 0.033 LSB, LP DNL 0.074 and INL 0.062 LSB, no bubble |
+| `make model-linearity` | ramp of +-110 mV, 16384 samples fast and 8192 LP | fast DNL 0.045 and INL 0.033 LSB, LP DNL 0.050 and INL 0.033 LSB, no bubble |
 | `make model-spectrum` | 16384 samples, 8191 cycles at 400 MS/s | SINAD 19.92 dB, ENOB 3.02, SFDR 26.1 dB |
-| `make model-calibration SEEDS=50` | 50 seeds, both modes | READY in 50 of 50 and no FAULT in either mode; threshold error after calibration at most 0.060 LSB fast (mean 0.042) and 0.100 LSB LP (mean 0.068) |
+| `make model-calibration SEEDS=50` | 50 seeds, both modes | READY in 50 of 50 and no FAULT in either mode; threshold error after calibration at most 0.060 LSB fast (mean 0.042) and 0.090 LSB LP (mean 0.054) |
 
-All three ran on commit cac163d, whose parameters the model bench fitted to the present slice.
+All three ran on commit 14f3199, whose parameters the model bench fitted to the present slice.
 
 ## Drawn slice
 
@@ -165,23 +170,30 @@ notes (Drawn slice) record the layouts tried, the netlist edits and what is left
 
 ## CI time
 
-`bash .ci/run` on a clean clone of commit 36575f3 took 1610 s (26.8 minutes) on this machine's
-8 cores, within the 30 minutes aimed at: 14 s of pytest, 56 s for the slice configuration and
-1533 s for the converter configuration. Its ngspice runs used 8,088 s of CPU in all (345 runs),
-which a 2-core machine would need about 68 minutes for, and no run took more than 986 s. .ci/run
-prints its wall time, the CPU of every signoff run, the five longest runs and their sum
-(scripts/cpu_watch.py samples the ngspice processes once a second). The CPU by bench:
+`bash .ci/run` on a clean clone of commit 14f3199, with an empty HOME, took 1952 s (32.5
+minutes) on this machine's 8 cores and ended SIGNOFF PASS for both configurations: 12 s of
+pytest, 47 s for the slice configuration and 1887 s for the converter configuration. The machine
+also ran the model's long records on two cores during it, so the 30 minutes aimed at were missed
+by 2.5 minutes. Its ngspice runs used 9,055 s of CPU in all (375 runs), and every process of
+the two signoff runs 9,552 s, the flow's tools, Icarus and the benches' scripts included: a
+2-core machine would need about 80 minutes, within CI's 120. No run took more than 948 s.
+.ci/run prints its wall time, the CPU of every signoff run, the five longest runs and both sums
+(scripts/cpu_watch.py samples the ngspice processes once a second and reads the kernel's count
+for the whole command). The ngspice CPU by bench:
 
 | Bench | Runs | CPU |
 |---|---|---|
-| thresholds | 12 | 2,390 s |
-| offset | 60 | 2,138 s |
-| convert | 2 | 1,453 s (fast 986 s, LP 466 s) |
-| trim (with the planted fault's runs) | 124 | 1,399 s |
-| common_mode | 120 | 330 s |
-| delay | 9 | 192 s |
-| the slice's delay, extracted | 3 | 112 s |
+| thresholds | 12 | 2,679 s |
+| offset | 60 | 2,357 s |
+| convert | 2 | 1,538 s (fast 948 s, LP 590 s) |
+| trim (with the planted fault's runs) | 124 | 1,479 s |
+| common_mode | 120 | 388 s |
+| model (block decks and the extracted slice's delay, with the planted fault's run) | 30 | 251 s |
+| delay | 9 | 200 s |
+| the slice's delay, extracted | 3 | 91 s |
 | startup, startup_release, headroom, noise | 15 | 73 s |
+
+The flow took 166 s of CPU (the script's `times`), and the logic bench about 35 s.
 
 The CPU figures grow with the load on the machine: the same run on commit 313abe3, made while a
 `make typ MODE=fast` ran beside it, took 2047 s and 10,079 s of CPU, and its fast convert run
