@@ -162,7 +162,8 @@ project. Where that test is not built yet, it is listed in signoff/pending.
      - .ci/run prints its wall time, the CPU of every signoff run and their sum. On a clean
        clone of commit 14f3199, with the model, the logic bench, the flow and all four planted
        faults, it took 1952 s on 8 cores, 9,055 s of ngspice CPU and 9,552 s for every process,
-       with no run over 948 s, and ended SIGNOFF PASS for both configurations (README, CI time).
+       with no run over 948 s, and ended SIGNOFF PASS for both configurations; on commit 4140671,
+       with the machine otherwise idle, 1607 s and 8,084 s (README, CI time).
    * - R14
      - serious
      - The trim_step row averaged each bit over its units. Between adjacent codes, with

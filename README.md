@@ -95,7 +95,7 @@ in both modes, and its results are in doc/results.rst.
 
 ## Offset search logic
 
-The offset search is verified in Icarus against seven instances of the real-number comparator
+The offset search is checked in Icarus against seven instances of the real-number comparator
 model, whose parameter file also gives the bench its predicted codes (bench logic, in CI). Ten
 random offset sets within the trim range are calibrated in both modes, and each of the 140 codes
 must lie within one step of the prediction (92 equal it and 48 are one step off, on the
@@ -193,7 +193,10 @@ for the whole command). The ngspice CPU by bench:
 | the slice's delay, extracted | 3 | 91 s |
 | startup, startup_release, headroom, noise | 15 | 73 s |
 
-The flow took 166 s of CPU (the script's `times`), and the logic bench about 35 s.
+The flow took 166 s of CPU (the script's `times`), and the logic bench about 35 s. The same
+command on a clean clone of commit 4140671, which adds the datasheet and changes no bench, with
+the machine otherwise idle, took 1607 s (26.8 minutes), 8,084 s of ngspice CPU and 8,602 s for
+every process, and ended SIGNOFF PASS for both configurations.
 
 The CPU figures grow with the load on the machine: the same run on commit 313abe3, made while a
 `make typ MODE=fast` ran beside it, took 2047 s and 10,079 s of CPU, and its fast convert run
