@@ -304,7 +304,7 @@ Simulation
   1e-10 S and 1e-14 C together, which stops fast at 69 ns. No one setting ran both modes
   through, so the converter benches' control section sets gmin at 1e-11 S in fast mode and
   gmin at 1e-10 S with 1e-14 C in LP. Both typ runs then ran through (`signoff sim
-  signoff/sumflash.toml convert --corner typ`): fast with no code error, LP with no code error,
+  signoff/sumflash.toml convert --corner typ` on the tree committed as 6b22649): fast with no code error, LP with no code error,
   0.143 LSB and 1.565 mW. Both shunts stay far below the nodes' conductances: 1e-10 S is a tenth
   of the 1 Gohm shunt that every node already has.
 - **Raw offset found in LP mode.** The first offset deck bisected while reset held MODEQ low, so
@@ -616,7 +616,7 @@ space rules with scripts/layout_rules.py and runs `signoff run signoff/slice.tom
   was still in the chain at the latch edge, and typ and slow_cold decided only the up steps.
   EQB is now DONE nand CLKL, so the clock edge releases it: typ 0.411 ns, slow_cold 1.127 ns and
   fast_hot 0.272 ns, worst of the four steps (`signoff sim signoff/slice.toml delay --corner
-  CORNER`).
+  CORNER`). The layouts of this entry and the next were intermediate and not committed.
 - **EQB passing both outputs alike.** Each equaliser is drawn as two 0.5u halves with their gate
   pins beside opposite outputs, and the EQB track runs below the two local output tracks behind
   a VDDA shield. EQB then couples 0.29 to 0.34 fF to each output, within 12 aF between P and N;
@@ -625,7 +625,7 @@ space rules with scripts/layout_rules.py and runs `signoff run signoff/slice.tom
 - **Latch output tracks.** CLKB's lower track lay beside QN alone, and CLKB and CLKL swing in
   opposite directions at the latch edge. CLKB now runs below the tail track, and QN and QP lie
   between two VSS tracks below and beside a VDDA track above; slow_cold gave 0.951 ns.
-- **Where the slice stands now.** `make slice-pex JOBS="-j 3"` on the commit that adds the
+- **Where the slice stands now.** `make slice-pex JOBS="-j 3"` on commit 7a97d1f, which adds the
   equaliser: zero DRC errors, LVS match, no rule violation, the layout fault caught and SIGNOFF
   PASS. The delays, centre up, centre down, outer up and outer down, in ns:
 
@@ -697,4 +697,5 @@ Real-number model
   taken. The logic bench with that constant at the fast mode's 3.6 ns gave no failure. The model
   now holds each code for a dead time before its time constant (LP 15.7 ns, then 15.8 ns; fast
   2.3 ns, then 1.3 ns; fitted from the step's 10 % and 63 % points), and the logic bench gives no
-  failure (`signoff sim signoff/sumflash.toml logic`, 35 s of CPU).
+  failure (`signoff sim signoff/sumflash.toml logic` on the tree committed as 14f3199, 35 s of
+  CPU, and in the signoff runs of 14f3199 and 4140671).

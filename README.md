@@ -133,7 +133,7 @@ The model bench (`signoff sim signoff/sumflash.toml model --corner typ`, in CI) 
 parameters from five block decks on the schematic's cells, with the drawn slice's extracted
 wiring placed on the schematic's nets, then runs the model on the delay bench's steps and on a
 1024-sample sine at 199.6 MHz, and holds the model's delay to the extracted slice's own delay run.
-On commit dcdbf32 the model gave 0.340, 0.422, 0.332 and 0.435 ns for the four steps against the
+In the signoff run of commit 14f3199 (and of 4140671) the model gave 0.340, 0.422, 0.332 and 0.435 ns for the four steps against the
 extracted slice's worst of 0.394 ns (model_delay 10.3 %, at most 20 %) and an ENOB of 3.02 at
 Nyquist (stretch row, at least 2.8), in about 100 s of CPU. The records too long for CI run on the
 model after a calibration by the RTL, on the committed parameters with seed 1:
