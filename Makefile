@@ -28,7 +28,7 @@ include mk/model.mk
 # judges the other mode's rows on this run too (power_lp on a fast run) and then exits 1, so the
 # recipe prints the codes first and then requires the rows of this mode alone. --schematic keeps
 # the hand-written slice here once the slice's layout key is in the configuration.
-typ: rtl
+typ: rtl $(SLICE_LVS)
 	@mkdir -p build
 	$(SIGNOFF) sim $(CONFIG) convert --corner typ --schematic $(AT) | tee build/typ_$(MODE).log
 	@cat build/signoff/sumflash.sim.convert/spec/convert/*/post.log
@@ -47,7 +47,7 @@ powerup: rtl
 	$(SIGNOFF) sim $(CONFIG) powerup --corner typ --samples 2 $(AT)
 
 # TESTS AND SIGN-OFF
-test: rtl slice-gds
+test: rtl slice-netlist
 	bash scripts/test.sh
 
 clean:

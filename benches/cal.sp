@@ -1,10 +1,7 @@
 * cal: whole converter at one corner, reset and calibration, then four samples
 .include ../spice/sumflash.spice
-.include ../spice/slice.spice
-.include ../spice/preamp.spice
-.include ../spice/dda.spice
-.include ../spice/gain.spice
 .include ../spice/bias.spice
+.include ../spice/dda_cell.spice
 .include logic_cosim.inc
 .param mode=1 fclk=4e8
 .param vdda_rise=0 clk_start=0 t_release=20n

@@ -1,9 +1,6 @@
 * common_mode: threshold after trim of the centre and outermost slices at the edges of the input common-mode range
-.include ../spice/slice.spice
-.include ../spice/preamp.spice
-.include ../spice/dda.spice
-.include ../spice/gain.spice
 .include ../spice/bias.spice
+.include ../spice/dda_cell.spice
 
 .param mode=1 cm_low=0.84 cm_high=0.86
 * small preamplifier outputs decide the search, so Newton converges to 1e-4

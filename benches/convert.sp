@@ -1,10 +1,7 @@
 * convert: whole converter at one corner, calibration by the offset search and a 64-cycle ramp
 .include ../spice/sumflash.spice
-.include ../spice/slice.spice
-.include ../spice/preamp.spice
-.include ../spice/dda.spice
-.include ../spice/gain.spice
 .include ../spice/bias.spice
+.include ../spice/dda_cell.spice
 .include logic_cosim.inc
 .param mode=1 fclk=4e8
 .param vdda_rise=0 clk_start=0 t_release=20n

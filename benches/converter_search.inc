@@ -100,9 +100,9 @@ RB16 B16_SRC TRIM37 2k
 RB06 B06_SRC TRIM36 2k
 
 * A decision is read 0.4 of a period after its latch edge, once the SR latches hold it, and the
-* next trim bit is set there. A bit's switched node slews from VDDA to the load at the bit's own
-* current, which took 2.2 ns at typ for B4, so a bit is decided at least 8 ns after it is set (the
-* offset search waits 40 ns).
+* next trim bit is set there. A trial reaches 90 % of its step within 1.2 ns in fast mode and 4.1 ns
+* in LP, and overshoots by up to a tenth for some 20 ns (trim_settle bench, typ), so a bit is
+* decided at least 8 ns after it is set (the offset search waits 40 ns).
 .control
 set wr_singlescale
 set wr_vecnames

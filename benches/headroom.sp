@@ -1,9 +1,14 @@
 * headroom: Vds - Vdsat of every tail and pair of the centre and outermost slices and of the trim
 * replica at both common modes
-.include ../spice/slice.spice
+* The operating points are those of the schematic preamplifier and trim DAC, as a flat extracted
+* slice has no device hierarchy to probe. In track with CAL low the slice passes its inputs to
+* the preamplifier, holds EQB high and adds nothing at DC.
 .include ../spice/preamp.spice
 .include ../spice/dda.spice
+.include ../spice/dda_cell.spice
 .include ../spice/gain.spice
+.include ../spice/gain_cell.spice
+.include ../spice/trimdac.spice
 .include ../spice/bias.spice
 
 * small DDA output differences are measured, so Newton converges to 1e-4
@@ -27,8 +32,10 @@ RCP INCP_SRC INCP 50
 RCN INCN_SRC INCN 50
 ROP INOP_SRC INOP 50
 RON INON_SRC INON 50
-XC3 INCP INCN TAP4 TAP4 0 0 0 0 0 0 0 0 MODE VBN VBT OUTC VDDA 0 slice
-XC6 INOP INON TAP7 TAP1 0 0 0 0 0 0 0 0 MODE VBN VBT OUTO VDDA 0 slice
+XC3 INCP INCN TAP4 TAP4 O4PC O4NC O1PC O1NC VDDA VBN MODE VDDA 0 preamp
+XT3 O1PC O1NC 0 0 0 0 0 0 VBT MODE VDDA 0 trimdac
+XC6 INOP INON TAP7 TAP1 O4PO O4NO O1PO O1NO VDDA VBN MODE VDDA 0 preamp
+XT6 O1PO O1NO 0 0 0 0 0 0 VBT MODE VDDA 0 trimdac
 .param cm=0.80
 
 * Fast mode has every unit cell on; an LP cell runs at the same current density and drop.
@@ -39,7 +46,7 @@ foreach common 0.80 0.90
   reset
   op
   foreach slice xc3 xc6
-    foreach cell xp.xs1.xa1 xp.xs1.xa2 xp.xs1.xa3 xp.xs1.xa4 xp.xs1.xb1 xp.xs1.xb2 xp.xs1.xb3 xp.xs1.xb4 xp.xs2.xa1 xp.xs2.xa2 xp.xs2.xa3 xp.xs2.xa4 xp.xs3.xa1 xp.xs3.xa2 xp.xs3.xa3 xp.xs3.xa4 xp.xs4.xa1 xp.xs4.xa2 xp.xs4.xa3 xp.xs4.xa4
+    foreach cell xs1.xa1 xs1.xa2 xs1.xa3 xs1.xa4 xs1.xb1 xs1.xb2 xs1.xb3 xs1.xb4 xs2.xa1 xs2.xa2 xs2.xa3 xs2.xa4 xs3.xa1 xs3.xa2 xs3.xa3 xs3.xa4 xs4.xa1 xs4.xa2 xs4.xa3 xs4.xa4
       foreach device xm1 xm2 xm3
         let margin = @n.{$slice}.{$cell}.{$device}.nsg13_lv_nmos[vds] - @n.{$slice}.{$cell}.{$device}.nsg13_lv_nmos[vdss]
         if margin < worst

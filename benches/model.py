@@ -10,8 +10,9 @@ sys.path.insert(0, str(ROOT))
 from meas import model, spice, wiring  # noqa: E402
 from meas.table import MeasureError, need, read_values, read_wrdata  # noqa: E402
 
-# The levels above the leaf cells, which the block decks include as the other benches do
-UPPER = ("slice.spice", "preamp.spice", "dda.spice", "gain.spice", "bias.spice")
+# The slice's schematic blocks, on which the block decks place the drawn slice's wiring, and the bias
+SCHEMATIC = ("slice.spice", "preamp.spice", "dda.spice", "dda_cell.spice", "gain.spice", "gain_cell.spice",
+             "trimdac.spice", "latch.spice", "srlatch.spice", "bias.spice")
 CENTRE = "INP INN TAP4 TAP4 0 CLKL 0 0 0 0 0 0 MODE VBN VBT OUT VDDA 0"
 TRIMMED = "INP INN TAP4 TAP4 0 0 SIGN B4 B3 B2 B1 B0 MODE VBN VBT OUT VDDA 0"
 LATCH_SLICES = {f"xs{k}": f"I{k}P I{k}N TAP4 TAP4 0 CLKL 0 0 0 0 0 0 MODE VBN VBT OUT{k} VDDA 0" for k in range(1, 9)}
@@ -159,8 +160,7 @@ def main():
         return 1
     try:
         extracted_steps, extracted = extracted_slice(folder, corner)
-        upper = "".join((ROOT / "spice" / name).read_text() for name in UPPER)
-        netlist = wiring.without_wire_loads(cells + upper)
+        netlist = cells + "".join((ROOT / "spice" / name).read_text() for name in SCHEMATIC)
         values, offsets, clock = blocks(folder, header, netlist, extracted, vdd)
 
         note = (f"Model parameters at {corner}, written by benches/model.py from its block benches\n"

@@ -1,9 +1,6 @@
 * noise: DC gain and input-referred noise of the preamplifier in track, a .noise estimate
-.include ../spice/slice.spice
-.include ../spice/preamp.spice
-.include ../spice/dda.spice
-.include ../spice/gain.spice
 .include ../spice/bias.spice
+.include ../spice/dda_cell.spice
 
 .param mode=1
 * small DDA output differences are measured, so Newton converges to 1e-4

@@ -1,9 +1,6 @@
 * offset: raw and trimmed offset of the centre and outermost slices by bisection, the trim found by a search on their own decisions
-.include ../spice/slice.spice
-.include ../spice/preamp.spice
-.include ../spice/dda.spice
-.include ../spice/gain.spice
 .include ../spice/bias.spice
+.include ../spice/dda_cell.spice
 
 * SUPPLIES, REFERENCES AND BIAS
 .param mode=1 fclk=4e8
@@ -100,8 +97,9 @@ XLT6 T6 0 cparasitic c=5f
 * centred on the threshold and spans 8 mV in nine.
 * A decision is read 0.4 of a period after its latch edge, once the SR latch holds it, and the
 * next input or trim is set there, which leaves the preamplifier 0.6 of a period to settle. A trim
-* bit's switched node slews from VDDA to the load at the bit's own current, which took 2.2 ns at
-* typ for B4, so a bit is decided at least 8 ns after it is set (the offset search waits 40 ns).
+* trial reaches 90 % of its step within 1.2 ns in fast mode (trim_settle bench, typ), and a bit and
+* the sign after CAL rises are decided at least 8 ns after they are set (the offset search waits
+* 40 ns). The first decision after CAL rose read the wrong sign on the drawn slice.
 .control
 op
 let period_value = 1/v(fclk)
@@ -186,7 +184,7 @@ foreach phase 0 1
     alter vdc dc = low_c - 0.005
     alter vdo dc = low_o - 0.005
     alter vcal dc = $logic
-    let read = read + $period
+    let read = read + $wait*$period
     delete all
     stop when time > $&read
     resume

@@ -1,10 +1,7 @@
 * powerup: whole converter from a supply ramp, reset released 2 us after VDDA passes 90 %, calibration, a 64-cycle ramp
 .include ../spice/sumflash.spice
-.include ../spice/slice.spice
-.include ../spice/preamp.spice
-.include ../spice/dda.spice
-.include ../spice/gain.spice
 .include ../spice/bias.spice
+.include ../spice/dda_cell.spice
 .include logic_cosim.inc
 .param mode=1 fclk=4e8
 * VDDA rises from 0 in 1 us and passes 90 % at 0.9 us; RST_N rises 2 us later, as the user's

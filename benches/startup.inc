@@ -19,14 +19,14 @@ XBIAS TAP6 TAP2 VBN VBT VDDA_BIAS 0 bias
 XW1 VBN 0 cparasitic c=40f
 XW2 VBT 0 cparasitic c=40f
 
-* SEVEN SLICES, FAST MODE, TRIM AT ZERO
-XF0 VIP VIN TAP1 TAP7 VDDA VBN VBT VDDA_SLICES 0 slice_front
-XF1 VIP VIN TAP2 TAP6 VDDA VBN VBT VDDA_SLICES 0 slice_front
-XF2 VIP VIN TAP3 TAP5 VDDA VBN VBT VDDA_SLICES 0 slice_front
-XF3 VIP VIN TAP4 TAP4 VDDA VBN VBT VDDA_SLICES 0 slice_front
-XF4 VIP VIN TAP5 TAP3 VDDA VBN VBT VDDA_SLICES 0 slice_front
-XF5 VIP VIN TAP6 TAP2 VDDA VBN VBT VDDA_SLICES 0 slice_front
-XF6 VIP VIN TAP7 TAP1 VDDA VBN VBT VDDA_SLICES 0 slice_front
+* SEVEN SLICES IN TRACK, FAST MODE, TRIM AT ZERO
+XF0 VIP VIN TAP1 TAP7 0 0 0 0 0 0 0 0 VDDA VBN VBT OUT0 VDDA_SLICES 0 slice
+XF1 VIP VIN TAP2 TAP6 0 0 0 0 0 0 0 0 VDDA VBN VBT OUT1 VDDA_SLICES 0 slice
+XF2 VIP VIN TAP3 TAP5 0 0 0 0 0 0 0 0 VDDA VBN VBT OUT2 VDDA_SLICES 0 slice
+XF3 VIP VIN TAP4 TAP4 0 0 0 0 0 0 0 0 VDDA VBN VBT OUT3 VDDA_SLICES 0 slice
+XF4 VIP VIN TAP5 TAP3 0 0 0 0 0 0 0 0 VDDA VBN VBT OUT4 VDDA_SLICES 0 slice
+XF5 VIP VIN TAP6 TAP2 0 0 0 0 0 0 0 0 VDDA VBN VBT OUT5 VDDA_SLICES 0 slice
+XF6 VIP VIN TAP7 TAP1 0 0 0 0 0 0 0 0 VDDA VBN VBT OUT6 VDDA_SLICES 0 slice
 
 * TAIL PROBE ON VBN
 * The inputs swap polarity at 3 us, so gm is taken free of the cell's own offset.
@@ -52,15 +52,6 @@ XRPSN PSNA PSN 0 rppd w=1u l=14.5u
 * TRIM UNIT PROBE
 VPT VDDA PTD 0
 XPT PTD VBT 0 0 sg13_lv_nmos w=14u l=8u ng=28
-
-* Every block of a slice that loads VBN or VBT, wired as in the slice.
-.subckt slice_front INP INN REFP REFN MODE VBN VBT VDDA VSS
-XS1 INP INN REFP REFN O1P O1N VBN MODE VDDA VSS dda
-XT O1P O1N VSS VSS VSS VSS VSS VSS VBT MODE VDDA VSS trimdac
-XS2 O1P O1N O2P O2N VBN MODE VDDA VSS gain w=2u rl=18.7u
-XS3 O2P O2N O3P O3N VBN MODE VDDA VSS gain w=1u rl=23u
-XS4 O3P O3N O4P O4N VBN MODE VDDA VSS gain w=1u rl=23u
-.ends slice_front
 
 .control
 set num_threads=1

@@ -1,7 +1,6 @@
 sumflash bias start-up from the zero-current state at a steady supply
-.include ../spice/dda.spice
-.include ../spice/gain.spice
 .include ../spice/bias.spice
+.include ../spice/dda_cell.spice
 
 * SUPPLY
 VSUPPLY SUPPLY 0 {vdd}

@@ -1,9 +1,6 @@
 * trim: input-referred trim step between every two adjacent codes, and trim range, of the centre and outermost slices
-.include ../spice/slice.spice
-.include ../spice/preamp.spice
-.include ../spice/dda.spice
-.include ../spice/gain.spice
 .include ../spice/bias.spice
+.include ../spice/dda_cell.spice
 
 .param mode=1 sign=1
 .include two_slices.inc
@@ -15,9 +12,8 @@
 *
 * Every code is a DC operating point, swept so that each starts from the solution of the code
 * before. With SIGN high a code is reached from the one above it in one to a few Newton steps.
-* With SIGN low a bit that switches on has its drain at VDDA while the summing node sits near the
-* load, and Newton often fails there and ngspice falls back to gmin stepping for that code; the
-* negative side is therefore swept from -31 up, where half the steps only switch bits off.
+* With SIGN low Newton often failed from the code before and ngspice fell back to gmin stepping for
+* that code, so the negative side is swept from -31 up, where half the steps only switch bits off.
 .option noopiter
 .control
 

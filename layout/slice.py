@@ -242,6 +242,10 @@ DDA_FINGER = 2.1
 PITCH_GAP = 0.9      # between devices of a row, room for the gate pin on the left
 
 
+RAIL_STACK_START = 0.5
+RAIL_STACK_PITCH = 3.0
+
+
 def rails(x0, x1):
     ptap(x0, x1, Y_VSS)
     box("m1", x0, Y_VSS, x1, Y_VSS + 1, "VSS")
@@ -250,11 +254,11 @@ def rails(x0, x1):
     box("m1", x0, Y_VDD, x1, Y_VDD + 1, "VDDA")
     box("m3", x0, Y_VDD + 0.1, x1, Y_VDD + 0.9, "VDDA")
     box("nwell", x0 - 0.24, Y_NWELL, x1 + 0.24, Y_VDD + 1.24)
-    x = x0 + 0.5
+    x = x0 + RAIL_STACK_START
     while x < x1 - 0.4:
         stack(x, Y_VSS + 0.5, "m1", "m3", "VSS")
         stack(x, Y_VDD + 0.5, "m1", "m3", "VDDA")
-        x += 3.0
+        x += RAIL_STACK_PITCH
 
 
 def to_vss(device):
@@ -685,9 +689,9 @@ def trim(x0):
     x = last + 1.5
     slots = []
     for b in range(4, -1, -1):
-        d, f, bit = names[f"D{b}"], names[f"F{b}"], f"B{b}"
+        d, f, bit, inverse = names[f"D{b}"], names[f"F{b}"], f"B{b}", f"trim.BB{b}"
         slots.append(((d, "MODE", f), (f, "MODE", "VDDA"), None))
-        slots.append((("trim.SUM", bit, d), (d, bit, "VDDA"), bit))
+        slots.append((("trim.SUM", bit, d), (inverse, bit, "VDDA"), bit))
     slots.append((("O1P", "SIGN", "trim.SUM"), ("O1N", "SIGN", "trim.SUM"), "SIGN"))
     track = {net: y for net, y in ((names[n], y) for n, y in Y_TRIM.items())}
     track |= {"trim.SUM": Y_SUM, "O1P": output_heights(DDA_FINGER)[0], "O1N": output_heights(DDA_FINGER)[1]}
@@ -699,8 +703,10 @@ def trim(x0):
         for i, (sx, net) in enumerate(p.strips):
             if net == "VDDA":
                 p.rail(net, Y_VDD + 0.5)
-            else:
+            elif net in track:
                 p.tap(i, Y_PMOS + 0.5, track[net])
+        if pd.startswith("trim.BB"):
+            x = dump_switch(x, p, pd, ns, link)
         if link is None:
             n.gate_to(Y_LOW[1])
             p.gate_to(Y_MODE_HIGH)
@@ -713,6 +719,40 @@ def trim(x0):
         x += 2.6
     jump("MODE", x, Y_LOW[1], Y_MODE_HIGH)
     return x + 1.0
+
+
+def dump_switch(x, inverter_pmos, inverse, drain, bit):
+    """A bit's dump switch, an NMOS from VDDA to the bit's drain on the bit's inverse, and the
+    inverter's NMOS, in the lower row to the right of the slot's switches; the inverter's PMOS
+    is the slot's own."""
+    inverter = Mos("nmos", 0.5, 0.13, 1, x + 2.6, Y_TAIL, inverse, bit, "VSS", gate="bot")
+    dump = Mos("nmos", 1, 0.13, 1, x + 3.9, Y_TAIL, "VDDA", inverse, drain, gate="bot")
+    inverter.rail("VSS", Y_VSS + 0.5)
+    via("via2", *inverter.gate, bit)
+    jump(bit, inverter.gate[0], inverter.gate[1], 7.0)
+
+    # the inverse from the PMOS's drain down to the NMOS's drain and on to the dump gate
+    (px, _), (nx, _) = inverter_pmos.strips[1], inverter.strips[1]
+    inverter_pmos.tap(1, Y_PMOS + 0.5)
+    inverter.tap(1, Y_TAIL + 0.5)
+    wire("m2", px, Y_PMOS + 0.5, nx, Y_PMOS + 0.5, inverse)
+    wire("m2", nx, Y_PMOS + 0.5, nx, Y_TAIL + 0.5, inverse)
+    gx, gy = dump.gate
+    wire("m1", nx, gy, nx, Y_TAIL + 0.2, inverse, 0.16)
+    wire("m1", nx, gy, gx, gy, inverse)
+
+    # the drain to its track, and the dump's VDDA on one Metal2 line up to the rail
+    dump.tap(0, Y_TAIL + 0.5, Y_TRIM[drain.split(".")[1]])
+    (vx, _) = dump.strips[1]
+    dump.tap(1, Y_TAIL + 0.5)
+    wire("m2", vx, Y_TAIL + 0.5, vx, Y_VDD + 0.5, "VDDA")
+    # beside one of the rail's via stacks the line joins that stack's pad instead of its own via
+    stack_x = RAIL_STACK_START + RAIL_STACK_PITCH * round((vx - RAIL_STACK_START) / RAIL_STACK_PITCH)
+    if abs(stack_x - vx) < 0.6:
+        box("m2", min(vx, stack_x) - 0.15, Y_VDD + 0.25, max(vx, stack_x) + 0.15, Y_VDD + 0.75, "VDDA")
+    else:
+        via("via1", vx, Y_VDD + 0.5, "VDDA")
+    return x + 3.0
 
 
 class Mos_unit:

@@ -2,11 +2,6 @@
 
 from .table import MeasureError
 
-# The blocks that the drawn slice contains. Their estimated wire loads stand for the wiring that
-# the layout draws, so they are left out wherever the extracted wiring takes their place.
-SLICE_BLOCKS = ("slice", "preamp", "dda", "dda_cell", "gain", "gain_cell", "trimdac", "latch", "srlatch")
-
-
 def statements(text):
     """SPICE lines with continuations joined and comments dropped, in lower case."""
     joined = []
@@ -33,21 +28,6 @@ def subcircuits(text):
         elif name is not None:
             found[name][1].append(words)
     return found
-
-
-def without_wire_loads(text, blocks=SLICE_BLOCKS):
-    """The netlist with the estimated wire loads (cparasitic) of the named blocks removed."""
-    kept, inside = [], None
-    for line in text.splitlines():
-        words = line.lower().split()
-        if words and words[0] == ".subckt":
-            inside = words[1] if len(words) > 1 else None
-        if inside in blocks and "cparasitic" in words:
-            continue
-        if words and words[0] == ".ends":
-            inside = None
-        kept.append(line)
-    return "\n".join(kept) + "\n"
 
 
 def nodes(cells, top):

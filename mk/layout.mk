@@ -7,20 +7,27 @@ JOBS ?=                   # -j N limits the parallel tool runs
 SLICE_GDS := build/layout/slice.gds
 SLICE_PNG := doc/slice_layout.png
 SLICE_LVS := build/layout/slice_lvs.spice
+SLICE_NETLIST := build/layout/slice_pex.spice
 SLICE_SPICE := $(addprefix spice/,slice.spice preamp.spice dda.spice dda_cell.spice gain.spice gain_cell.spice \
                trimdac.spice latch.spice srlatch.spice)
 KLAYOUT_KIT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: slice-gds slice-png slice-rules slice-pex
+.PHONY: slice-gds slice-netlist slice-png slice-rules slice-pex
 
 # The kit's PCells are found through KLAYOUT_PATH and run one at a time in one KLayout process.
 slice-gds: $(SLICE_LVS)
 	$(KLAYOUT_KIT) $(KLAYOUT) -zz -r layout/slice.py
 
-# The estimated wire loads stand for the wiring that the layout draws, so LVS leaves them out.
+# The slice's blocks in one file, the schematic that the layout is matched against
 $(SLICE_LVS): $(SLICE_SPICE)
 	@mkdir -p $(@D)
-	grep -hv cparasitic $^ > $@
+	cat $^ > $@
+
+# Magic's extraction holds a device for every finger. The converter configuration simulates it
+# with the parallel fingers merged into one multiplied device each, which halves its CPU.
+slice-netlist: slice-gds
+	$(SIGNOFF) extract signoff/slice.toml slice
+	$(PYTHON) scripts/merge_fingers.py build/extracted/slice.spice $(SLICE_NETLIST)
 
 slice-png:
 	$(KLAYOUT_KIT) $(KLAYOUT) -zz -rd png=$(SLICE_PNG) -r layout/slice.py

@@ -6,7 +6,6 @@ XMI2 MODEB MODE VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 * VBN passes to the three switched cells in fast mode, their tails are grounded in LP
 XMS1 TGF MODE VBN VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMS2 TGF MODEB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XC1 TGF VSS cparasitic c=4f
 
 * Each pair compares an input with a reference of the same side, so at its threshold every pair of
 * every slice is balanced: the outermost slices keep the centre gm, and a mismatch between the
@@ -35,7 +34,4 @@ XRN2 MN OUTN VSS rppd w=1u l=13u
 * 8u/0.13u at full gate drive is about 150 ohm, 4 % of the load
 XMLP MP MODEB VDDA VDDA sg13_lv_pmos w=8u l=0.13u ng=4
 XMLN MN MODEB VDDA VDDA sg13_lv_pmos w=8u l=0.13u ng=4
-
-XC2 OUTP VSS cparasitic c=3f
-XC3 OUTN VSS cparasitic c=3f
 .ends dda

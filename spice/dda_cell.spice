@@ -7,5 +7,4 @@ XM1 OUTN INP TAIL VSS sg13_lv_nmos w=4.2u l=0.53u ng=2
 XM2 OUTP INN TAIL VSS sg13_lv_nmos w=4.2u l=0.53u ng=2
 * 20 uA tail, 4u/1u saturates at 0.15 V and leaves 0.2 V at a 0.80 V input common mode
 XM3 TAIL TG VSS VSS sg13_lv_nmos w=4u l=1u ng=1
-XC1 TAIL VSS cparasitic c=1.5f
 .ends dda_cell

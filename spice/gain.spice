@@ -7,7 +7,6 @@ XMI1 MODEB MODE VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMI2 MODEB MODE VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMS1 TGF MODE VBN VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMS2 TGF MODEB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XC1 TGF VSS cparasitic c=3f
 
 * FOUR UNIT CELLS
 XA1 INP INN OUTP OUTN VBN VSS gain_cell w={w} l={l}
@@ -24,7 +23,4 @@ XRN1 VDDA MN VSS rppd w=1u l={3*rl + 0.55u}
 XRN2 MN OUTN VSS rppd w=1u l={rl}
 XMLP MP MODEB VDDA VDDA sg13_lv_pmos w=4u l=0.13u ng=2
 XMLN MN MODEB VDDA VDDA sg13_lv_pmos w=4u l=0.13u ng=2
-
-XC2 OUTP VSS cparasitic c=2f
-XC3 OUTN VSS cparasitic c=2f
 .ends gain

@@ -4,5 +4,4 @@ XM1 OUTN INP TAIL VSS sg13_lv_nmos w={w} l={l} ng=1
 XM2 OUTP INN TAIL VSS sg13_lv_nmos w={w} l={l} ng=1
 * 20 uA tail, the DDA's tail device
 XM3 TAIL TG VSS VSS sg13_lv_nmos w=4u l=1u ng=1
-XC1 TAIL VSS cparasitic c=1f
 .ends gain_cell

@@ -37,12 +37,4 @@ XM15 QN A VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=2
 XM16 QN A VDDA VDDA sg13_lv_pmos w=0.8u l=0.13u ng=1
 XM17 QP B VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=2
 XM18 QP B VDDA VDDA sg13_lv_pmos w=0.8u l=0.13u ng=1
-
-* WIRE LOADS
-XC1 FN VSS cparasitic c=1f
-XC2 FP VSS cparasitic c=1f
-XC3 A VSS cparasitic c=1f
-XC4 B VSS cparasitic c=1f
-XC5 QN VSS cparasitic c=1f
-XC6 QP VSS cparasitic c=1f
 .ends latch

@@ -15,8 +15,6 @@ XMP3 REFP CALB GP VDDA sg13_lv_pmos w=12u l=0.13u ng=4
 XMN3 REFP CAL GP VSS sg13_lv_nmos w=4u l=0.13u ng=2
 XMP4 REFN CALB GN VDDA sg13_lv_pmos w=12u l=0.13u ng=4
 XMN4 REFN CAL GN VSS sg13_lv_nmos w=4u l=0.13u ng=2
-XC1 GP VSS cparasitic c=3f
-XC2 GN VSS cparasitic c=3f
 
 * PREAMPLIFIER WITH TRIM ON THE FIRST LOADS
 XP GP GN REFP REFN O4P O4N O1P O1N EQB VBN MODE VDDA VSS preamp
@@ -39,9 +37,4 @@ XMD5 EQB DONE VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMD6 EQB CLKL VDDA VDDA sg13_lv_pmos w=1.5u l=0.13u ng=1
 XMD7 EQB DONE NE VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMD8 NE CLKL VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XC3 O4P VSS cparasitic c=2f
-XC4 O4N VSS cparasitic c=2f
-XC5 OUT VSS cparasitic c=5f
-* the EQB line runs the length of the slice
-XC6 EQB VSS cparasitic c=30f
 .ends slice

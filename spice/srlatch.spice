@@ -24,8 +24,4 @@ XM13 QB RN VDDA VDDA sg13_lv_pmos w=3u l=0.13u ng=2
 XM14 QB STATE VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1
 XM15 QB RN N4 VSS sg13_lv_nmos w=2.8u l=0.13u ng=2
 XM16 N4 STATE VSS VSS sg13_lv_nmos w=2.8u l=0.13u ng=2
-
-* WIRE LOADS
-XC1 STATE VSS cparasitic c=1f
-XC2 STATEB VSS cparasitic c=1f
 .ends srlatch

@@ -26,7 +26,7 @@ XF3 D3 MODE F3 VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XF2 D2 MODE F2 VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XF1 D1 MODE F1 VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XF0 D0 MODE F0 VSS sg13_lv_nmos w=1u l=0.13u ng=1
-* the dump switches are PMOS on the true control, so the block needs no local inverters
+* in LP the fast-mode units dump through a PMOS on MODE itself, which moves only at a mode change
 XG4 F4 MODE VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
 XG3 F3 MODE VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
 XG2 F2 MODE VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
@@ -40,13 +40,26 @@ XW3 SUM B3 D3 VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XW2 SUM B2 D2 VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XW1 SUM B1 D1 VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XW0 SUM B0 D0 VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XD4 D4 B4 VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
-XD3 D3 B3 VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
-XD2 D2 B2 VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
-XD1 D1 B1 VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
-XD0 D0 B0 VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
+* An unselected bit dumps to VDDA through an NMOS on the bit's inverse, sized as its steering
+* switch, so the drain sits within 25 mV of one level either way. A PMOS dump on the true control
+* swung the drain 0.45 V at the bit's own current through the drawn slice's 37 fF a drain, and B0
+* took 136 ns in LP to settle to 90 %, where the offset search votes from 40 ns; now 3.3 ns.
+XIP4 BB4 B4 VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
+XIP3 BB3 B3 VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
+XIP2 BB2 B2 VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
+XIP1 BB1 B1 VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
+XIP0 BB0 B0 VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
+XIN4 BB4 B4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XIN3 BB3 B3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XIN2 BB2 B2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XIN1 BB1 B1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XIN0 BB0 B0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XD4 VDDA BB4 D4 VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XD3 VDDA BB3 D3 VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XD2 VDDA BB2 D2 VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XD1 VDDA BB1 D1 VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XD0 VDDA BB0 D0 VSS sg13_lv_nmos w=1u l=0.13u ng=1
 * SIGN picks the load node; SIGN = 1 pulls OUTP down and corrects a positive offset
 XWP OUTP SIGN SUM VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XWN SUM SIGN OUTN VDDA sg13_lv_pmos w=1u l=0.13u ng=1
-XC2 SUM VSS cparasitic c=2f
 .ends trimdac

@@ -38,12 +38,6 @@ def test_nodes_are_named_as_ngspice_names_them():
         wiring.nodes(cells, "preamp")
 
 
-def test_wire_loads_leave_the_slice_alone():
-    text = wiring.without_wire_loads(SCHEMATIC, blocks=("slice", "stage"))
-    assert "cparasitic c=2f" not in text and "cparasitic c=1f" not in text
-    assert "XC1 TOP BOTTOM cparasitic c=5f" in text
-
-
 def test_annotation_places_extracted_wiring():
     lines, moved = wiring.annotate(EXTRACTED, SCHEMATIC, {"xs1": ["IN1", "OUT1", "VDDA", "0"]})
     assert "XWxs10 xs1.mid 0 cparasitic c=3e-15" in lines
