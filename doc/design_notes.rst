@@ -165,7 +165,36 @@ Trim DAC
   to settle after a change from LP to fast, longer than the 160 ns wait of the offset search.
   Those sources now stay on VBT in LP and dump their current to VDDA.
 - The complements of SIGN, MODE and the bits are no longer made by local inverters: every
-  dump switch is a PMOS on the true control, which took 14 devices out of each slice.
+  dump switch is a PMOS on the true control, which took 14 devices out of each slice. The bits'
+  inverters came back with their NMOS dumps (below).
+- **Trim trials slow on the drawn slice.** With the extracted slice in the converter
+  configuration (an uncommitted tree before the change below, typ, two seeds), the offset bench
+  left the outermost slice of seed 1 at 2.13 mV after trim with code 4, where its raw offset was
+  -1.58 mV; the thresholds bench missed thresholds_lp (0.375 LSB) with one and two code errors;
+  and the convert bench ended LP with every slice at code 1. A bit's drain sat near 0.75 V when
+  selected and was pulled to VDDA by the PMOS dump when not, so every trial first moved the drain
+  0.45 V at the bit's own current (0.17 uA for B0 in LP), and the drawn slice gives each drain 36
+  to 45 fF of wiring. Stepping B0, B1 and B4 alone on one extracted slice with CAL high (a scratch
+  deck, typ, no mismatch), the DDA output took 136, 74 and 14 ns to reach 90 % of each step in LP
+  and 25, 14 and 2.8 ns in fast mode, where the offset search votes from 40 ns after a trial.
+  Attempts, the first two on edits of the extracted netlist:
+
+  1. An NMOS from VDDA, gate on VDDA, feeding the PMOS dump: 31 ns for B0 in LP and 6.7 ns in
+     fast mode; but in fast mode B4's 10.6 uA, through a PMOS whose source then sat near 0.65 V,
+     pulled its drain to 0.07 V when dumped (the model bench's trim block deck).
+  2. The PMOS dump from VDDA, then that NMOS into the drain, drawn: B0 took 51 ns in LP and
+     12.8 ns in fast mode, while the node between them swung 0.45 V.
+  3. An NMOS dump from VDDA on the bit's inverse, sized as the steering switch, with a local
+     inverter (1u PMOS, 0.5u NMOS): the dumped drain sits at 0.773 V against 0.749 V selected in
+     LP, and B0, B1 and B4 reach 90 % in 3.3, 3.4 and 4.1 ns in LP and 0.49, 0.71 and 1.1 ns in
+     fast mode, with an overshoot of up to a tenth of the step that has decayed 40 ns after the
+     trial (`signoff sim signoff/sumflash.toml trim_settle --corner typ --at mode=0`, and
+     mode=1, on commit 50d4661). This is the design. It adds 10 devices and 15 um to the slice.
+
+  The model bench's trim settling fell from a dead time of 15.7 ns and a time constant of 15.8 ns
+  in LP to 2.5 and 4.9 ns, and in fast mode from 2.3 and 1.3 ns to 0.56 and 0.78 ns
+  (`signoff sim signoff/sumflash.toml model --corner typ` on commit 50d4661, whose parameters
+  model/params/typ.txt now holds); the logic bench gives no failure with them.
 
 Common mode
 -----------
@@ -648,11 +677,27 @@ space rules with scripts/layout_rules.py and runs `signoff run signoff/slice.tom
   0.465 to 0.692 ns; with those of the eight preamplifier outputs alone, 0.495 to 0.664 ns. QN
   still carries 1.2 fF to CLKL against 0.45 fF for QP, and 14.2 fF to the rails against 7.6 fF.
 
-The extracted slice costs two to three times the CPU of its schematic (user time from
-scripts/cpu_watch.py, typ, one run each, commit 6ebd867 with and without `--schematic`); its
-netlist has one device for each finger. So the converter configuration keeps the schematic slice:
-the drawn slice meets its delay row in its own configuration, and every converter bench on it
-would take CI's simulator CPU from about 8,100 s past its 12,000 s budget.
+- **Extracted slice at two to three times the CPU.** Magic's netlist has one device for each
+  finger, and the extracted slice cost two to three times the CPU of its schematic (user time
+  from scripts/cpu_watch.py, typ, one run each, commit 6ebd867 with and without `--schematic`;
+  the table below), which would have taken CI's simulator CPU from about 8,100 s past its
+  12,000 s budget. scripts/merge_fingers.py (make slice-netlist) now merges the parallel fingers
+  of Magic's netlist into one device of ng fingers, with their total width, areas and
+  perimeters, and leaves out the 44 dummies whose terminals are all on one rail; every capacitor
+  stays. The slice's delay bench gave the same four delays to the fifth digit in 19.6 s of CPU
+  against 37.9 s (`signoff sim signoff/slice.toml delay --corner typ`, with and without the
+  merged netlist as the slice's `extracted` netlist, on commit 3f8af69 with the script added),
+  and the converter configuration simulates the merged netlist, which signoff matches against the
+  schematic. The fingers were first merged with m: the kit's mismatch model then draws one width
+  error for one finger and applies it to all of them, where it draws one for the total width
+  with ng, and trim_step read 1.34 mV at typ in LP (seed 1) against 1.12 mV with ng.
+- **Wrong sign after CAL rose.** On the extracted slice the offset bench's centre slice ended
+  its search at code 0 in both seeds at typ, and offset_trim read 2.13 and 2.35 mV (seed 1's
+  centre slice 1.98 mV): the bench read the sign one period after CAL rose, while the
+  switch-over still moved the slice's inputs.
+  Read after the bits' own wait, 10 ns, the first seed trimmed to 0.26 mV with code -2 (its
+  deck, edited, on the same uncommitted tree). The offset search itself waits 40 ns, so the
+  bench now reads the sign after the same wait as the bits.
 
 - **Wire-load estimates refused by LVS.** With the estimated wire loads back in the hand-written
   blocks for the converter's schematic runs, `signoff run signoff/slice.toml --only lvs` failed:

@@ -5,8 +5,7 @@ OVERDRIVES := 0.0005,0.001,0.002,0.005,0.01,0.02,0.05
 
 .PHONY: datasheet datasheet-runs
 
-# Delay against overdrive at typ in both modes on the schematic, and in fast mode on the extracted
-# slice. signoff sim judges the delay rows
+# Delay against overdrive at typ in both modes. signoff sim judges the delay rows
 # on every point and exits 1 where a small overdrive leaves a step undecided, which is a result
 # here, so the recipe goes on and the datasheet reads each run's log.
 datasheet-runs: rtl
@@ -21,10 +20,6 @@ datasheet-runs: rtl
 	  $$command > build/datasheet/delay_$$mode.log 2>&1; \
 	  cp -r build/signoff/sumflash.sim.delay/spec/delay build/datasheet/delay_$$mode; \
 	done
-	command="$(SIGNOFF) sim signoff/slice.toml delay --corner typ --at over=$(OVERDRIVES)"; \
-	echo "$$command" >> build/datasheet/runs.txt; \
-	$$command > build/datasheet/delay_extracted.log 2>&1; \
-	cp -r build/signoff/slice.sim.delay/spec/delay build/datasheet/delay_extracted
 
 # reads the signoff runs of both configurations and the runs above
 datasheet:

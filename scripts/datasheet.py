@@ -25,6 +25,8 @@ CORNERS = ["slow_cold", "typ", "fast_hot"]
 STEPS = ["centre_up", "centre_down", "outer_up", "outer_down"]
 # the view of a command bench's rows, by the first word of the row's name
 VIEWS = {"model": "model", "enob": "model", "logic": "RTL in Icarus", "flow": "routed netlist"}
+# the view of a deck's rows, by the netlist that signoff names in values.csv
+NETLISTS = {"layout": "extracted", "schematic": "schematic"}
 
 
 class RunError(Exception):
@@ -187,7 +189,7 @@ def characteristics(rows, values, report):
             limit += " (stretch)"
         typical = [item["value"] for item in measured if item["corner"] == "typ"]
         every = [item["value"] for item in measured]
-        views = sorted({VIEWS.get(name.split("_")[0], item["netlist"]) for item in measured})
+        views = sorted({row_view(name, item) for item in measured})
         lines.append([
             row.get("about", name),
             limit,
@@ -198,6 +200,18 @@ def characteristics(rows, values, report):
             stretch_verdict(row, every) if row.get("stretch") else verdict(report, name),
         ])
     return lines
+
+
+def row_view(name, item):
+    return VIEWS.get(name.split("_")[0], NETLISTS.get(item["netlist"], item["netlist"]))
+
+
+def converter_view(values):
+    """The view of the converter's delay rows, which simulate every bench's slice."""
+    views = sorted({row_view(item["row"], item) for item in values if item["row"] == "delay_fast"})
+    if not views:
+        raise RunError("values.csv holds no delay_fast row")
+    return " and ".join(views)
 
 
 def format_range(numbers):
@@ -233,7 +247,7 @@ def plots(out, values, slice_runs, sweeps, transfers, size=(5.0, 3.0)):
     decided = [max([value for value in slice_runs[corner].values() if value is not None], default=None)
                for corner in CORNERS]
     left.plot(places, decided, marker="x", linestyle=":", color="black",
-              label="extracted, decided steps")
+              label="the slice's own configuration")
     left.axhline(1.2, color="grey", linewidth=0.8)
     left.set_xticks(list(places), CORNERS)
     left.set_ylabel("delay, ns")
@@ -262,8 +276,7 @@ def plots(out, values, slice_runs, sweeps, transfers, size=(5.0, 3.0)):
 
     # delay against overdrive
     figure, axis = plt.subplots(figsize=size)
-    for mode, label in [("fast", "fast, 400 MS/s"), ("lp", "LP, 100 MS/s"),
-                        ("extracted", "fast, 400 MS/s, extracted slice")]:
+    for mode, label in [("fast", "fast, 400 MS/s"), ("lp", "LP, 100 MS/s")]:
         points = [(over, worst) for over, worst, _ in sweeps[mode] if worst is not None]
         axis.semilogx([over for over, _ in points], [worst for _, worst in points], marker="o", label=label)
     axis.set_xlabel("overdrive after a 1 LSB step, mV")
@@ -314,21 +327,22 @@ def write(root, out_rst, png_folder, draw=True):
         if not folders:
             raise RunError(f"no extracted delay run at {corner} in build/signoff/slice/spec/delay")
         slice_runs[corner] = step_delays(folders[0])
-    sweeps = {mode: overdrive_sweep(root, mode) for mode in ["fast", "lp", "extracted"]}
+    sweeps = {mode: overdrive_sweep(root, mode) for mode in ["fast", "lp"]}
     transfers = {mode: trim_transfers(root, mode) for mode in ["1", "0"]}
     if draw:
         plots(png_folder, values, slice_runs, sweeps, transfers)
 
     signoff_run = f"signoff run of commit {tree}"
+    view = converter_view(values)
     sweep_run = f"make datasheet-runs on commit {runs_commit}"
     text = [HEADER, TEMPLATE_TOP]
 
     text.append("## Sources\n")
     text.append(md_table(["Source", "Run", "View"], [
-        ["Characteristics, corners, offset, trim, power", f"signoff/sumflash.toml, {signoff_run}, SIGNOFF {report['verdict']}", "schematic"],
+        ["Characteristics, corners, offset, trim, power", f"signoff/sumflash.toml, {signoff_run}, SIGNOFF {report['verdict']}", f"{view} slice, see each row"],
         ["Model, logic and flow rows", f"signoff/sumflash.toml, {signoff_run}", "model, RTL, routed netlist"],
         ["Delay of the drawn slice", f"signoff/slice.toml, {signoff_run}, SIGNOFF {slice_report['verdict']}", "extracted"],
-        ["Delay against overdrive", sweep_run, "schematic, and extracted in fast mode"],
+        ["Delay against overdrive", sweep_run, f"{view} slice"],
     ]) + "\n")
     text.append("\nThe commands of make datasheet-runs were:\n")
     text.append("\n".join(f"- ``{command}``" for command in commands) + "\n")
@@ -336,8 +350,7 @@ def write(root, out_rst, png_folder, draw=True):
     text.append("## Electrical characteristics\n")
     text.append("The typical column is the typical corner, and the range spans every corner, mode and "
                 "seed of the row. Rows marked stretch gate nothing. The converter configuration "
-                "simulates the schematic slice with estimated wire loads, so its delay rows, whose "
-                "descriptions name the extracted slice, are schematic figures here. The model and "
+                f"simulates the {view} slice; the View column names each row's netlist. The model and "
                 "logic rows come from the model, the RTL and the routed netlist. The drawn "
                 "slice's own delay follows the table.\n")
     text.append(md_table(["Parameter", "Limit", "Typical", "Range", "Unit", "View", "Verdict"],
@@ -365,7 +378,7 @@ def write(root, out_rst, png_folder, draw=True):
     text.append(TEMPLATE_LOGIC.format(power=flow["power_uw"], as_read=float(as_read.group(1)),
                                       signoff_run=signoff_run))
 
-    text.append(TEMPLATE_FIGURES.format(signoff_run=signoff_run, sweep_run=sweep_run))
+    text.append(TEMPLATE_FIGURES.format(signoff_run=signoff_run, sweep_run=sweep_run, view=view))
     out_rst.write_text("\n".join(text))
 
 
@@ -419,33 +432,33 @@ TEMPLATE_FIGURES = """\
 ![Delay and threshold error against corner](datasheet_corners.png)
 
 Delay after the 2 mV step and threshold error after calibration against corner and mode
-(schematic, {signoff_run}). The dotted line is the worst step that the extracted slice decides.
+({view}, {signoff_run}). The dotted line is the worst step of the slice's own configuration.
 
 ![Offset before and after trim](datasheet_offset.png)
 
 Input-referred offset of the centre slice in fast mode before trim and after the search's trim,
-20 seeds at each of the three corners (schematic, {signoff_run}).
+20 seeds at each of the three corners ({view}, {signoff_run}).
 
 ![Delay against overdrive](datasheet_delay_overdrive.png)
 
 Delay at typ against the overdrive that follows a 1 LSB step of the other sign, the worst of the
 centre and outermost slices' four steps. A point is left out where a step is not decided
-(schematic in both modes and the extracted slice in fast mode, {sweep_run}).
+({view}, {sweep_run}).
 
 ![Trim DAC transfer](datasheet_trim.png)
 
 Trim DAC transfer of the centre slice at typ and the step between adjacent codes, 20 seeds a
-mode, each code a DC operating point (schematic, {signoff_run}, bench trim). Sign and magnitude
+mode, each code a DC operating point ({view}, {signoff_run}, bench trim). Sign and magnitude
 give two zero codes, so the step at code 0 is the one between them.
 
 ![Power by mode](datasheet_power.png)
 
 Power from VDDA and VREFP over the whole converter at typ in each mode's own convert run, with the
-limits (schematic, {signoff_run}).
+limits ({view}, {signoff_run}).
 
 ![Layout of the slice](slice_layout.png)
 
-The drawn comparator slice, 517 um by 30 um (make slice-png).
+The drawn comparator slice, 532 um by 30 um (make slice-png).
 
 The noise figure is an estimate from .noise at the latch edge, because ngspice has no periodic
 noise analysis and its devices are silent in a transient run.

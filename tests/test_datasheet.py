@@ -64,3 +64,13 @@ def test_undecided_step_leaves_no_worst(tmp_path):
 def test_empty_sweep_fails(tmp_path):
     with pytest.raises(datasheet.RunError, match="holds no run"):
         datasheet.overdrive_sweep(tmp_path, "lp")
+
+
+def test_views_follow_the_netlist():
+    values = [{"row": "delay_fast", "netlist": "layout"}, {"row": "headroom", "netlist": "schematic"},
+              {"row": "model_delay", "netlist": "schematic"}]
+    assert datasheet.converter_view(values) == "extracted"
+    assert datasheet.row_view("headroom", values[1]) == "schematic"
+    assert datasheet.row_view("model_delay", values[2]) == "model"
+    with pytest.raises(datasheet.RunError, match="no delay_fast"):
+        datasheet.converter_view(values[1:])
