@@ -682,15 +682,26 @@ space rules with scripts/layout_rules.py and runs `signoff run signoff/slice.tom
   from scripts/cpu_watch.py, typ, one run each, commit 6ebd867 with and without `--schematic`;
   the table below), which would have taken CI's simulator CPU from about 8,100 s past its
   12,000 s budget. scripts/merge_fingers.py (make slice-netlist) now merges the parallel fingers
-  of Magic's netlist into one device of ng fingers, with their total width, areas and
-  perimeters, and leaves out the 44 dummies whose terminals are all on one rail; every capacitor
-  stays. The slice's delay bench gave the same four delays to the fifth digit in 19.6 s of CPU
-  against 37.9 s (`signoff sim signoff/slice.toml delay --corner typ`, with and without the
-  merged netlist as the slice's `extracted` netlist, on commit 3f8af69 with the script added),
-  and the converter configuration simulates the merged netlist, which signoff matches against the
-  schematic. The fingers were first merged with m: the kit's mismatch model then draws one width
-  error for one finger and applies it to all of them, where it draws one for the total width
-  with ng, and trim_step read 1.34 mV at typ in LP (seed 1) against 1.12 mV with ng.
+  of Magic's netlist into one device of m fingers and leaves out the 44 dummies whose terminals
+  are all on one rail; every capacitor stays. The slice's delay bench gave the same four delays
+  to the fifth digit in 19.6 s of CPU against 37.9 s (`signoff sim signoff/slice.toml delay
+  --corner typ`, with and without the merged netlist as the slice's `extracted` netlist, on
+  commit 3f8af69 with the script added), and the converter configuration simulates the merged
+  netlist, which signoff matches against the schematic. Two choices were tried on the way:
+
+  1. Every device with m: the kit's mismatch model then draws one width error for one finger
+     and applies it to all of them, four times the sigma of 16 fingers drawn apart, and
+     trim_step read 1.34 mV at typ in LP (seed 1, `signoff sim ... trim --corner typ --samples
+     2`), over its 1.3 mV, against 1.12 mV with the unit sources' fingers as ng.
+  2. Every device with ng and its total width, as the schematic writes them: the trim rows read
+     as the schematic's, but the slice's delays came out 5 % short of those of Magic's netlist
+     (0.3805 against 0.3987 ns at typ, the same command on commit 9758f94), since the kit's
+     models take more than geometry from the finger count.
+
+  The merged netlist now keeps m for every device except those at least 2 um long, the trim
+  DAC's unit sources, which keep their fingers as ng. Its delays are 0.3987 ns at typ and
+  1.0374 ns at slow_cold against Magic's 0.3987 and 1.0405 ns, and trim_step reads 1.08 mV at
+  typ in LP over two seeds, as with ng (the same commands on commit 9758f94 with this change).
 - **Wrong sign after CAL rose.** On the extracted slice the offset bench's centre slice ended
   its search at code 0 in both seeds at typ, and offset_trim read 2.13 and 2.35 mV (seed 1's
   centre slice 1.98 mV): the bench read the sign one period after CAL rose, while the

@@ -25,8 +25,12 @@ CORNERS = ["slow_cold", "typ", "fast_hot"]
 STEPS = ["centre_up", "centre_down", "outer_up", "outer_down"]
 # the view of a command bench's rows, by the first word of the row's name
 VIEWS = {"model": "model", "enob": "model", "logic": "RTL in Icarus", "flow": "routed netlist"}
-# the view of a deck's rows, by the netlist that signoff names in values.csv
+# The view of a deck's rows. values.csv names the netlist "schematic" wherever a deck holds any
+# schematic block, the ladder and clock driver among them, so a row of a deck on the drawn slice
+# takes the slice's view from the configuration; the headroom bench probes the schematic
+# preamplifier and trim DAC.
 NETLISTS = {"layout": "extracted", "schematic": "schematic"}
+SCHEMATIC_BENCHES = {"headroom"}
 
 
 class RunError(Exception):
@@ -178,7 +182,7 @@ def stretch_verdict(row, every):
     return "stretch, met" if inside else "stretch, missed"
 
 
-def characteristics(rows, values, report):
+def characteristics(rows, values, report, view="schematic"):
     """One line a row: name, limit, typical, range over corners and seeds, unit, view, verdict."""
     lines = []
     for name, row in rows.items():
@@ -189,7 +193,8 @@ def characteristics(rows, values, report):
             limit += " (stretch)"
         typical = [item["value"] for item in measured if item["corner"] == "typ"]
         every = [item["value"] for item in measured]
-        views = sorted({row_view(name, item) for item in measured})
+        bench = row.get("figure", "").split(".")[0]
+        views = sorted({row_view(name, item, view, bench) for item in measured})
         lines.append([
             row.get("about", name),
             limit,
@@ -202,13 +207,25 @@ def characteristics(rows, values, report):
     return lines
 
 
-def row_view(name, item):
-    return VIEWS.get(name.split("_")[0], NETLISTS.get(item["netlist"], item["netlist"]))
+def row_view(name, item, slice_view="schematic", bench=""):
+    if name.split("_")[0] in VIEWS:
+        return VIEWS[name.split("_")[0]]
+    if item["netlist"] == "schematic" and bench not in SCHEMATIC_BENCHES:
+        return slice_view
+    return NETLISTS.get(item["netlist"], item["netlist"])
 
 
-def converter_view(values):
+def slice_view(root):
+    """extracted when the converter configuration gives the slice a layout, else schematic."""
+    with open(root / "signoff" / "sumflash.toml", "rb") as handle:
+        config = tomllib.load(handle)
+    cells = {cell["name"]: cell for cell in config.get("cell", [])}
+    return "extracted" if cells.get("slice", {}).get("layout") else "schematic"
+
+
+def converter_view(values, view="schematic"):
     """The view of the converter's delay rows, which simulate every bench's slice."""
-    views = sorted({row_view(item["row"], item) for item in values if item["row"] == "delay_fast"})
+    views = sorted({row_view(item["row"], item, view) for item in values if item["row"] == "delay_fast"})
     if not views:
         raise RunError("values.csv holds no delay_fast row")
     return " and ".join(views)
@@ -333,7 +350,7 @@ def write(root, out_rst, png_folder, draw=True):
         plots(png_folder, values, slice_runs, sweeps, transfers)
 
     signoff_run = f"signoff run of commit {tree}"
-    view = converter_view(values)
+    view = converter_view(values, slice_view(root))
     sweep_run = f"make datasheet-runs on commit {runs_commit}"
     text = [HEADER, TEMPLATE_TOP]
 
@@ -354,7 +371,7 @@ def write(root, out_rst, png_folder, draw=True):
                 "logic rows come from the model, the RTL and the routed netlist. The drawn "
                 "slice's own delay follows the table.\n")
     text.append(md_table(["Parameter", "Limit", "Typical", "Range", "Unit", "View", "Verdict"],
-                          characteristics(rows, values, report)) + "\n")
+                          characteristics(rows, values, report, view)) + "\n")
 
     text.append("## Drawn slice\n")
     lines = []

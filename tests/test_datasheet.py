@@ -67,10 +67,18 @@ def test_empty_sweep_fails(tmp_path):
 
 
 def test_views_follow_the_netlist():
-    values = [{"row": "delay_fast", "netlist": "layout"}, {"row": "headroom", "netlist": "schematic"},
-              {"row": "model_delay", "netlist": "schematic"}]
-    assert datasheet.converter_view(values) == "extracted"
-    assert datasheet.row_view("headroom", values[1]) == "schematic"
-    assert datasheet.row_view("model_delay", values[2]) == "model"
+    values = [{"row": "delay_fast", "netlist": "schematic"}, {"row": "headroom", "netlist": "schematic"},
+              {"row": "model_delay", "netlist": "schematic"}, {"row": "delay_fast", "netlist": "layout"}]
+    assert datasheet.converter_view(values[:1], "extracted") == "extracted"
+    assert datasheet.converter_view(values[3:]) == "extracted"
+    assert datasheet.row_view("headroom", values[1], "extracted", "headroom") == "schematic"
+    assert datasheet.row_view("model_delay", values[2], "extracted", "model") == "model"
     with pytest.raises(datasheet.RunError, match="no delay_fast"):
-        datasheet.converter_view(values[1:])
+        datasheet.converter_view(values[1:3])
+
+
+def test_slice_view_from_the_configuration(tmp_path):
+    root = tree(tmp_path)
+    assert datasheet.slice_view(root) == "extracted"
+    (root / "signoff" / "sumflash.toml").write_text('include = "signoff/sumflash.limits.toml"\n')
+    assert datasheet.slice_view(root) == "schematic"

@@ -16,11 +16,11 @@ Rfloat0 net_1 0 1e15
 """
 
 
-def merge(tmp_path):
+def merge(tmp_path, *options):
     source = tmp_path / "slice.spice"
     source.write_text(EXTRACTED)
     target = tmp_path / "merged" / "slice.spice"
-    done = subprocess.run([sys.executable, ROOT / "scripts" / "merge_fingers.py", source, target],
+    done = subprocess.run([sys.executable, ROOT / "scripts" / "merge_fingers.py", *options, source, target],
                           capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     return target.read_text().splitlines()
@@ -31,9 +31,15 @@ def test_parallel_fingers_become_one_device(tmp_path):
     devices = [line for line in lines if line.startswith("XM")]
     assert len(devices) == 2
     # the second finger is drawn the other way round, so its junctions swap ends
+    assert devices[0] == ("XM0 out inp tail VSS sg13_lv_nmos w=1u ad=3e-13 as=2e-13 pd=3e-06 ps=2e-06 "
+                          "l=0.13u pre_layout=0 m=2")
+    assert devices[1].startswith("XM1 out inp tail VSS sg13_lv_nmos w=2u ") and devices[1].endswith(" m=1")
+
+
+def test_long_devices_keep_their_fingers(tmp_path):
+    devices = [line for line in merge(tmp_path, "--as-ng", "0.1u") if line.startswith("XM")]
     assert devices[0] == ("XM0 out inp tail VSS sg13_lv_nmos w=2u ad=6e-13 as=4e-13 pd=6e-06 ps=4e-06 "
                           "l=0.13u pre_layout=0 ng=2")
-    assert devices[1].startswith("XM1 out inp tail VSS sg13_lv_nmos w=2u ") and devices[1].endswith(" ng=1")
 
 
 def test_dummies_dropped_and_the_rest_kept(tmp_path):
