@@ -698,10 +698,16 @@ space rules with scripts/layout_rules.py and runs `signoff run signoff/slice.tom
      (0.3805 against 0.3987 ns at typ, the same command on commit 9758f94), since the kit's
      models take more than geometry from the finger count.
 
-  The merged netlist now keeps m for every device except those at least 2 um long, the trim
-  DAC's unit sources, which keep their fingers as ng. Its delays are 0.3987 ns at typ and
-  1.0374 ns at slow_cold against Magic's 0.3987 and 1.0405 ns, and trim_step reads 1.08 mV at
-  typ in LP over two seeds, as with ng (the same commands on commit 9758f94 with this change).
+  3. Every device with m except those at least 2 um long, the trim DAC's unit sources, which
+     keep their fingers as ng: the delays were 0.3987 ns at typ and 1.0374 ns at slow_cold
+     against Magic's 0.3987 and 1.0405 ns, and trim_step read 1.08 mV at typ in LP over two
+     seeds; but in the signoff run of commit c19e853 the LP convert run at typ stopped on a too
+     small time step at 955 ns, and two LP thresholds runs, at slow_cold, at 665 ns (trouble
+     with node VIP), where the same runs on the ng netlist had passed.
+
+  The converter configuration takes 2 (make slice-netlist), so its delay rows read about 5 %
+  short of the drawn slice's in Magic's netlist, by which the slice configuration holds its
+  delay row; both meet 1.2 ns at every corner.
 - **Wrong sign after CAL rose.** On the extracted slice the offset bench's centre slice ended
   its search at code 0 in both seeds at typ, and offset_trim read 2.13 and 2.35 mV (seed 1's
   centre slice 1.98 mV): the bench read the sign one period after CAL rose, while the

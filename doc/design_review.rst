@@ -221,3 +221,24 @@ project. Where that test is not built yet, it is listed in signoff/pending.
        drawn so that its gate line passes both outputs alike (design notes, Drawn slice).
      - `make slice-pex` on commit 7a97d1f: SIGNOFF PASS for the slice, delay at most 0.951 ns
        (slow_cold), 0.394 ns at typ, 0.268 ns at fast_hot.
+   * - R20
+     - serious
+     - Found on the extracted slice in the converter configuration: a trim bit dumped to VDDA by
+       a PMOS swung its drain 0.45 V at its own current through 36 to 45 fF of wiring, and B0
+       took 136 ns in LP to settle, where the offset search votes from 40 ns after a trial. The
+       convert run's search ended LP with every slice at code 1, and the deck's search missed
+       thresholds_lp.
+     - Each bit dumps through an NMOS on its inverse, sized as its steering switch, with a
+       local inverter, so its drain stays within 25 mV of one level (design notes, Trim DAC).
+     - The bench trim_settle on commit c19e853: B0, B1 and B4 reach 90 % of their steps in 3.3,
+       3.5 and 4.2 ns in LP and 0.51, 0.72 and 1.2 ns in fast mode; the offset, thresholds and
+       convert rows met at every corner in the signoff run of commit c19e853 (README).
+   * - R21
+     - serious, open
+     - In LP the trim codes that the searches find spread with a sigma of about 10 codes
+       against a range of 31 (common_mode bench, 20 seeds a corner), so a slice about three
+       sigma off lies beyond the trim range: seed 1 at slow_cold ended at code -31 and its
+       threshold_cm read 2.48 mV.
+     - Not mended: the LP offset before trim, from the DDA's one LP cell of four, or the LP trim
+       range, which the 1.3 mV step bounds at 5 bits, must change.
+     - signoff/pending, sumflash:spec:threshold_cm (signoff run of commit c19e853).

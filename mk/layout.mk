@@ -24,11 +24,12 @@ $(SLICE_LVS): $(SLICE_SPICE)
 	cat $^ > $@
 
 # Magic's extraction holds a device for every finger. The converter configuration simulates it
-# with the parallel fingers merged into one device each, which halves its CPU; the 8 um trim unit
-# sources keep their fingers as ng, for their width mismatch.
+# with the parallel fingers merged into one device of ng fingers each, as the schematic draws
+# them, which halves its CPU. With m fingers the delays equal those of Magic's netlist, but two LP
+# transients of the converter stopped on a too small time step (design notes, Drawn slice).
 slice-netlist: slice-gds
 	$(SIGNOFF) extract signoff/slice.toml slice
-	$(PYTHON) scripts/merge_fingers.py --as-ng 2u build/extracted/slice.spice $(SLICE_NETLIST)
+	$(PYTHON) scripts/merge_fingers.py --as-ng 0 build/extracted/slice.spice $(SLICE_NETLIST)
 
 slice-png:
 	$(KLAYOUT_KIT) $(KLAYOUT) -zz -rd png=$(SLICE_PNG) -r layout/slice.py

@@ -28,10 +28,12 @@ Unless its last column names another run, every figure below comes from the sign
 `bash .ci/run` on a clean clone of commit 14f3199, with an empty HOME, on this machine's 8 cores
 (exit 0, both configurations SIGNOFF PASS). Its reports are
 build/signoff/sumflash/report.json and build/signoff/slice/report.json, with their tables in
-spec/table.md beside them. The converter configuration simulates the schematic slice with its
-estimated wire loads (see Drawn slice below), so its figures are schematic figures, with the
-PDK's corner models; the slice configuration simulates the extracted slice. Rows with mismatch
-give the range over their seeds.
+spec/table.md beside them. Both configurations simulate the extracted slice (see Drawn slice
+below) with the PDK's corner models: the converter configuration Magic's extraction with its
+parallel fingers merged, the slice configuration Magic's own. The ladder, the bias and the clock
+driver are schematics, and the headroom bench probes the schematic preamplifier and trim DAC,
+whose operating points a flat extracted netlist does not keep. Rows with mismatch give the range
+over their seeds.
 
 | Figure | Limit | Typ | Worst corner | View and run |
 |---|---|---|---|---|
@@ -86,7 +88,7 @@ The converter is trimmed in three ways, each named in its bench's first line:
 |---|---|---|
 | function_typ_fast, function_typ_lp, power_fast, power_lp | convert | the offset search in RTL, co-simulated in ngspice (d_cosim, Icarus), from reset at 100 MHz, as the product runs it |
 | thresholds_fast, thresholds_lp, function_fast, function_lp | thresholds | a search that the deck runs on the seven slices' own decisions at the sample clock with CAL high: the sign, then B4 to B0, each bit read at least 8 ns after it is set |
-| offset_raw, offset_trim | offset | the same search on the centre and outermost slices, between a raw and a trimmed bisection |
+| offset_raw, offset_trim | offset | the same search on the centre and outermost slices, between a raw and a trimmed bisection, with the sign too read at least 8 ns after CAL rises |
 | trim_step, trim_step_min, trim_range, threshold_cm | trim, common_mode | DC operating points over the trim codes |
 
 The deck's search and the RTL found the same seven codes at typ in fast mode for seeds 1 and 2
@@ -150,7 +152,7 @@ All three ran on commit 14f3199, whose parameters the model bench fitted to the 
 
 ![slice layout](doc/slice_layout.png)
 
-layout/slice.py draws one comparator slice from the kit's PCells in a single row, 517 um by
+layout/slice.py draws one comparator slice from the kit's PCells in a single row, 532 um by
 30 um: trim DAC, cal switches, DDA, gain stages 2 to 4 with folded loads and their equalisers, latch,
 SR latch and the equalisers' decision gates.
 The DDA's unit cells are interdigitated (A B B A A B B A), each stage's cells mirror in turn, the
@@ -160,13 +162,19 @@ scripts/layout_rules.py (LU.b and the wide-line space rules) and `signoff run
 signoff/slice.toml`, which checks DRC and LVS, extracts capacitance and simulates the extracted
 slice. Every preamplifier stage has a reset equaliser, a PMOS across its outputs that is on from
 the latch's decision to the end of the latch half, so each track half starts from zero rather
-than from the last decision. With it the extracted slice meets its delay row at every corner
-(`make slice-pex` on commit 7a97d1f: 0.394 ns at typ, 0.951 ns at slow_cold, 0.268 ns at
-fast_hot), where it had failed in three earlier layouts. The converter configuration still
-simulates the schematic slice with its estimated wire loads, because the extracted slice costs
-two to three times the CPU in every bench and would take CI past its budget (listed in
-signoff/pending), so every figure of signoff/sumflash.toml is a schematic figure. The design
-notes (Drawn slice) record the layouts tried, the netlist edits and what is left in the latch.
+than from the last decision. Each trim bit dumps its current, when not selected, through an NMOS
+on the bit's inverse sized as its steering switch, so its drain stays within 25 mV of one level
+and a trial settles within 4.2 ns in LP and 1.2 ns in fast mode (`signoff sim
+signoff/sumflash.toml trim_settle --corner typ --at mode=0`, and mode=1, on commit c19e853); with
+the drain dumped to VDDA by a PMOS, B0 took 136 ns in LP on the drawn slice.
+
+The converter configuration gives the slice its layout key, so every bench that instantiates
+the slice simulates it extracted. `make slice-netlist` merges the parallel fingers of Magic's
+netlist into one device each (scripts/merge_fingers.py), which halves the CPU of every run and
+gave the slice's delays within 0.05 ps at typ and 3 ps at slow_cold of Magic's own netlist (design
+notes, Drawn slice). `make typ` keeps the hand-written schematic (`--schematic`), whose blocks
+no longer carry estimated wire loads. The design notes (Drawn slice) record the layouts tried,
+the netlist edits and what is left in the latch.
 
 ## CI time
 
