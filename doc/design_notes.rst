@@ -228,6 +228,14 @@ Common mode
   at typ in LP, 1.27 mV at typ in fast mode, 1.42 and 1.54 mV at slow_cold and 1.36 and 1.15 mV
   at fast_hot (LP and fast mode, `signoff sim ... common_mode --samples 20` at each corner and
   mode, circuits of commit 9ca4880 with the bench edges at 0.84 and 0.86 V).
+- **A seed beyond the LP trim range.** On the extracted slice threshold_cm read 2.48 mV at
+  slow_cold in LP for seed 1, and at most 1.36 mV for the other 119 values (signoff run of
+  commit 2a3627d). Its centre slice's search ended at code -31, so its offset lies beyond the
+  trim range, about 24 mV there, and the common mode adds little to what is left. Over the
+  bench's 40 slices a corner the LP codes spread with a sigma of 9 to 11 codes, and the
+  schematic's largest was 27 (signoff run of commit 4140671): in LP only one of the DDA's four
+  cells a side is on, so its offset is about twice the fast mode's, and the range that a 1.3 mV
+  step allows at 5 bits covers about three sigma. Not mended (design review, R21).
 
 Latch and SR latch
 ------------------
@@ -682,12 +690,12 @@ space rules with scripts/layout_rules.py and runs `signoff run signoff/slice.tom
   from scripts/cpu_watch.py, typ, one run each, commit 6ebd867 with and without `--schematic`;
   the table below), which would have taken CI's simulator CPU from about 8,100 s past its
   12,000 s budget. scripts/merge_fingers.py (make slice-netlist) now merges the parallel fingers
-  of Magic's netlist into one device of m fingers and leaves out the 44 dummies whose terminals
-  are all on one rail; every capacitor stays. The slice's delay bench gave the same four delays
-  to the fifth digit in 19.6 s of CPU against 37.9 s (`signoff sim signoff/slice.toml delay
-  --corner typ`, with and without the merged netlist as the slice's `extracted` netlist, on
-  commit 3f8af69 with the script added), and the converter configuration simulates the merged
-  netlist, which signoff matches against the schematic. Two choices were tried on the way:
+  of Magic's netlist into one device each and leaves out the 44 dummies whose terminals are all
+  on one rail; every capacitor stays. Merged with m, the slice's delay bench gave the same four
+  delays to the fifth digit in 19.6 s of CPU against 37.9 s (`signoff sim signoff/slice.toml
+  delay --corner typ`, with and without the merged netlist as the slice's `extracted` netlist,
+  on commit 3f8af69 with the script added). The converter configuration simulates the merged
+  netlist, which signoff matches against the schematic. Three forms were tried:
 
   1. Every device with m: the kit's mismatch model then draws one width error for one finger
      and applies it to all of them, four times the sigma of 16 fingers drawn apart, and
@@ -697,7 +705,6 @@ space rules with scripts/layout_rules.py and runs `signoff run signoff/slice.tom
      as the schematic's, but the slice's delays came out 5 % short of those of Magic's netlist
      (0.3805 against 0.3987 ns at typ, the same command on commit 9758f94), since the kit's
      models take more than geometry from the finger count.
-
   3. Every device with m except those at least 2 um long, the trim DAC's unit sources, which
      keep their fingers as ng: the delays were 0.3987 ns at typ and 1.0374 ns at slow_cold
      against Magic's 0.3987 and 1.0405 ns, and trim_step read 1.08 mV at typ in LP over two
@@ -722,7 +729,7 @@ space rules with scripts/layout_rules.py and runs `signoff run signoff/slice.tom
   writes build/layout/slice_lvs.spice, the slice's blocks without those lines, and the slice
   configuration matches the layout against it; LVS then matched.
 
-The CPU figures:
+The CPU figures, before the fingers were merged:
 
 ==================  =========  ===========
 Run                 Schematic  Extracted
@@ -732,6 +739,15 @@ delay, LP           47 s       104 s
 delay, 500 MS/s     13 s       34 s
 offset, one sample  38 s       93 to 102 s
 ==================  =========  ===========
+
+With the merged netlist the signoff run of commit 2a3627d took 13,998 s of ngspice CPU against
+8,084 s on the schematic slice (commit 4140671): thresholds 3,188 s against 2,350 s, offset
+2,728 s against 1,972 s (its sign now read 8 ns after CAL rises), convert 2,123 s against
+1,420 s, and trim 4,379 s against 1,373 s, whose DC sweeps fall back to gmin stepping at almost
+every code since each bit's dump switch takes its gate from a local inverter. With those
+inverters replaced by ideal sources in a copy of one trim run, its CPU fell from 45 to 24 s and
+its gmin steppings from 63 to 21; longer Newton limits, other gmin and shunt settings, finer
+code steps and the pseudo-transient operating point did not help (same copy, typ, LP, seed 1).
 
 
 Real-number model

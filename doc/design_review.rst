@@ -163,7 +163,10 @@ project. Where that test is not built yet, it is listed in signoff/pending.
        clone of commit 14f3199, with the model, the logic bench, the flow and all four planted
        faults, it took 1952 s on 8 cores, 9,055 s of ngspice CPU and 9,552 s for every process,
        with no run over 948 s, and ended SIGNOFF PASS for both configurations; on commit 4140671,
-       with the machine otherwise idle, 1607 s and 8,084 s (README, CI time).
+       with the machine otherwise idle, 1607 s and 8,084 s. With the extracted slice in the
+       converter configuration and the trim DAC's NMOS dumps (commit 2a3627d) it took 2247 s,
+       13,998 s of ngspice CPU and a 1,245 s typ fast convert run, so both CPU bars are missed
+       again; listed as ci-cpu in signoff/pending (README, CI time).
    * - R14
      - serious
      - The trim_step row averaged each bit over its units. Between adjacent codes, with
@@ -230,9 +233,9 @@ project. Where that test is not built yet, it is listed in signoff/pending.
        thresholds_lp.
      - Each bit dumps through an NMOS on its inverse, sized as its steering switch, with a
        local inverter, so its drain stays within 25 mV of one level (design notes, Trim DAC).
-     - The bench trim_settle on commit c19e853: B0, B1 and B4 reach 90 % of their steps in 3.3,
-       3.5 and 4.2 ns in LP and 0.51, 0.72 and 1.2 ns in fast mode; the offset, thresholds and
-       convert rows met at every corner in the signoff run of commit c19e853 (README).
+     - The bench trim_settle on commit 50d4661: B0, B1 and B4 reach 90 % of their steps in 3.3,
+       3.4 and 4.1 ns in LP and 0.49, 0.71 and 1.1 ns in fast mode; the offset, thresholds and
+       convert rows in the signoff run of commit 2a3627d (README).
    * - R21
      - serious, open
      - In LP the trim codes that the searches find spread with a sigma of about 10 codes
@@ -241,4 +244,4 @@ project. Where that test is not built yet, it is listed in signoff/pending.
        threshold_cm read 2.48 mV.
      - Not mended: the LP offset before trim, from the DDA's one LP cell of four, or the LP trim
        range, which the 1.3 mV step bounds at 5 bits, must change.
-     - signoff/pending, sumflash:spec:threshold_cm (signoff run of commit c19e853).
+     - signoff/pending, sumflash:spec:threshold_cm (signoff run of commit 2a3627d).

@@ -25,8 +25,9 @@ The datasheet, doc/datasheet.md, gathers these figures with their curves; `make 
 then `make datasheet` rebuild it from a signoff run of `make test`.
 
 Unless its last column names another run, every figure below comes from the signoff run of
-`bash .ci/run` on a clean clone of commit 14f3199, with an empty HOME, on this machine's 8 cores
-(exit 0, both configurations SIGNOFF PASS). Its reports are
+`bash .ci/run` on a clean clone of commit 2a3627d, with an empty HOME, on this machine's 8 cores
+(exit 0; SIGNOFF PASS for the slice, SIGNOFF OPEN for the converter, whose one failing row is
+listed in signoff/pending). Its reports are
 build/signoff/sumflash/report.json and build/signoff/slice/report.json, with their tables in
 spec/table.md beside them. Both configurations simulate the extracted slice (see Drawn slice
 below) with the PDK's corner models: the converter configuration Magic's extraction with its
@@ -37,40 +38,40 @@ over their seeds.
 
 | Figure | Limit | Typ | Worst corner | View and run |
 |---|---|---|---|---|
-| Delay, fast, 2 mV overdrive, the drawn slice alone | 1.2 ns | 0.394 ns | 0.951 ns, slow_cold; 0.268 ns at fast_hot | extracted, signoff run of signoff/slice.toml, delay |
-| Delay, fast, 2 mV overdrive | 1.2 ns | 0.200 ns | 0.322 ns, slow_cold | schematic, delay |
-| Delay, LP | 4 ns | 0.207 ns | 0.337 ns, slow_cold | schematic, delay |
-| Delay at 500 MS/s (stretch) | 0.95 ns | 0.201 ns | 0.328 ns, slow_cold | schematic, delay |
-| Offset before trim, fast, 20 seeds a corner | +-15 mV | -9.79 to 8.30 mV | -10.32 mV fast_hot, 8.87 mV slow_cold | schematic, offset |
-| Offset after trim, fast, same seeds | 2 mV | at most 1.01 mV | 1.16 mV, fast_hot | schematic, offset |
-| Noise, fast, a .noise estimate | 1.2 mV rms | 0.30 mV | | schematic, noise |
-| Threshold error after calibration, fast, 2 seeds | 0.25 LSB | 0.125 LSB | 0.125 LSB, every corner | schematic, thresholds |
-| Threshold error after calibration, LP, 2 seeds | 0.25 LSB | 0.125 LSB | 0.125 LSB, every corner | schematic, thresholds |
-| Code errors with mismatch, fast, 2 seeds | 0 | 0 | 0, every corner | schematic, thresholds |
-| Code errors with mismatch, LP, 2 seeds | 0 | 0 | 0, every corner | schematic, thresholds |
-| Code errors, fast ramp after calibration by the RTL | 0 | 0 (threshold error 0.143 LSB, no mismatch) | | schematic, convert |
-| Code errors, LP ramp after calibration by the RTL | 0 | 0 (threshold error 0.143 LSB, no mismatch) | | schematic, convert |
-| Power, fast, 400 MS/s | 6 mW | 4.68 mW | | schematic, convert |
-| Power, LP, 100 MS/s | 1.8 mW | 1.57 mW | | schematic, convert |
-| Bias start-up, 1 us ramp | 2 us | 0.22 us | 0.33 us, slow_cold | schematic, startup |
-| Bias start-up from the dead state (own row) | 2 us | 0.46 us | 0.48 us, slow_cold | schematic, startup_release |
-| Trim step between adjacent codes, all 63 codes, both modes, 20 seeds a corner (own row) | 1.3 mV | 1.02 mV fast, 1.12 mV LP | 1.19 mV, fast_hot LP | schematic, trim |
-| Smallest step between adjacent codes, same seeds (own row) | at least 0 | 0.58 mV fast, 0.63 mV LP | 0.45 mV, slow_cold fast | schematic, trim |
-| Trim range, either sign, same seeds (own row) | at least 22 mV | 26.4 mV fast, 27.3 mV LP | 23.6 mV, slow_cold fast | schematic, trim |
-| Threshold after trim, input common mode 0.84 and 0.86 V, both modes, 20 seeds a corner (own row) | 2 mV | 1.25 mV fast, 1.24 mV LP | 1.47 mV, slow_cold LP | schematic, common_mode |
-| Tail and pair headroom, common mode 0.80 and 0.90 V (own row) | at least 50 mV | 172 mV | 92 mV, slow_cold (trim replica) | schematic, headroom |
-| Preamplifier gain, both modes (own row) | 20 to 60 | 36.8 fast, 28.6 LP | 21.5, slow_cold LP | schematic, noise |
+| Delay, fast, 2 mV overdrive, the drawn slice alone | 1.2 ns | 0.399 ns | 1.041 ns, slow_cold; 0.269 ns at fast_hot | extracted (Magic's netlist), signoff run of signoff/slice.toml, delay |
+| Delay, fast, 2 mV overdrive | 1.2 ns | 0.381 ns | 0.887 ns, slow_cold | extracted (merged fingers), delay |
+| Delay, LP | 4 ns | 0.385 ns | 0.725 ns, slow_cold | extracted (merged fingers), delay |
+| Delay at 500 MS/s (stretch) | 0.95 ns | 0.448 ns | not decided within the bench's window at slow_cold; 0.268 ns at fast_hot | extracted (merged fingers), delay |
+| Offset before trim, fast, 20 seeds a corner | +-15 mV | -12.87 to 7.92 mV | -13.41 mV fast_hot, 7.92 mV typ | extracted, offset |
+| Offset after trim, fast, same seeds | 2 mV | at most 0.91 mV | 1.15 mV, fast_hot | extracted, offset |
+| Noise, fast, a .noise estimate | 1.2 mV rms | 0.24 mV | | extracted, noise |
+| Threshold error after calibration, fast, 2 seeds | 0.25 LSB | 0.125 LSB | 0.125 LSB, every corner | extracted, thresholds |
+| Threshold error after calibration, LP, 2 seeds | 0.25 LSB | 0.125 LSB | 0.125 LSB, every corner | extracted, thresholds |
+| Code errors with mismatch, fast, 2 seeds | 0 | 0 | 0, every corner | extracted, thresholds |
+| Code errors with mismatch, LP, 2 seeds | 0 | 0 | 0, every corner | extracted, thresholds |
+| Code errors, fast ramp after calibration by the RTL | 0 | 0 (threshold error 0.137 LSB, no mismatch) | | extracted, convert |
+| Code errors, LP ramp after calibration by the RTL | 0 | 0 (threshold error 0.143 LSB, no mismatch) | | extracted, convert |
+| Power, fast, 400 MS/s | 6 mW | 5.15 mW | | extracted, convert |
+| Power, LP, 100 MS/s | 1.8 mW | 1.68 mW | | extracted, convert |
+| Bias start-up, 1 us ramp | 2 us | 0.21 us | 0.33 us, slow_cold | schematic bias, extracted slices, startup |
+| Bias start-up from the dead state (own row) | 2 us | 0.48 us | 0.51 us, slow_cold | schematic bias, extracted slices, startup_release |
+| Trim step between adjacent codes, all 63 codes, both modes, 20 seeds a corner (own row) | 1.3 mV | 0.99 mV fast, 1.11 mV LP | 1.12 mV, fast_hot LP | extracted, trim |
+| Smallest step between adjacent codes, same seeds (own row) | at least 0 | 0.54 mV fast, 0.50 mV LP | 0.34 mV, slow_cold LP | extracted, trim |
+| Trim range, either sign, same seeds (own row) | at least 22 mV | 26.5 mV fast, 26.5 mV LP | 23.5 mV, slow_cold LP | extracted, trim |
+| Threshold after trim, input common mode 0.84 and 0.86 V, both modes, 20 seeds a corner (own row) | 2 mV | 1.20 mV fast, 1.35 mV LP | 2.48 mV, slow_cold LP, seed 1, whose centre slice lies beyond the trim range (listed in signoff/pending); 1.36 mV for the other 119 | extracted, common_mode |
+| Tail and pair headroom, common mode 0.80 and 0.90 V (own row) | at least 50 mV | 172 mV | 92 mV, slow_cold (trim replica) | schematic preamplifier and trim DAC, headroom |
+| Preamplifier gain, both modes (own row) | 20 to 60 | 36.8 fast, 29.0 LP | 21.8, slow_cold LP | extracted, noise |
 | Unknown outputs after reset, Icarus | 0 | 0 | | RTL, logic |
 | Offset search, self-checking bench around the model, failures | 0 | 0 | | RTL and model, logic |
-| Model against the extracted slice, fast-mode delay error | 20 % | 10.3 % (model 0.435 ns, extracted 0.394 ns) | | model, model |
+| Model against the extracted slice, fast-mode delay error | 20 % | 9.6 % (model 0.437 ns, extracted 0.399 ns) | | model, model |
 | Effective bits at Nyquist, 400 MS/s (stretch) | at least 2.8 | 3.02 | | model, model |
 | Offset search through OpenROAD: DRC and routing violations | 0 | 0 | | routed netlist, flow |
 | Worst setup slack, slow and fast corners, 5 % derate | at least 0 | 0.887 ns (CLK divider at 500 MHz, slow) | | routed netlist, flow |
 | Worst hold slack, same | at least 0 | 0.107 ns (fast) | | routed netlist, flow |
-| Logic power from VDDD, one fast-mode calibration, beside the power rows (no row) | | 743.5 uW (1149.6 uW on the kit's Liberty as read) | | routed netlist, flow |
+| Logic power from VDDD, one fast-mode calibration, beside the power rows (no row) | | 743.2 uW (1149.2 uW on the kit's Liberty as read) | | routed netlist, flow |
 | Slice DRC errors, LVS | 0, match | 0, match | | drawn slice, signoff run of signoff/slice.toml |
-| Preamplifier DC offset sigma, fast, 60 seeds | | 3.90 mV centre, 3.99 mV outermost | 3.97 mV centre (fast_hot), 4.05 mV outermost (slow_cold) | schematic, `signoff sim ... dc_offset --samples 60`, on commit bb97a1e, whose preamplifier is the present one |
-| Power-up with calibration, typ, seeds 1 and 2 | | READY high and FAULT low over the whole ramp, no code error on the 64-cycle ramp, threshold error 0.143 and 0.137 LSB | | `make powerup` on commit 165edc9, whose circuits and converter benches are those of the signoff run above except the 2e-3 relative tolerance and the offset bench's changes |
+| Preamplifier DC offset sigma, fast, 60 seeds | | 3.90 mV centre, 3.99 mV outermost | 3.97 mV centre (fast_hot), 4.05 mV outermost (slow_cold) | schematic, `signoff sim ... dc_offset --samples 60`, on commit bb97a1e, before the equalisers, which are off at DC |
+| Power-up with calibration, typ, seeds 1 and 2 | | READY high and FAULT low over the whole ramp, no code error on the 64-cycle ramp, threshold error 0.143 and 0.137 LSB | | schematic, `make powerup` on commit 165edc9, before the equalisers and the trim DAC's NMOS dumps; not rerun since |
 
 The threshold error is the bench's own resolution: its ramp moves 1/8 LSB a sample and the
 figure includes half a step, so 0.125 LSB means that every transition fell between the two
@@ -100,8 +101,8 @@ in both modes, and its results are in doc/results.rst.
 The offset search is checked in Icarus against seven instances of the real-number comparator
 model, whose parameter file also gives the bench its predicted codes (bench logic, in CI). Ten
 random offset sets within the trim range are calibrated in both modes, and each of the 140 codes
-must lie within one step of the prediction (92 equal it and 48 are one step off, on the
-parameters of commit 14f3199). Offsets beyond
+must lie within one step of the prediction (93 equal it and 47 are one step off, on the
+parameters that the model bench fitted on commit 50d4661). Offsets beyond
 the range must end at full scale with FAULT high. The bench also covers a stopped or absent CLK,
 MODE changing in every state and decision of the search, and reset during the search. It runs
 the model with a 50 ps integration step, which gave the same codes as 5 ps at a tenth of the CPU
@@ -135,9 +136,9 @@ The model bench (`signoff sim signoff/sumflash.toml model --corner typ`, in CI) 
 parameters from five block decks on the schematic's cells, with the drawn slice's extracted
 wiring placed on the schematic's nets, then runs the model on the delay bench's steps and on a
 1024-sample sine at 199.6 MHz, and holds the model's delay to the extracted slice's own delay run.
-In the signoff run of commit 14f3199 (and of 4140671) the model gave 0.340, 0.422, 0.332 and 0.435 ns for the four steps against the
-extracted slice's worst of 0.394 ns (model_delay 10.3 %, at most 20 %) and an ENOB of 3.02 at
-Nyquist (stretch row, at least 2.8), in about 100 s of CPU. The records too long for CI run on the
+In the signoff run of commit 2a3627d the model gave 0.342, 0.424, 0.334 and 0.437 ns for the
+four steps against the extracted slice's worst of 0.399 ns (model_delay 9.6 %, at most 20 %) and
+an ENOB of 3.02 at Nyquist (stretch row, at least 2.8). The records too long for CI run on the
 model after a calibration by the RTL, on the committed parameters with seed 1:
 
 | Command | Record | Result |
@@ -146,7 +147,9 @@ model after a calibration by the RTL, on the committed parameters with seed 1:
 | `make model-spectrum` | 16384 samples, 8191 cycles at 400 MS/s | SINAD 19.92 dB, ENOB 3.02, SFDR 26.1 dB |
 | `make model-calibration SEEDS=50` | 50 seeds, both modes | READY in 50 of 50 and no FAULT in either mode; threshold error after calibration at most 0.060 LSB fast (mean 0.042) and 0.090 LSB LP (mean 0.054) |
 
-All three ran on commit 14f3199, whose parameters the model bench fitted to the present slice.
+All three ran on commit 14f3199, on the parameters fitted before the trim DAC's NMOS dumps, whose
+trim settling was then 15.7 ns of dead time and 15.8 ns in LP; they were not rerun on the present
+parameters.
 
 ## Drawn slice
 
@@ -164,47 +167,50 @@ slice. Every preamplifier stage has a reset equaliser, a PMOS across its outputs
 the latch's decision to the end of the latch half, so each track half starts from zero rather
 than from the last decision. Each trim bit dumps its current, when not selected, through an NMOS
 on the bit's inverse sized as its steering switch, so its drain stays within 25 mV of one level
-and a trial settles within 4.2 ns in LP and 1.2 ns in fast mode (`signoff sim
-signoff/sumflash.toml trim_settle --corner typ --at mode=0`, and mode=1, on commit c19e853); with
+and a trial settles within 4.1 ns in LP and 1.2 ns in fast mode (`signoff sim
+signoff/sumflash.toml trim_settle --corner typ --at mode=0`, and mode=1, on commit 50d4661); with
 the drain dumped to VDDA by a PMOS, B0 took 136 ns in LP on the drawn slice.
 
 The converter configuration gives the slice its layout key, so every bench that instantiates
 the slice simulates it extracted. `make slice-netlist` merges the parallel fingers of Magic's
-netlist into one device each (scripts/merge_fingers.py), which halves the CPU of every run and
-gave the slice's delays within 0.05 ps at typ and 3 ps at slow_cold of Magic's own netlist (design
-notes, Drawn slice). `make typ` keeps the hand-written schematic (`--schematic`), whose blocks
+netlist into one device of ng fingers each (scripts/merge_fingers.py), as the schematic draws
+them, which halves the CPU of every run. Its delays read about 5 % short of those of Magic's own
+netlist, which the slice configuration simulates (design notes, Drawn slice). `make typ` keeps the hand-written schematic (`--schematic`), whose blocks
 no longer carry estimated wire loads. The design notes (Drawn slice) record the layouts tried,
 the netlist edits and what is left in the latch.
 
 ## CI time
 
-`bash .ci/run` on a clean clone of commit 14f3199, with an empty HOME, took 1952 s (32.5
-minutes) on this machine's 8 cores and ended SIGNOFF PASS for both configurations: 12 s of
-pytest, 47 s for the slice configuration and 1887 s for the converter configuration. The machine
-also ran the model's long records on two cores during it, so the 30 minutes aimed at were missed
-by 2.5 minutes. Its ngspice runs used 9,055 s of CPU in all (375 runs), and every process of
-the two signoff runs 9,552 s, the flow's tools, Icarus and the benches' scripts included: a
-2-core machine would need about 80 minutes, within CI's 120. No run took more than 948 s.
-.ci/run prints its wall time, the CPU of every signoff run, the five longest runs and both sums
-(scripts/cpu_watch.py samples the ngspice processes once a second and reads the kernel's count
-for the whole command). The ngspice CPU by bench:
+`bash .ci/run` on a clean clone of commit 2a3627d, with an empty HOME, took 2247 s (37.5
+minutes) on this machine's 8 cores and exited 0: 13 s of pytest, 49 s for the slice
+configuration (SIGNOFF PASS) and 2176 s for the converter configuration (SIGNOFF OPEN, with
+threshold_cm listed). Its ngspice runs used 13,998 s of CPU in all (375 runs), and every process
+of the two signoff runs 14,595 s, the flow's tools, Icarus and the benches' scripts included.
+That misses both CPU bars, 12,000 s in all and 1,200 s a run: the typ fast convert run took
+1,245 s (1,111 s in the same run of commit 93a0bed), and a 2-core machine would need about
+122 minutes, past CI's 120. Both are listed in signoff/pending. The trim bench's DC sweeps fall
+back to gmin stepping at almost every code since each trim bit's dump switch takes its gate from
+a local inverter, and its runs cost three times what they did. .ci/run prints its wall time, the
+CPU of every signoff run, the five longest runs and both sums (scripts/cpu_watch.py samples the
+ngspice processes once a second and reads the kernel's count for the whole command). The ngspice
+CPU by bench:
 
 | Bench | Runs | CPU |
 |---|---|---|
-| thresholds | 12 | 2,679 s |
-| offset | 60 | 2,357 s |
-| convert | 2 | 1,538 s (fast 948 s, LP 590 s) |
-| trim (with the planted fault's runs) | 124 | 1,479 s |
-| common_mode | 120 | 388 s |
-| model (block decks and the extracted slice's delay, with the planted fault's run) | 30 | 251 s |
-| delay | 9 | 200 s |
-| the slice's delay, extracted | 3 | 91 s |
-| startup, startup_release, headroom, noise | 15 | 73 s |
+| trim | 120 | 4,379 s |
+| thresholds | 12 | 3,188 s |
+| offset | 60 | 2,728 s |
+| convert | 2 | 2,123 s (fast 1,245 s, LP 877 s) |
+| common_mode | 120 | 535 s |
+| model (block decks and the extracted slice's delay) | 28 | 309 s |
+| delay | 9 | 239 s |
+| the planted faults' runs | 6 | 237 s |
+| startup, startup_release, headroom, noise | 15 | 155 s |
+| the slice's delay, Magic's netlist | 3 | 104 s |
 
-The flow took 166 s of CPU (the script's `times`), and the logic bench about 35 s. The same
-command on a clean clone of commit 4140671, which adds the datasheet and changes no bench, with
-the machine otherwise idle, took 1607 s (26.8 minutes), 8,084 s of ngspice CPU and 8,602 s for
-every process, and ended SIGNOFF PASS for both configurations.
+On the schematic slice, before the trim DAC's NMOS dumps, the same command on a clean clone of
+commit 4140671 took 1607 s (26.8 minutes), 8,084 s of ngspice CPU and 8,602 s for every process,
+and ended SIGNOFF PASS for both configurations.
 
 The CPU figures grow with the load on the machine: the same run on commit 313abe3, made while a
 `make typ MODE=fast` ran beside it, took 2047 s and 10,079 s of CPU, and its fast convert run

@@ -32,74 +32,73 @@ with the input common mode within 10 mV of the references' common mode.
 
 | Source | Run | View |
 |---|---|---|
-| Characteristics, corners, offset, trim, power | signoff/sumflash.toml, signoff run of commit 14f3199, SIGNOFF PASS | schematic |
-| Model, logic and flow rows | signoff/sumflash.toml, signoff run of commit 14f3199 | model, RTL, routed netlist |
-| Delay of the drawn slice | signoff/slice.toml, signoff run of commit 14f3199, SIGNOFF PASS | extracted |
-| Delay against overdrive | make datasheet-runs on commit 14f3199 | schematic, and extracted in fast mode |
+| Characteristics, corners, offset, trim, power | signoff/sumflash.toml, signoff run of commit 2a3627d, SIGNOFF OPEN | extracted slice, see each row |
+| Model, logic and flow rows | signoff/sumflash.toml, signoff run of commit 2a3627d | model, RTL, routed netlist |
+| Delay of the drawn slice | signoff/slice.toml, signoff run of commit 2a3627d, SIGNOFF PASS | extracted |
+| Delay against overdrive | make datasheet-runs on commit 2a3627d | extracted slice |
 
 
 The commands of make datasheet-runs were:
 
 - ``signoff sim signoff/sumflash.toml delay --corner typ --at mode=1 --at fclk=4e8 --at over=0.0005,0.001,0.002,0.005,0.01,0.02,0.05``
 - ``signoff sim signoff/sumflash.toml delay --corner typ --at mode=0 --at fclk=1e8 --at over=0.0005,0.001,0.002,0.005,0.01,0.02,0.05``
-- ``signoff sim signoff/slice.toml delay --corner typ --at over=0.0005,0.001,0.002,0.005,0.01,0.02,0.05``
 
 ## Electrical characteristics
 
-The typical column is the typical corner, and the range spans every corner, mode and seed of the row. Rows marked stretch gate nothing. The converter configuration simulates the schematic slice with estimated wire loads, so its delay rows, whose descriptions name the extracted slice, are schematic figures here. The model and logic rows come from the model, the RTL and the routed netlist. The drawn slice's own delay follows the table.
+The typical column is the typical corner, and the range spans every corner, mode and seed of the row. Rows marked stretch gate nothing. The converter configuration simulates the extracted slice; the View column names each row's netlist. The model and logic rows come from the model, the RTL and the routed netlist. The drawn slice's own delay follows the table.
 
 | Parameter | Limit | Typical | Range | Unit | View | Verdict |
 |---|---|---|---|---|---|---|
-| Delay, fast mode, 400 MS/s, 2 mV overdrive (extracted slice) | at most 1.2 | 0.2 | 0.148 to 0.322 | ns | schematic | met |
-| Delay, low-power mode, 100 MS/s, 2 mV overdrive (extracted slice) | at most 4 | 0.207 | 0.151 to 0.337 | ns | schematic | met |
-| Offset before trim, fast mode (schematic slice, 20 seeds) | at least -15 and at most 15 | -9.79 to 8.3 | -10.3 to 8.87 | mV | schematic | met |
-| Offset after trim, magnitude, fast mode (same seeds and corners) | at most 2 | 0.352 to 1.01 | 0.0547 to 1.16 | mV | schematic | met |
-| Input-referred noise, fast mode (schematic, a .noise estimate) | at most 1.2 | 0.298 | 0.298 | mV | schematic | met |
-| Largest threshold error after calibration, fast mode (whole converter on transistors) | at most 0.25 | 0.125 | 0.125 | LSB | schematic | met |
-| Largest threshold error after calibration, low-power mode (whole converter on transistors) | at most 0.25 | 0.125 | 0.125 | LSB | schematic | met |
-| Power, fast mode, 400 MS/s (whole converter on transistors) | at most 6 | 4.68 | 4.68 | mW | schematic | met |
-| Power, low-power mode, 100 MS/s (whole converter on transistors) | at most 1.8 | 1.57 | 1.57 | mW | schematic | met |
-| Bias start-up: from VDDA at 90 % of its final value to every tail within 2 % of its settled current | at most 2 | 0.217 | 0.142 to 0.327 | us | schematic | met |
-| Whole converter at typical, fast mode: calibration, then a 64-cycle ramp to codes | at most 0 | 0 | 0 | samples | schematic | met |
-| Whole converter at typical, low-power mode: calibration, then a 64-cycle ramp to codes | at most 0 | 0 | 0 | samples | schematic | met |
-| Whole converter at every corner with mismatch, fast mode: calibration, then a ramp to codes | at most 0 | 0 | 0 | samples | schematic | met |
-| Whole converter at every corner with mismatch, low-power mode: calibration, then a ramp to codes | at most 0 | 0 | 0 | samples | schematic | met |
-| Real-number model against the extracted slice: fast-mode delay error | at most 20 | 10.3 | 10.3 | % | model | met |
+| Delay, fast mode, 400 MS/s, 2 mV overdrive (extracted slice) | at most 1.2 | 0.381 | 0.257 to 0.887 | ns | extracted | met |
+| Delay, low-power mode, 100 MS/s, 2 mV overdrive (extracted slice) | at most 4 | 0.385 | 0.259 to 0.725 | ns | extracted | met |
+| Offset before trim, fast mode (schematic slice, 20 seeds) | at least -15 and at most 15 | -12.9 to 7.92 | -13.4 to 7.92 | mV | extracted | met |
+| Offset after trim, magnitude, fast mode (same seeds and corners) | at most 2 | 0.227 to 0.914 | 0.0234 to 1.15 | mV | extracted | met |
+| Input-referred noise, fast mode (schematic, a .noise estimate) | at most 1.2 | 0.237 | 0.237 | mV | extracted | met |
+| Largest threshold error after calibration, fast mode (whole converter on transistors) | at most 0.25 | 0.125 | 0.125 | LSB | extracted | met |
+| Largest threshold error after calibration, low-power mode (whole converter on transistors) | at most 0.25 | 0.125 | 0.125 | LSB | extracted | met |
+| Power, fast mode, 400 MS/s (whole converter on transistors) | at most 6 | 5.15 | 5.15 | mW | extracted | met |
+| Power, low-power mode, 100 MS/s (whole converter on transistors) | at most 1.8 | 1.68 | 1.68 | mW | extracted | met |
+| Bias start-up: from VDDA at 90 % of its final value to every tail within 2 % of its settled current | at most 2 | 0.212 | 0.132 to 0.333 | us | extracted | met |
+| Whole converter at typical, fast mode: calibration, then a 64-cycle ramp to codes | at most 0 | 0 | 0 | samples | extracted | met |
+| Whole converter at typical, low-power mode: calibration, then a 64-cycle ramp to codes | at most 0 | 0 | 0 | samples | extracted | met |
+| Whole converter at every corner with mismatch, fast mode: calibration, then a ramp to codes | at most 0 | 0 | 0 | samples | extracted | met |
+| Whole converter at every corner with mismatch, low-power mode: calibration, then a ramp to codes | at most 0 | 0 | 0 | samples | extracted | met |
+| Real-number model against the extracted slice: fast-mode delay error | at most 20 | 9.62 | 9.62 | % | model | met |
 | Offset search: self-checking bench around the model, failures | at most 0 | 0 | 0 | failures | RTL in Icarus | met |
 | Offset search: outputs that are unknown after reset, in Icarus | at most 0 | 0 | 0 | outputs | RTL in Icarus | met |
 | Offset search through the kit's OpenROAD flow: DRC and routing violations | at most 0 | 0 | 0 | violations | routed netlist | met |
 | Offset search at 100 MHz: worst setup slack at slow and fast corners, 5% derate | at least 0 | 0.887 | 0.887 | ns | routed netlist | met |
 | Offset search at 100 MHz: worst hold slack at slow and fast corners, 5% derate | at least 0 | 0.107 | 0.107 | ns | routed netlist | met |
-| Delay at 500 MS/s, fast mode (extracted slice) | at most 0.95 (stretch) | 0.201 | 0.148 to 0.328 | ns | schematic | stretch, met |
+| Delay at 500 MS/s, fast mode (extracted slice) | at most 0.95 (stretch) |  |  | ns | not measured | stretch, not measured |
 | Effective bits at Nyquist, 400 MS/s (model) | at least 2.8 (stretch) | 3.02 | 3.02 | bits | model | stretch, met |
 | Least Vds - Vdsat of every tail and pair, common mode 0.80 and 0.90 V (schematic) | at least 50 | 172 | 91.8 to 172 | mV | schematic | met |
-| Preamplifier DC gain in track, both modes (schematic) | at least 20 and at most 60 | 28.6 to 36.8 | 21.5 to 42.1 |  | schematic | met |
-| Largest input-referred trim step between adjacent codes, all 63 codes, centre and outermost slices, both modes, with mismatch in the slices and the bias (schematic, 20 seeds) | at most 1.3 | 0.917 to 1.12 | 0.829 to 1.19 | mV | schematic | met |
-| Smallest input-referred trim range of either sign, centre and outermost slices, both modes, with mismatch in the slices and the bias (schematic, 20 seeds) | at least 22 | 26.4 to 29.4 | 23.6 to 30.8 | mV | schematic | met |
-| Bias start-up with VDDA steady, the loop released from its zero-current state (schematic) | at most 2 | 0.458 | 0.458 to 0.482 | us | schematic | met |
-| Smallest input-referred trim step between adjacent codes, negative when the code is non-monotonic, same codes, slices, modes and seeds as trim_step (schematic, 20 seeds) | at least 0 | 0.582 to 0.865 | 0.446 to 0.929 | mV | schematic | met |
-| Threshold error after trim at both edges of the input common-mode range in the README, centre and outermost slices, both modes, trim found at the reference common mode (schematic, 20 seeds) | at most 2 | 0.275 to 1.25 | 0.275 to 1.47 | mV | schematic | met |
+| Preamplifier DC gain in track, both modes (extracted slice) | at least 20 and at most 60 | 29 to 36.8 | 21.8 to 42.1 |  | extracted | met |
+| Largest input-referred trim step between adjacent codes, all 63 codes, centre and outermost slices, both modes, with mismatch in the slices and the bias (extracted slice, 20 seeds) | at most 1.3 | 0.903 to 1.11 | 0.815 to 1.12 | mV | extracted | met |
+| Smallest input-referred trim range of either sign, centre and outermost slices, both modes, with mismatch in the slices and the bias (extracted slice, 20 seeds) | at least 22 | 26.5 to 29.3 | 23.5 to 30.8 | mV | extracted | met |
+| Bias start-up with VDDA steady, the loop released from its zero-current state (schematic bias, extracted slices) | at most 2 | 0.478 | 0.478 to 0.512 | us | extracted | met |
+| Smallest input-referred trim step between adjacent codes, negative when the code is non-monotonic, same codes, slices, modes and seeds as trim_step (extracted slice, 20 seeds) | at least 0 | 0.504 to 0.863 | 0.338 to 0.92 | mV | extracted | met |
+| Threshold error after trim at both edges of the input common-mode range in the README, centre and outermost slices, both modes, trim found at the reference common mode (extracted slice, 20 seeds) | at most 2 | 0.256 to 1.35 | 0.137 to 2.48 | mV | extracted | open, listed |
 
 ## Drawn slice
 
-Delay of the extracted slice alone in fast mode at 400 MS/s after the 2 mV step, in ns (signoff run of commit 14f3199, bench delay of signoff/slice.toml). The row asks at most 1.2 ns at every corner; the sign-off run's verdict is: met.
+Delay of the extracted slice alone in fast mode at 400 MS/s after the 2 mV step, in ns (signoff run of commit 2a3627d, bench delay of signoff/slice.toml). The row asks at most 1.2 ns at every corner; the sign-off run's verdict is: met.
 
 | Corner | Centre up | Centre down | Outer up | Outer down |
 |---|---|---|---|---|
-| slow_cold | 0.596 | 0.830 | 0.569 | 0.951 |
-| typ | 0.322 | 0.383 | 0.314 | 0.394 |
-| fast_hot | 0.224 | 0.263 | 0.220 | 0.268 |
+| slow_cold | 0.607 | 0.873 | 0.577 | 1.041 |
+| typ | 0.324 | 0.386 | 0.315 | 0.399 |
+| fast_hot | 0.224 | 0.264 | 0.220 | 0.269 |
 
 ## Offset search logic
 
 The offset search (rtl/offset_search.sv) runs from VDDD on the kit's standard cells. Its rows in
 the table above come from its self-checking testbench around the real-number model (Icarus) and
 from the kit's stock OpenROAD flow at 100 MHz (routed netlist, timing at the slow and fast
-corners with a 5 % derate). The flow gives the logic 744 uW from VDDD at typical, with
+corners with a 5 % derate). The flow gives the logic 743 uW from VDDD at typical, with
 the switching of a gate-level simulation of one fast-mode calibration (CLK_CAL at 100 MHz, CLK
 at 400 MS/s); this is the busiest time for the logic, and the power rows above count VDDA and the
-reference only (signoff run of commit 14f3199, bench flow). OpenSTA on the kit's Liberty as read gives
-1150 uW, because it adds each input pin's default internal power to its state-dependent
+reference only (signoff run of commit 2a3627d, bench flow). OpenSTA on the kit's Liberty as read gives
+1149 uW, because it adds each input pin's default internal power to its state-dependent
 groups in every state; the flow reads a copy in which the default applies only where no
 condition holds.
 
@@ -109,33 +108,33 @@ condition holds.
 ![Delay and threshold error against corner](datasheet_corners.png)
 
 Delay after the 2 mV step and threshold error after calibration against corner and mode
-(schematic, signoff run of commit 14f3199). The dotted line is the worst step that the extracted slice decides.
+(extracted, signoff run of commit 2a3627d). The dotted line is the worst step of the slice's own configuration.
 
 ![Offset before and after trim](datasheet_offset.png)
 
 Input-referred offset of the centre slice in fast mode before trim and after the search's trim,
-20 seeds at each of the three corners (schematic, signoff run of commit 14f3199).
+20 seeds at each of the three corners (extracted, signoff run of commit 2a3627d).
 
 ![Delay against overdrive](datasheet_delay_overdrive.png)
 
 Delay at typ against the overdrive that follows a 1 LSB step of the other sign, the worst of the
 centre and outermost slices' four steps. A point is left out where a step is not decided
-(schematic in both modes and the extracted slice in fast mode, make datasheet-runs on commit 14f3199).
+(extracted, make datasheet-runs on commit 2a3627d).
 
 ![Trim DAC transfer](datasheet_trim.png)
 
 Trim DAC transfer of the centre slice at typ and the step between adjacent codes, 20 seeds a
-mode, each code a DC operating point (schematic, signoff run of commit 14f3199, bench trim). Sign and magnitude
+mode, each code a DC operating point (extracted, signoff run of commit 2a3627d, bench trim). Sign and magnitude
 give two zero codes, so the step at code 0 is the one between them.
 
 ![Power by mode](datasheet_power.png)
 
 Power from VDDA and VREFP over the whole converter at typ in each mode's own convert run, with the
-limits (schematic, signoff run of commit 14f3199).
+limits (extracted, signoff run of commit 2a3627d).
 
 ![Layout of the slice](slice_layout.png)
 
-The drawn comparator slice, 517 um by 30 um (make slice-png).
+The drawn comparator slice, 532 um by 30 um (make slice-png).
 
 The noise figure is an estimate from .noise at the latch edge, because ngspice has no periodic
 noise analysis and its devices are silent in a transient run.
