@@ -344,6 +344,14 @@ Simulation
   signoff/sumflash.toml convert --corner typ` on the tree committed as 6b22649): fast with no code error, LP with no code error,
   0.143 LSB and 1.565 mW. Both shunts stay far below the nodes' conductances: 1e-10 S is a tenth
   of the 1 Gohm shunt that every node already has.
+- **Too small a step on the schematic without wire loads.** With the estimated wire loads gone
+  from the slice's blocks, `make typ MODE=fast` on a clean clone of commit ec95d98 stopped on a
+  too small time step at 954 ns and printed no codes, while `make typ MODE=lp` exited 0 and the
+  extracted slice's fast convert run passes in CI. Copies of the failing deck, one change to its
+  fast-mode gmin of 1e-11 S at a time: 1e-10 S stopped at 237 ns and 1e-12 S at 334 ns; a
+  1e-14 C charge tolerance with either 1e-11 or 1e-10 S ran through with no code error, 0.137
+  LSB and 4.53 mW, in 1,603 s of CPU, more than one run may take in CI. Not mended; listed as
+  typ-fast in signoff/pending.
 - **Raw offset found in LP mode.** The first offset deck bisected while reset held MODEQ low, so
   the raw offset was an LP figure, and a `let` on a node's name made its figure print as a table.
   The raw bisection now runs in the fast-mode window before CAL rises, and vector names avoid

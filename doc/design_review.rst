@@ -196,7 +196,10 @@ project. Where that test is not built yet, it is listed in signoff/pending.
        judges power_lp on the fast run.
      - The recipe prints the codes first and then requires only its own mode's rows.
      - `make typ MODE=lp` run on commit e0e369e and `make typ MODE=fast` on commit 20086d2 printed
-       their codes, ended with their two rows met and exited 0.
+       their codes, ended with their two rows met and exited 0. On commit ec95d98, with the
+       estimated wire loads gone from the schematic, `make typ MODE=fast` stopped on a too small
+       time step at 954 ns and printed no codes (listed in signoff/pending, typ-fast), while
+       `make typ MODE=lp` exited 0.
    * - R17
      - minor
      - The power-up bench judged its four samples on a ramp of 29 mV/ns, while the slice
