@@ -708,7 +708,8 @@ space rules with scripts/layout_rules.py and runs `signoff run signoff/slice.tom
   1. Every device with m: the kit's mismatch model then draws one width error for one finger
      and applies it to all of them, four times the sigma of 16 fingers drawn apart, and
      trim_step read 1.34 mV at typ in LP (seed 1, `signoff sim ... trim --corner typ --samples
-     2`), over its 1.3 mV, against 1.12 mV with the unit sources' fingers as ng.
+     2` on an uncommitted tree between commits 3f8af69 and 50d4661), over its 1.3 mV, against
+     1.12 mV with the unit sources' fingers as ng (the same command on commit 50d4661).
   2. Every device with ng and its total width, as the schematic writes them: the trim rows read
      as the schematic's, but the slice's delays came out 5 % short of those of Magic's netlist
      (0.3805 against 0.3987 ns at typ, the same command on commit 9758f94), since the kit's

@@ -175,7 +175,8 @@ The converter configuration gives the slice its layout key, so every bench that 
 the slice simulates it extracted. `make slice-netlist` merges the parallel fingers of Magic's
 netlist into one device of ng fingers each (scripts/merge_fingers.py), as the schematic draws
 them, which halves the CPU of every run. Its delays read about 5 % short of those of Magic's own
-netlist, which the slice configuration simulates (design notes, Drawn slice). `make typ` keeps the hand-written schematic (`--schematic`), whose blocks
+netlist, which the slice configuration simulates: 0.381 against 0.399 ns at typ and 0.887 against
+1.041 ns at slow_cold in the signoff run of commit 2a3627d (design notes, Drawn slice). `make typ` keeps the hand-written schematic (`--schematic`), whose blocks
 no longer carry estimated wire loads. The design notes (Drawn slice) record the layouts tried,
 the netlist edits and what is left in the latch.
 
