@@ -24,12 +24,14 @@ $(SLICE_LVS): $(SLICE_SPICE)
 	cat $^ > $@
 
 # Magic's extraction holds a device for every finger. The converter configuration simulates it
-# with the parallel fingers merged into one device of ng fingers each, as the schematic draws
-# them, which halves its CPU. With m fingers the delays equal those of Magic's netlist, but two LP
-# transients of the converter stopped on a too small time step (design notes, Drawn slice).
+# with the parallel fingers merged into one device of ng fingers each, which halves its CPU and
+# draws one mismatch error for the total width. The kit's models keep the outer fringe of one
+# finger only at any ng, so the script adds the fringe of the others as capacitors from the
+# kit's cards; the delays then agree with those of Magic's netlist within 0.5 % (design notes,
+# Drawn slice).
 slice-netlist: slice-gds
 	$(SIGNOFF) extract signoff/slice.toml slice
-	$(PYTHON) scripts/merge_fingers.py --as-ng 0 build/extracted/slice.spice $(SLICE_NETLIST)
+	$(PYTHON) scripts/merge_fingers.py build/extracted/slice.spice $(SLICE_NETLIST)
 
 slice-png:
 	$(KLAYOUT_KIT) $(KLAYOUT) -zz -rd png=$(SLICE_PNG) -r layout/slice.py
