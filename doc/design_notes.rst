@@ -724,6 +724,70 @@ space rules with scripts/layout_rules.py and runs `signoff run signoff/slice.tom
   The converter configuration takes 2 (make slice-netlist), so its delay rows read about 5 %
   short of the drawn slice's in Magic's netlist, by which the slice configuration holds its
   delay row; both meet 1.2 ns at every corner.
+- **Outer fringe lost with ng.** The kit's PSP cards (sg13g2_lv_nmos_psp and
+  sg13g2_lv_pmos_psp) give the outer fringe capacitance for 1 um of width as cfrw = 2e-16/ng F
+  for the NMOS and 1e-16/ng F for the PMOS, and PSP 103.6 multiplies each finger's by NF, so a
+  device of ng fingers keeps the fringe of one finger on each side, where ng separate fingers
+  keep ng. No other parameter of the two cards depends on ng, and NF otherwise divides the
+  width, the junctions and the gate resistance by finger and multiplies the currents, as m
+  does. A scratch deck compared three devices of the slice as Magic writes them (two
+  single-finger instances with their own as, ad, ps and pd), as one device of ng = 2 and as
+  m = 2: the DDA's input device (2 x 2.1u/0.53u), the latch's input device (2 x 1u/0.13u) and a
+  cross-coupled latch PMOS (2 x 1.4u/0.13u), each on and off, at typ and slow_cold (operating
+  point, then AC at 1 MHz from the gate and from the drain). Ids, gm and gds agreed to 1e-4 in
+  every form while on. With ng the gate's capacitance was 5 to 20 % short and the part from gate
+  to drain or source 5 to 22 % short, while m agreed exactly.
+- **ng with the fringe restored.** scripts/merge_fingers.py now merges every device into ng
+  fingers with its total width, so the kit's mismatch model draws once for that width, and adds
+  the fringe of the n - 1 other fingers as two capacitors, gate to drain and gate to source,
+  each (n - 1) cfrw (w + dwq)/1 um with w the finger width. It reads cfrw, dwq and wvaro from
+  the kit's cards and stops when they take another form. The slice gets 128 capacitors on its
+  182 devices. In the scratch deck this form agreed with Magic's fingers within 0.25 % on every
+  capacitance. The remaining 0.25 % is about what the model's gate resistance (about 100 ohm a
+  finger for the 1u NMOS) gives, since the model's fringe sits behind it and the capacitors do
+  not. We ran the delay bench on the three netlists with `signoff sim
+  signoff/sumflash.toml delay --corner typ,slow_cold,fast_hot -j 2` (the old netlist on commit
+  7522230, the new one on commit 067c9a8) and `signoff sim signoff/slice.toml delay` at the
+  same corners for Magic's, with `--at mode=0 --at fclk=1e8` and `--at mode=1 --at fclk=5e8`
+  for its LP and 500 MS/s steps. The steps are centre up, centre down, outer up and outer down,
+  in ns:
+
+  ========  ======  ===========================  ===========================  ===========================
+  Mode      Corner  Magic's netlist              ng alone (7522230)           ng and fringe (067c9a8)
+  ========  ======  ===========================  ===========================  ===========================
+  fast      typ     0.3245 0.3863 0.3154 0.3987  0.3097 0.3693 0.3013 0.3805  0.3244 0.3862 0.3153 0.3985
+  fast      slow    0.6069 0.8730 0.5773 1.0405  0.5694 0.7909 0.5438 0.8871  0.6067 0.8773 0.5773 1.0363
+  fast      fast    0.2245 0.2638 0.2202 0.2687  0.2142 0.2524 0.2103 0.2570  0.2244 0.2637 0.2202 0.2686
+  LP        typ     0.3323 0.3915 0.3243 0.4009  0.3176 0.3755 0.3101 0.3845  0.3322 0.3913 0.3242 0.4008
+  LP        slow    0.5945 0.7248 0.5747 0.7569  0.5679 0.6950 0.5493 0.7252  0.5943 0.7246 0.5745 0.7567
+  LP        fast    0.2263 0.2664 0.2225 0.2707  0.2160 0.2551 0.2125 0.2592  0.2263 0.2663 0.2224 0.2706
+  500 MS/s  typ     0.3497 0.4503 0.3372 0.4913  0.3308 0.4189 0.3198 0.4479  0.3496 0.4502 0.3371 0.4911
+  500 MS/s  slow    none                         none                         none
+  500 MS/s  fast    0.2335 0.2745 0.2278 0.2822  0.2221 0.2614 0.2169 0.2681  0.2335 0.2744 0.2277 0.2821
+  ========  ======  ===========================  ===========================  ===========================
+
+  Slow is slow_cold and fast is fast_hot, and "none" is a step not decided within the bench's
+  window, on Magic's netlist too. ng alone read 4.1 to 14.8 % short. With the fringe every step
+  lies within 0.05 % of Magic's except the two down steps in fast mode at slow_cold, +0.49 % at
+  the centre and -0.41 % outside. These move with any merge. A copy of the new deck with every
+  merged device as m, which the scratch deck found exact, gave 0.8778 and 1.0370 ns there; merging only the latch's devices or only the
+  preamplifier's in Magic's netlist moved the outer down step to 1.0372 and 1.0371 ns, and
+  merging only the trim DAC's moved nothing. Tighter tolerances (reltol 1e-4, chgtol 1e-16, on
+  copies of both decks) left the difference unchanged. The cause was not separated further.
+- **CPU of the merged netlists.** The same delay decks rerun by hand with /usr/bin/time took,
+  in user seconds for the three corners, 129.0 s in fast mode on Magic's netlist, 67.6 s on ng
+  alone and 64.4 s with the fringe, 311.1, 159.9 and 152.5 s in LP, and 107.9, 50.8 and 51.8 s
+  at 500 MS/s.
+- **LP transients on the new netlist.** `signoff sim signoff/sumflash.toml offset --corner
+  slow_cold --samples 2 --at mode=0 --at fclk=1e8 -j 2` ran both samples through, with the codes
+  of the old netlist (centre 0 and 4, outer -20 and 21) and offset_trim 0.51 and 0.88 mV against
+  0.51 and 0.73 mV. Sample 2 gives no raw offset on either netlist, since its outer slice's raw
+  offset (about -15.6 mV) lies beyond the bisection's bracket. `signoff sim
+  signoff/sumflash.toml trim_settle --corner typ --at mode=0,1` gives 3.33, 3.49 and 4.21 ns for
+  B0, B1 and B4 in LP and 0.51, 0.73 and 1.18 ns in fast mode, against 3.27, 3.40 and 4.08 ns
+  and 0.49, 0.71 and 1.13 ns on the old netlist.
+- **Schematic fingers.** The hand-written blocks draw many devices with ng from 2 to 48, so
+  they too keep the outer fringe of one finger only. They were left as they are.
 - **Wrong sign after CAL rose.** On the extracted slice the offset bench's centre slice ended
   its search at code 0 in both seeds at typ, and offset_trim read 2.13 and 2.35 mV (seed 1's
   centre slice 1.98 mV): the bench read the sign one period after CAL rose, while the
