@@ -22,7 +22,8 @@ def parse_value(text):
 # OUTER FRINGE OF THE KIT'S MODELS
 # The kit's PSP cards set cfrw to a constant over ng, so a device of ng fingers keeps the outer
 # fringe of one finger only, where ng separate fingers keep ng. Read the constant, dwq and wvaro
-# from the cards, and stop when they take another form.
+# from the cards, and stop when they take another form: with wvaro at 0 the width that PSP gives
+# the fringe is the finger's plus dwq.
 def read_fringe(models):
     text = models.read_text()
     fringe = {}
@@ -96,6 +97,7 @@ def merge(lines, fringe):
             continue
         if model not in fringe:
             raise SystemExit(f"merge_fingers: no outer fringe known for {model}")
+        # every finger but the one the model keeps, on each side
         per_finger, width_offset = fringe[model]
         missing = (count - 1) * per_finger * (parse_value(finger_width) + width_offset) / MICRON
         for side, node in (("drain", drain), ("source", source)):
