@@ -785,7 +785,12 @@ space rules with scripts/layout_rules.py and runs `signoff run signoff/slice.tom
   offset (about -15.6 mV) lies beyond the bisection's bracket. `signoff sim
   signoff/sumflash.toml trim_settle --corner typ --at mode=0,1` gives 3.33, 3.49 and 4.21 ns for
   B0, B1 and B4 in LP and 0.51, 0.73 and 1.18 ns in fast mode, against 3.27, 3.40 and 4.08 ns
-  and 0.49, 0.71 and 1.13 ns on the old netlist.
+  and 0.49, 0.71 and 1.13 ns on the old netlist. The LP runs that stopped with m ran through
+  too: `signoff sim signoff/sumflash.toml thresholds --corner slow_cold --samples 2 --at mode=0
+  --at fclk=1e8 -j 2` gave 0.125 LSB and no code error for both samples (760 s of user CPU for
+  the command, /usr/bin/time), and `signoff sim signoff/sumflash.toml convert --corner typ --at
+  mode=0 --at fclk=1e8` no code error, 0.143 LSB and 1.686 mW with every trim code 0 (992 s),
+  both on commit 3b9512e.
 - **Schematic fingers.** The hand-written blocks draw many devices with ng from 2 to 48, so
   they too keep the outer fringe of one finger only. They were left as they are.
 - **Wrong sign after CAL rose.** On the extracted slice the offset bench's centre slice ended
