@@ -790,7 +790,7 @@ space rules with scripts/layout_rules.py and runs `signoff run signoff/slice.tom
   --at fclk=1e8 -j 2` gave 0.125 LSB and no code error for both samples (760 s of user CPU for
   the command, /usr/bin/time), and `signoff sim signoff/sumflash.toml convert --corner typ --at
   mode=0 --at fclk=1e8` no code error, 0.143 LSB and 1.686 mW with every trim code 0 (992 s),
-  both on commit 3b9512e.
+  both on the netlist of commit 067c9a8, which the later commits leave unchanged.
 - **Schematic fingers.** The hand-written blocks draw many devices with ng from 2 to 48, so
   they too keep the outer fringe of one finger only. They were left as they are.
 - **Wrong sign after CAL rose.** On the extracted slice the offset bench's centre slice ended
