@@ -248,3 +248,16 @@ project. Where that test is not built yet, it is listed in signoff/pending.
      - Not mended: the LP offset before trim, from the DDA's one LP cell of four, or the LP trim
        range, which the 1.3 mV step bounds at 5 bits, must change.
      - signoff/pending, sumflash:spec:threshold_cm (signoff run of commit 2a3627d).
+   * - R25
+     - serious
+     - The converter configuration's merged slice netlist, one device of ng fingers for each set
+       of Magic's parallel fingers, read its delays 4 to 15 % short of Magic's own netlist
+       (0.887 against 1.041 ns at slow_cold). The kit's PSP cards give the outer fringe as
+       cfrw/ng for 1 um of width, so a device of ng fingers keeps the fringe of one finger only.
+       Merged with m the delays agreed, but m draws one mismatch error for one finger's width.
+     - scripts/merge_fingers.py keeps ng with the total width and adds the fringe of the other
+       fingers as capacitors from gate to drain and from gate to source, read from the kit's
+       cards (design notes, Drawn slice).
+     - The delay bench of both configurations at typ, slow_cold and fast_hot, in fast mode, LP
+       and at 500 MS/s, on commit 067c9a8: every step within 0.05 % of Magic's netlist except
+       the fast-mode down steps at slow_cold (+0.49 and -0.41 %); tests/test_merge_fingers.py.

@@ -173,11 +173,16 @@ the drain dumped to VDDA by a PMOS, B0 took 136 ns in LP on the drawn slice.
 
 The converter configuration gives the slice its layout key, so every bench that instantiates
 the slice simulates it extracted. `make slice-netlist` merges the parallel fingers of Magic's
-netlist into one device of ng fingers each (scripts/merge_fingers.py), as the schematic draws
-them, which halves the CPU of every run. Its delays read about 5 % short of those of Magic's own
-netlist, which the slice configuration simulates: 0.381 against 0.399 ns at typ and 0.887 against
-1.041 ns at slow_cold in the signoff run of commit 2a3627d (design notes, Drawn slice). `make typ` keeps the hand-written schematic (`--schematic`), whose blocks
-no longer carry estimated wire loads. The design notes (Drawn slice) record the layouts tried,
+netlist into one device of ng fingers each (scripts/merge_fingers.py), which halves the CPU of
+every run and draws one mismatch error for each device's total width. The kit's models keep the
+outer fringe of one finger only on a device of ng fingers, so the script adds the fringe of the
+other fingers as capacitors, read from the kit's model cards. The merged netlist's delays agree
+with those of Magic's own netlist, which the slice configuration simulates, within 0.05 % on
+every step at every corner, except the two fast-mode down steps at slow_cold, which differ by 0.5
+and 0.4 % (1.036 against 1.041 ns on the outer slice; delay bench of both configurations on
+commit 067c9a8, design notes, Drawn slice). `make typ` keeps the hand-written schematic
+(`--schematic`), whose blocks carry no estimated wire loads and, drawn with ng, the kit's single
+outer fringe. The design notes (Drawn slice) record the layouts tried,
 the netlist edits and what is left in the latch.
 
 ## CI time
