@@ -10,11 +10,14 @@
 * runs from -31 (SIGN low, every bit set) to 31, so the shift rises with the code and a negative
 * step between adjacent codes is a non-monotonic one.
 *
-* Every code is a DC operating point, swept so that each starts from the solution of the code
-* before. With SIGN high a code is reached from the one above it in one to a few Newton steps.
-* With SIGN low Newton often failed from the code before and ngspice fell back to gmin stepping for
-* that code, so the negative side is swept from -31 up, where half the steps only switch bits off.
-.option noopiter
+* Every code is its own operating point. Newton does not reach a code from the solution of the
+* code before: PSP103 has no voltage limiting, and the dump switch and inverter of every bit that
+* changes take steps far past the rails. A DC sweep of the code therefore failed itl2 Newton steps
+* at almost every code before its dynamic gmin stepping, which starts from zero. Smaller code steps
+* with the bits ramped between codes failed as often. An op with noopiter goes to gmin stepping at
+* once, and a gmin factor of 3 in place of 10 takes fewer Newton steps in all; together they took
+* 43 % fewer iterations than the sweep, with the same figures to 1e-5 mV.
+.option noopiter gminfactor=3
 .control
 
 * SLOPE AT THE THRESHOLD
@@ -28,9 +31,30 @@ set slope_c = "$&slope_c"
 set slope_o = "$&slope_o"
 
 * SIGN HIGH, 31 DOWN TO 0
-dc vcode 31 0 -1
-let out_c = v(xc3.o1p) - v(xc3.o1n)
-let out_o = v(xc6.o1p) - v(xc6.o1n)
+* a failed op leaves the last plot current, which voids the figures
+set failed = 0
+setplot new
+set store = "$curplot"
+let code = 31 - vector(32)
+let out_c = vector(32)
+let out_o = vector(32)
+let k = 0
+while k lt 32
+  alter vcode dc = {$store}.code[{$store}.k]
+  op
+  set result = "$curplot"
+  setplot $store
+  strcmp same "$result" "$store"
+  if $same eq 0
+    set failed = 1
+    break
+  end
+  let out_c[k] = {$result}.v(xc3.o1p) - {$result}.v(xc3.o1n)
+  let out_o[k] = {$result}.v(xc6.o1p) - {$result}.v(xc6.o1n)
+  destroy $result
+  let k = k + 1
+end
+setscale code
 let zero_c = out_c[31]
 let zero_o = out_o[31]
 set zero_c = "$&zero_c"
@@ -58,9 +82,28 @@ set step_low = "$&step_low"
 set range_low = "$&range_low"
 
 * SIGN LOW, -31 UP TO 0
-dc vcode -31 0 1
-let out_c = v(xc3.o1p) - v(xc3.o1n)
-let out_o = v(xc6.o1p) - v(xc6.o1n)
+setplot new
+set store = "$curplot"
+let code = vector(32) - 31
+let out_c = vector(32)
+let out_o = vector(32)
+let k = 0
+while k lt 32
+  alter vcode dc = {$store}.code[{$store}.k]
+  op
+  set result = "$curplot"
+  setplot $store
+  strcmp same "$result" "$store"
+  if $same eq 0
+    set failed = 1
+    break
+  end
+  let out_c[k] = {$result}.v(xc3.o1p) - {$result}.v(xc3.o1n)
+  let out_o[k] = {$result}.v(xc6.o1p) - {$result}.v(xc6.o1n)
+  destroy $result
+  let k = k + 1
+end
+setscale code
 let shift_c = ($zero_c - out_c)/$slope_c*1000
 let shift_o = ($zero_o - out_o)/$slope_o*1000
 wrdata trim_sign_low.txt shift_c shift_o
@@ -88,7 +131,11 @@ end
 if -shift_o[0] < trim_range_mv
   let trim_range_mv = -shift_o[0]
 end
-print trim_step_mv trim_step_min_mv trim_range_mv
+if $failed eq 0
+  print trim_step_mv trim_step_min_mv trim_range_mv
+else
+  echo "trim: an operating point failed"
+end
 quit
 .endc
 .end
