@@ -93,8 +93,10 @@ XLT6 T6 0 cparasitic c=5f
 * 100 MHz; a noiseless run needs one vote, so the search below takes one decision a bit, sign first
 * and then B4 down to B0, each bit kept while the slice still reads its first polarity.
 * The raw bisection is centred on the preamplifier's DC crossing, which lies within a few tenths of
-* a millivolt of the slice's trip point, and spans 6 mV in eight decisions; the trimmed one is
-* centred on the threshold and spans 8 mV in nine.
+* a millivolt of the slice's trip point, and spans 6 mV in six decisions; the trimmed one is
+* centred on the threshold and spans 8 mV in seven. Each figure is the middle of its last interval,
+* within 0.047 and 0.031 mV of the trip point, finer than the 0.1 mV that the figures keep; every
+* further decision costs a sample period of transient.
 * A decision is read 0.4 of a period after its latch edge, once the SR latch holds it, and the
 * next input or trim is set there, which leaves the preamplifier 0.6 of a period to settle. A trim
 * trial reaches 90 % of its step within 1.2 ns in fast mode (trim_settle bench, typ), and a bit and
@@ -106,6 +108,14 @@ let period_value = 1/v(fclk)
 let half_value = v(level)/2
 let wait_value = ceil((8e-9 - 0.6*period_value)/period_value) + 1
 set period = "$&period_value"
+* The largest step is a hundredth of the period, and no less than 50 ps: 50 ps in fast mode as
+* before, 100 ps in LP, where 50 ps set most steps. At typ, seeds 1 and 2, LP gave the same codes
+* and figures with 100 and 200 ps as with 50 ps.
+let largest_value = 50e-12
+if period_value/100 gt largest_value
+  let largest_value = period_value/100
+end
+set largest = "$&largest_value"
 set half = "$&half_value"
 set wait = "$&wait_value"
 set logic = "$&v(logic)"
@@ -130,13 +140,13 @@ alter vdo dc = $centre_o + 0.075
 let read = 0.9*$period
 delete all
 stop when time > $&read
-tran 10p 1u 0 50p
+tran 10p 1u 0 $largest
 let read = 0.9*$period
 let low_c = $centre_c - 0.003
 let high_c = $centre_c + 0.003
 let low_o = $centre_o + 0.072
 let high_o = $centre_o + 0.078
-let steps = 8
+let steps = 6
 
 foreach phase 0 1
 
@@ -223,7 +233,7 @@ foreach phase 0 1
     let high_c = 0.004
     let low_o = 0.071
     let high_o = 0.079
-    let steps = 9
+    let steps = 7
     alter vdc dc = 0
     alter vdo dc = 0.075
     let read = read + $wait*$period
