@@ -459,6 +459,77 @@ Simulation
   co-simulated benches take the looser tolerance; the offset, delay and thresholds benches keep
   1e-3.
 
+- **Trim bench's DC sweep fell back to gmin stepping at every code.** With the bits' NMOS dumps and
+  their local inverters, the code sweep failed its itl2 Newton steps at 49 to 63 of its 64 codes and
+  each failure ran a dynamic gmin stepping, which clears the solution and starts from zero. PSP103
+  has no voltage limiting, so a Newton step from the last code's solution carries a dump switch's
+  drain and an inverter's output far past the rails. Copies of the typ LP deck of seed 1 (commit
+  7522230, `signoff sim signoff/sumflash.toml trim --corner typ --samples 2 --at mode=0`), one
+  change at a time:
+
+  * itl2 at 1000 tripled the CPU, and every code still fell back.
+  * Codes in 2, 4, 10 or 20 steps with the bits ramped between codes, and ramps slowed through the
+    inverters' trip point, fell back about once a code or more, at more CPU.
+  * The spice3 gmin stepping (gminsteps 4 to 8) failed and went on to source stepping, at four
+    times the CPU.
+  * A staircase transient of 50 ns a code took 0.6 of the CPU but read the shifts up to 0.28 mV
+    off, and 200 ns a code 1.7 times the CPU and still 0.18 mV off.
+  * An op a code with noopiter, which goes straight to gmin stepping, took 13,179 Newton
+    iterations against the sweep's 19,178, and 10,849 with a gmin factor of 3 in place of 10.
+
+  No drive of the code let Newton follow it, and the transient did not settle to 0.1 mV within
+  200 ns, so the bench now runs every code as an op that goes straight to gmin stepping, with a
+  gmin factor of 3 (commit 38a7c4f). A failed op voids the figures. The figures equal those of the
+  sweep to 1e-5 mV (typ LP, typ fast and slow_cold LP, two seeds each). The user CPU of the
+  twelve runs' decks, rerun by hand with the machine loaded by other runs, fell from 266 to 179 s:
+
+  ====================  ===================  ===================
+  Corner and mode       Before (7522230)     After (38a7c4f)
+  ====================  ===================  ===================
+  typ, LP               49.3 and 44.0 s      38.9 and 37.9 s
+  typ, fast             59.4 and 42.9 s      18.9 and 27.1 s
+  slow_cold, LP         37.1 and 33.3 s      26.4 and 30.2 s
+  ====================  ===================  ===================
+
+- **Trim and common-mode rows in one deck.** The common_mode bench ran the same two extracted
+  slices and bias for the same 120 seeds, corners and modes, and an empty copy of its deck took
+  1.46 s of CPU to read and set up. The trim bench now holds the common-mode circuit, runs its
+  search and its thresholds first and then every trim code, and threshold_cm takes its figure from
+  it (commit e2d338e). Every trim, threshold_cm and code figure stayed the same (typ LP, typ fast
+  and slow_cold LP, two seeds each), and the six runs' decks took 201 s against 179 + 35 s
+  apart, a saving within the machine's noise. The planted fault trim_bit3_size is still caught:
+  its command gave trim_step_min -3.09 mV, missed.
+- **Where the offset bench spends its CPU.** Copies of the typ deck of seed 1 (commit 7522230)
+  with `rusage` at every phase, machine loaded:
+
+  =====================================  ===========  ===========
+  Phase                                  Fast         LP
+  =====================================  ===========  ===========
+  first op                               0.75 s       0.54 s
+  DC sweep of 17 points                  0.91 s       1.03 s
+  second op                              0.61 s       0.57 s
+  transient to the first decision        1.3 s        2.1 s
+  raw bisection, 7 more periods          8.3 s        13.3 s
+  search, sign and five bits             27.3 s       25.3 s
+  trimmed bisection and its wait         16.3 s       22.3 s
+  whole run                              55.4 s       65.1 s
+  =====================================  ===========  ===========
+
+  The transient takes 96 % of the run, at about 1.2 s a period in fast mode and 2 s in LP. The
+  search waits 8 ns a bit, four periods in fast mode and two in LP, so it is the largest phase
+  in fast mode. LP held its steps to 50 ps, 7,968 points in 310 ns. The bisections now take six
+  and seven decisions in place of eight and nine, each figure within 0.047 and 0.031 mV of the
+  trip point, and LP takes steps up to a hundredth of the period, 100 ps (commit 1b7f87c). Codes
+  stayed equal and every figure moved by 0.055 mV at most. The decks' user CPU (`signoff sim
+  signoff/sumflash.toml offset --corner CORNER --samples 2 --at mode=M --at fclk=F`, rerun by
+  hand): typ fast 55.3 and 51.1 s before, 46.6 and 47.8 s after; typ LP 63.8 and 69.8 s before,
+  43.4 and 40.9 s after (with 200 ps, 38.0 and 45.4 s, the same figures); slow_cold LP 60.1 and
+  69.6 s before, 38.9 and 43.4 s after.
+- **Raw LP offset not bracketed.** At slow_cold in LP seed 2 gave no raw offset, on the deck
+  before these changes and after: the raw bisection spans 3 mV either side of the DC crossing,
+  and in LP one slice's trip point lay beyond it (DC crossings -3.7 and -15.6 mV), so
+  offset_raw_lp has no value there. Not mended.
+
 Drawn slice
 -----------
 
