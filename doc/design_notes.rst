@@ -529,6 +529,17 @@ Simulation
   before these changes and after: the raw bisection spans 3 mV either side of the DC crossing,
   and in LP one slice's trip point lay beyond it (DC crossings -3.7 and -15.6 mV), so
   offset_raw_lp has no value there. Not mended.
+- **Where the thresholds bench spends its CPU.** Its transient runs the whole converter through
+  the search and then the ramp, and it stops two periods after the last of 71 samples. In fast
+  mode the search takes 22 periods and the ramp 73, in LP 12 and 73, with steps of at most 100 ps
+  and 200 ps (a twenty-fifth and a fiftieth of the period). The ramp is thus about four fifths of
+  every run, and the levers are the ramp's samples more than half an LSB beyond the outermost
+  thresholds, 7 at each end, and a bisection of the seven thresholds in parallel in place of the ramp, which would
+  no longer give the function rows their code errors. A step of 400 ps in LP already stopped one
+  slow_cold run (see above). The typ fast run of seeds 1 and 2 (`signoff sim
+  signoff/sumflash.toml thresholds --corner typ --samples 2 --at mode=1 --at fclk=4e8`, commit
+  a300fac) found the codes -6, -4, 8, -6, 5, 1, 4 and 6, 6, -2, 5, -6, 3, -1, with 0.125 LSB and
+  no code error. It was left unchanged.
 
 Drawn slice
 -----------
