@@ -92,11 +92,12 @@ XLT6 T6 0 cparasitic c=5f
 * The offset search trims all seven slices at once from the majority of eight votes a bit, at
 * 100 MHz; a noiseless run needs one vote, so the search below takes one decision a bit, sign first
 * and then B4 down to B0, each bit kept while the slice still reads its first polarity.
-* The raw bisection is centred on the preamplifier's DC crossing, which lies within a few tenths of
-* a millivolt of the slice's trip point, and spans 6 mV in six decisions; the trimmed one is
-* centred on the threshold and spans 8 mV in seven. Each figure is the middle of its last interval,
-* within 0.047 and 0.031 mV of the trip point, finer than the 0.1 mV that the figures keep; every
-* further decision costs a sample period of transient.
+* The raw bisection is centred on the preamplifier's DC crossing and spans 12.8 mV in seven
+* decisions. The trip point lies within a few tenths of a millivolt of the crossing in fast mode,
+* up to 3.5 mV from it in LP (outermost slice, slow_cold, seed 2: -15.56 and -19.11 mV). The
+* trimmed one is centred on the threshold and spans 8 mV in seven. Each figure is the middle of
+* its last interval, within 0.05 and 0.031 mV of the trip point, finer than the 0.1 mV that the
+* figures keep; every further decision costs a sample period of transient.
 * A decision is read 0.4 of a period after its latch edge, once the SR latch holds it, and the
 * next input or trim is set there, which leaves the preamplifier 0.6 of a period to settle. A trim
 * trial reaches 90 % of its step within 1.2 ns in fast mode (trim_settle bench, typ), and a bit and
@@ -142,11 +143,11 @@ delete all
 stop when time > $&read
 tran 10p 1u 0 $largest
 let read = 0.9*$period
-let low_c = $centre_c - 0.003
-let high_c = $centre_c + 0.003
-let low_o = $centre_o + 0.072
-let high_o = $centre_o + 0.078
-let steps = 6
+let low_c = $centre_c - 0.0064
+let high_c = $centre_c + 0.0064
+let low_o = $centre_o + 0.0686
+let high_o = $centre_o + 0.0814
+let steps = 7
 
 foreach phase 0 1
 

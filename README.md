@@ -89,8 +89,8 @@ The converter is trimmed in three ways, each named in its bench's first line:
 |---|---|---|
 | function_typ_fast, function_typ_lp, power_fast, power_lp | convert | the offset search in RTL, co-simulated in ngspice (d_cosim, Icarus), from reset at 100 MHz, as the product runs it |
 | thresholds_fast, thresholds_lp, function_fast, function_lp | thresholds | a search that the deck runs on the seven slices' own decisions at the sample clock with CAL high: the sign, then B4 to B0, each bit read at least 8 ns after it is set |
-| offset_raw, offset_trim | offset | the same search on the centre and outermost slices, between a raw and a trimmed bisection, with the sign too read at least 8 ns after CAL rises |
-| trim_step, trim_step_min, trim_range, threshold_cm | trim, common_mode | DC operating points over the trim codes |
+| offset_raw, offset_trim, offset_raw_lp, offset_trim_lp | offset | the same search on the centre and outermost slices, between a raw and a trimmed bisection, with the sign too read at least 8 ns after CAL rises |
+| trim_step, trim_step_min, trim_range, threshold_cm | trim | DC operating points over the trim codes, and for threshold_cm the same search as the offset bench's on the DC sign of the preamplifier's output |
 
 The deck's search and the RTL found the same seven codes at typ in fast mode for seeds 1 and 2
 (see the design notes, Simulation). `make corners` runs the co-simulated search at every corner
