@@ -526,9 +526,12 @@ Simulation
   43.4 and 40.9 s after (with 200 ps, 38.0 and 45.4 s, the same figures); slow_cold LP 60.1 and
   69.6 s before, 38.9 and 43.4 s after.
 - **Raw LP offset not bracketed.** At slow_cold in LP seed 2 gave no raw offset, on the deck
-  before these changes and after: the raw bisection spans 3 mV either side of the DC crossing,
-  and in LP one slice's trip point lay beyond it (DC crossings -3.7 and -15.6 mV), so
-  offset_raw_lp has no value there. Not mended.
+  before these changes and after: the raw bisection spanned 3 mV either side of the DC crossing,
+  and in LP the outermost slice's trip point lay beyond it. A copy with 12 mV either side in
+  eight decisions found it at -19.07 mV against a DC crossing of -15.56 mV. The raw bisection now
+  spans 6.4 mV either side in seven decisions (commit 172920f), one more period than six, and
+  gives -19.11 mV there (`signoff sim signoff/sumflash.toml offset --corner slow_cold --samples 2
+  --at mode=0 --at fclk=1e8`), with the other figures of both seeds within 0.04 mV.
 - **Where the thresholds bench spends its CPU.** Its transient runs the whole converter through
   the search and then the ramp, and it stops two periods after the last of 71 samples. In fast
   mode the search takes 22 periods and the ramp 73, in LP 12 and 73, with steps of at most 100 ps
