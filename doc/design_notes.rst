@@ -531,7 +531,7 @@ Simulation
   eight decisions found it at -19.07 mV against a DC crossing of -15.56 mV. The raw bisection now
   spans 6.4 mV either side in seven decisions (commit 172920f), one more period than six, and
   gives -19.11 mV there (`signoff sim signoff/sumflash.toml offset --corner slow_cold --samples 2
-  --at mode=0 --at fclk=1e8`), with the other figures of both seeds within 0.04 mV.
+  --at mode=0 --at fclk=1e8`), with every figure of both seeds within 0.04 mV of the copy's.
 - **Where the thresholds bench spends its CPU.** Its transient runs the whole converter through
   the search and then the ramp, and it stops two periods after the last of 71 samples. In fast
   mode the search takes 22 periods and the ramp 73, in LP 12 and 73, with steps of at most 100 ps
