@@ -103,19 +103,29 @@ RB06 B06_SRC TRIM36 2k
 * next trim bit is set there. A trial reaches 90 % of its step within 1.2 ns in fast mode and 4.1 ns
 * in LP, and overshoots by up to a tenth for some 20 ns (trim_settle bench, typ), so a bit is
 * decided at least 8 ns after it is set (the offset search waits 40 ns).
+.csparam clock_period={1/fclk}
+.csparam ramp_start={ramp_t1}
+.csparam ramp_count={ramp_samples}
+.csparam supply={vdd}
+.csparam logic_level={vddd}
+
+* Only the nodes that the search and the record read are kept
+.save v(clk) v(ramp) v(ready) v(fault) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6)
++ v(win_t1) v(win_n) v(win_p) v(vdda) v(refp_src) i(vvdda) i(vvrefp)
+
 .control
 set wr_singlescale
 set wr_vecnames
-op
-let tper_value = v(win_p)
-let stop_value = v(win_t1) + (v(win_n) + 2)*tper_value
+let tper_value = clock_period
+* the record ends once the recovery sample's decision is read
+let stop_value = ramp_start + (ramp_count + 1)*tper_value
 let step_value = min(0.04*tper_value, 200e-12)
 set tper = "$&tper_value"
 set t_stop = "$&stop_value"
 set max_step = "$&step_value"
-let half_value = v(vdda)/2
+let half_value = supply/2
 set half = "$&half_value"
-set logic = "$&v(cal_src)"
+set logic = "$&logic_level"
 let wait_value = ceil((8e-9 - 0.6*tper_value)/tper_value) + 1
 set wait = "$&wait_value"
 
