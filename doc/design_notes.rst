@@ -458,6 +458,49 @@ Simulation
   above, no code error and 4.485 mW (`signoff sim ... convert --corner typ`, fast). The
   co-simulated benches take the looser tolerance; the offset, delay and thresholds benches keep
   1e-3.
+- **Where a thresholds run spends its CPU.** We reran copies of the thresholds run decks of
+  commit 17651e2 by hand, seed 1, with ngspice's analysis time and Newton iteration count printed
+  after each step of the control section. A run took 242.5 s of CPU in fast mode at typ, 256.5 s
+  in fast mode at slow_cold, 301.6 s in LP at typ and 308.4 s in LP at slow_cold. In fast mode
+  the ramp takes 75 % of the iterations, the search 21 %, the operating point 1.3 % and the first
+  period 2.2 % (slow_cold, and within 0.3 points of these at typ). In LP the ramp takes 84 %, the
+  search 12 %, the operating point 1.2 % and the first period 2.1 % (typ), and at slow_cold
+  ngspice's own analysis time gives 253 s to the ramp, 39 s to the search and 13.5 s to the
+  operating point and first period together. The largest step binds for about a third of the
+  fast ramp's steps (100 ps) and for about half of the LP ramp's (200 ps).
+- **Simulator settings of the thresholds runs.** Each setting was measured alone against the
+  runs above, on the same seed, corner and mode. The last trim bits of a search sit close enough
+  to a tie that a change of tolerance, shunt or step moved some of them by one step, while the
+  ramp's codes and 0.125 LSB stayed the same and no code error appeared. The bench keeps the
+  configuration's settings, because its trim codes must not move.
+
+  - A relative tolerance of 2e-3: 210.7 s in fast mode at typ (from 242.5 s), 260.4 s in LP at
+    typ (301.6 s) and 233.7 s in fast mode at slow_cold (256.5 s), where T2 moved from 10 to 9
+    and T4 from 6 to 7.
+  - A 1 Gohm shunt: 238.1 s in fast mode and 295.5 s in LP at typ, with the same codes, within
+    the spread of runs on the loaded machine. Together with the 2e-3 tolerance at slow_cold it
+    took 228.3 s in fast mode (T2 and T4 moved as above) and 284.5 s in LP (308.4 s), where T3,
+    T4 and T5 moved by one step.
+  - A largest step of 200 ps in fast mode (0.08 of a period): 242.5 s at typ, and T1 and T3
+    moved by one step.
+  - The looser tolerance for the ramp alone: an `option reltol=2e-3` before the ramp's `resume`
+    left the run's time points and iterations unchanged (24,256 at slow_cold in fast mode), so
+    ngspice keeps the tolerance with which the transient started.
+  - A shorter wait in the search was not tried. In fast mode one period less a bit would decide
+    each bit 5.25 ns after it is set, below the 8 ns that the search takes from the trim_settle
+    bench, and LP already waits the two periods that its 4.1 ns settling needs.
+- **Thresholds runs without their idle work.** The search deck now takes the clock period, the
+  ramp window and the supplies from parameters (`.csparam`) in place of an operating point, saves
+  only the nodes that the search and the record read, and ends the run one period after the
+  recovery sample's latch edge, once its decision is read, in place of two. Every time point and
+  iteration up to the end is that of the run before, with the same trim codes and codes. The CPU
+  came to 226.6 s in fast mode at typ (from 242.5 s), 244.8 s in fast mode at slow_cold (256.5 s),
+  276.1 s in LP at typ (301.6 s) and 291.9 s in LP at slow_cold (308.4 s), from 2.3 to 2.6 %
+  fewer iterations and the smaller record. Through `signoff sim signoff/sumflash.toml thresholds
+  --corner typ --samples 2 --at mode=1 --at fclk=4e8 -j 2` the two typ fast runs took 492.1 s of
+  CPU together on commit d389858, against 513.3 s on commit 17651e2, with the same trim codes
+  (-6, -5, 8, -7, 5, 1, 4 and 6, 6, -2, 5, -6, 3, -1), the same codes, 0.125 LSB and 4.987 and
+  5.196 mW.
 
 Drawn slice
 -----------
