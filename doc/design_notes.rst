@@ -500,7 +500,9 @@ Simulation
   --corner typ --samples 2 --at mode=1 --at fclk=4e8 -j 2` the two typ fast runs took 492.1 s of
   CPU together on commit d389858, against 513.3 s on commit 17651e2, with the same trim codes
   (-6, -5, 8, -7, 5, 1, 4 and 6, 6, -2, 5, -6, 3, -1), the same codes, 0.125 LSB and 4.987 and
-  5.196 mW.
+  5.196 mW. The two typ LP runs (`--at mode=0 --at fclk=1e8`) took 529.1 s together, seed 1 with
+  the trim codes, codes and 1.613 mW of its run on commit 17651e2 and seed 2 with the trim codes
+  4, 17, -16, 7, 3, 15, -4, no code error and 0.125 LSB.
 
 Drawn slice
 -----------
