@@ -99,10 +99,7 @@ RB26 B26_SRC TRIM38 2k
 RB16 B16_SRC TRIM37 2k
 RB06 B06_SRC TRIM36 2k
 
-* A decision is read 0.4 of a period after its latch edge, once the SR latches hold it, and the
-* next trim bit is set there. A trial reaches 90 % of its step within 1.2 ns in fast mode and 4.1 ns
-* in LP, and overshoots by up to a tenth for some 20 ns (trim_settle bench, typ), so a bit is
-* decided at least 8 ns after it is set (the offset search waits 40 ns).
+* WINDOW AND RECORD
 .csparam clock_period={1/fclk}
 .csparam ramp_start={ramp_t1}
 .csparam ramp_count={ramp_samples}
@@ -113,6 +110,10 @@ RB06 B06_SRC TRIM36 2k
 .save v(clk) v(ramp) v(ready) v(fault) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6)
 + v(win_t1) v(win_n) v(win_p) v(vdda) v(refp_src) i(vvdda) i(vvrefp)
 
+* A decision is read 0.4 of a period after its latch edge, once the SR latches hold it, and the
+* next trim bit is set there. A trial reaches 90 % of its step within 1.2 ns in fast mode and 4.1 ns
+* in LP, and overshoots by up to a tenth for some 20 ns (trim_settle bench, typ), so a bit is
+* decided at least 8 ns after it is set (the offset search waits 40 ns).
 .control
 set wr_singlescale
 set wr_vecnames
