@@ -31,8 +31,11 @@ XLOGIC CLK_CAL RST_N MODE_PIN CLK T0 T1 T2 T3 T4 T5 T6 MODEQ CAL
 .control
 set wr_singlescale
 set wr_vecnames
+* Breakpoints closer than 40 ps merge, so each 30 ps edge of CLK, CLK_CAL and the logic's bridges
+* restarts the time step once instead of twice. The restarts set most of the time points: on the
+* first 300 ns of the typ fast run this took a third of them out and a quarter of the CPU.
 if fast_mode > 0.5
-  option gmin=1e-11
+  option gmin=1e-11 minbreak=40p
 else
   option gmin=1e-10 chgtol=1e-14
 end
