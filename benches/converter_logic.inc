@@ -26,16 +26,16 @@ XLOGIC CLK_CAL RST_N MODE_PIN CLK T0 T1 T2 T3 T4 T5 T6 MODEQ CAL
 .csparam fast_mode={mode}
 
 * Only the ramp is kept, which keeps the record small.
-* LP runs keep 200 ps as their largest step: at 400 ps a slow_cold LP sample stopped on a too small step
-.tran 10p {t_stop} {ramp_t1 - 2*tper} {min(0.04/fclk, 200e-12)}
+* The largest step is 200 ps in both modes. At 400 ps a slow_cold LP sample stopped on a too small
+* step, and at 100 ps the typ fast run on the schematic stopped at 954 ns, in the regeneration
+* that followed the search's last decision, where ngspice failed at every step down to 1e-21 s
+* although a restart from the same node voltages decides there (design notes, Simulation).
+.tran 10p {t_stop} {ramp_t1 - 2*tper} 200p
 .control
 set wr_singlescale
 set wr_vecnames
-* Breakpoints closer than 40 ps merge, so each 30 ps edge of CLK, CLK_CAL and the logic's bridges
-* restarts the time step once instead of twice. The restarts set most of the time points: on the
-* first 300 ns of the typ fast run this took a third of them out and a quarter of the CPU.
 if fast_mode > 0.5
-  option gmin=1e-11 minbreak=40p
+  option gmin=1e-11
 else
   option gmin=1e-10 chgtol=1e-14
 end
