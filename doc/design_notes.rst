@@ -350,8 +350,8 @@ Simulation
   extracted slice's fast convert run passes in CI. Copies of the failing deck, one change to its
   fast-mode gmin of 1e-11 S at a time: 1e-10 S stopped at 237 ns and 1e-12 S at 334 ns; a
   1e-14 C charge tolerance with either 1e-11 or 1e-10 S ran through with no code error, 0.137
-  LSB and 4.53 mW, in 1,603 s of CPU, more than one run may take in CI. Not mended; listed as
-  typ-fast in signoff/pending.
+  LSB and 4.53 mW, in 1,603 s of CPU, more than one run may take in CI. Its cause and the mend
+  follow below.
 - **Raw offset found in LP mode.** The first offset deck bisected while reset held MODEQ low, so
   the raw offset was an LP figure, and a `let` on a node's name made its figure print as a table.
   The raw bisection now runs in the fast-mode window before CAL rises, and vector names avoid
@@ -458,6 +458,49 @@ Simulation
   above, no code error and 4.485 mW (`signoff sim ... convert --corner typ`, fast). The
   co-simulated benches take the looser tolerance; the offset, delay and thresholds benches keep
   1e-3.
+- **Where the schematic's fast run stopped.** The typ fast convert run on the schematic
+  (`signoff sim signoff/sumflash.toml convert --corner typ --schematic --at mode=1 --at
+  fclk=4e8`, the recipe of `make typ MODE=fast`, commit 7522230) stopped at 953.962 ns with a
+  step of 1.25e-22 s and no node named, after 974 s of CPU with the machine loaded by other
+  runs. We reran a copy of its deck that saved the slices' nodes from 850 ns, and it stopped at
+  the same instant. At 952.5 ns the search had made its last decision, B0, dropped B0 in all
+  seven slices and left every code at 0, with CAL still high. The latch edge at 953.75 ns then
+  decided on the 5 to 14 mV that the B0 step left at stage 4, so it was no tie. The seven slices
+  were alike within 10 uV, and 0.2 ns into the regeneration FN and FP fell at 11.6 V/ns on nodes
+  that carry device capacitance only. ngspice accepted that point and then failed Newton at every
+  step down to 1e-21 s, the same with 40 iterations a point (itl4), which points to a state
+  that the failed steps leave behind rather than to slow convergence. A deck restarted from every
+  node voltage of that point, with the logic's outputs as sources, ran the decision through in
+  7 s of CPU, and so did a start 64 ps earlier with a charge tolerance of 1e-11 C and a reltol
+  of 1e-2. The circuit is not at fault, and nothing in the slice is changed.
+- **Time points of the converter runs.** On the first 300 ns of the extracted typ fast deck
+  (commit 7522230, with `rusage`) ngspice took 6,399 time points, 27,725 iterations and 310 s.
+  Most points follow breakpoints: every 30 ps edge of CLK, CLK_CAL and the bridges restarts the
+  step at a tenth of the edge, from which it doubles back. An abstol of 1e-10 A, a vntol of 1e-5
+  V, a reltol of 3e-3 and a trtol of 10 each left the CPU within 5 %. A 200 ps largest step
+  took it to 284 s, and minbreak at 40 and 100 ps, which merges close breakpoints, to 232 and
+  222 s.
+- **Merged breakpoints dropped.** With minbreak at 40 ps in fast mode the schematic's typ fast
+  run stopped at 26 ns (`make typ MODE=fast`, commit 86e8e44), with a 200 ps largest step as
+  well at 372 ns, and the 300 ns extracted deck stopped at its end on a step of 0 at node
+  xdut.xc0.done. The option is not used.
+- **Largest step and ramp start of the fast runs.** Whole typ fast convert runs on commit 7522230,
+  one change each, with the machine loaded: the extracted slice took 1,317 s as it stands, 1,278 s
+  with a 200 ps largest step and 1,240 s with the ramp at 1.0 us, all three with every trim code 0,
+  the same 65 output codes and thresholds (0.1365 LSB), and 5.149, 5.143 and 5.152 mW. On the schematic
+  the 200 ps step ran through, in 1,343 s, with every code 0, no code error, 0.1365 LSB and
+  4.519 mW, while a 3e-14 C charge tolerance was stopped at 1,509 s of CPU. Both changes are
+  taken for fast mode, where READY rises near 0.98 us and the ramp now starts at 1.0 us. LP
+  keeps its 200 ps step and 1.1 us start, so its decks are unchanged. The 200 ps step is a
+  setting under which the schematic's run passes, not a cure of the failed Newton step, which
+  may return at another latch edge after a change to the circuit.
+- **Typ runs with both changes.** On commit f008e6b `make typ MODE=fast` exited 0 and printed
+  its codes: every trim code 0, no code error, 0.1365 LSB and 4.521 mW, in 968 s of CPU. The
+  LP recipe's run on the schematic (`signoff sim ... convert --corner typ --schematic --at
+  mode=0 --at fclk=1e8`) read no code error, 0.1429 LSB and 1.527 mW in 675 s. The extracted
+  slice's fast run took 994 s with the same 65 output codes and thresholds as before and
+  5.145 mW. The machine carried fewer other runs than during the runs on commit 7522230 above,
+  so part of the drop from 1,317 s is load.
 
 Drawn slice
 -----------
