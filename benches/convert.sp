@@ -8,8 +8,8 @@
 * The MODE pin holds its mode from reset. The LP run through a mode change, which recalibrates,
 * is convert_switch; its second calibration doubles the run, so CI leaves it to make corners.
 .param start_fast=0 ramp_samples=64 ramp_span=0.11
-* READY rises near 0.98 us in fast mode. In LP the search waits up to 80 ns longer for its last
-* CLK toggle, so only the fast ramp starts earlier, at 1.0 us.
+* READY rises before 0.99 us in fast mode, where the search's closing CLK toggle comes every 20 ns,
+* and up to 60 ns later in LP, where it comes every 80 ns, so only the fast ramp starts earlier.
 .param ramp_t0={1.1u - 0.1u*mode}
 .include converter.inc
 .include converter_logic.inc

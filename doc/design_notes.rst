@@ -490,7 +490,7 @@ Simulation
   the same 65 output codes and thresholds (0.1365 LSB), and 5.149, 5.143 and 5.152 mW. On the schematic
   the 200 ps step ran through, in 1,343 s, with every code 0, no code error, 0.1365 LSB and
   4.519 mW, while a 3e-14 C charge tolerance was stopped at 1,509 s of CPU. Both changes are
-  taken for fast mode, where READY rises near 0.98 us and the ramp now starts at 1.0 us. LP
+  taken for fast mode, where READY rises before 0.99 us and the ramp now starts at 1.0 us. LP
   keeps its 200 ps step and 1.1 us start, so its decks are unchanged. The 200 ps step is a
   setting under which the schematic's run passes, not a cure of the failed Newton step, which
   may return at another latch edge after a change to the circuit.
