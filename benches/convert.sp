@@ -9,7 +9,7 @@
 * is convert_switch; its second calibration doubles the run, so CI leaves it to make corners.
 .param start_fast=0 ramp_samples=64 ramp_span=0.11
 * READY rises before 0.99 us in fast mode, where the search's closing CLK toggle comes every 20 ns,
-* and up to 60 ns later in LP, where it comes every 80 ns, so only the fast ramp starts earlier.
+* and later in LP, where it comes every 80 ns, so only the fast ramp starts earlier.
 .param ramp_t0={1.1u - 0.1u*mode}
 .include converter.inc
 .include converter_logic.inc
