@@ -495,12 +495,14 @@ Simulation
   setting under which the schematic's run passes, not a cure of the failed Newton step, which
   may return at another latch edge after a change to the circuit.
 - **Typ runs with both changes.** On commit f008e6b `make typ MODE=fast` exited 0 and printed
-  its codes: every trim code 0, no code error, 0.1365 LSB and 4.521 mW, in 968 s of CPU. The
-  LP recipe's run on the schematic (`signoff sim ... convert --corner typ --schematic --at
-  mode=0 --at fclk=1e8`) read no code error, 0.1429 LSB and 1.527 mW in 675 s. The extracted
-  slice's fast run took 994 s with the same 65 output codes and thresholds as before and
-  5.145 mW. The machine carried fewer other runs than during the runs on commit 7522230 above,
-  so part of the drop from 1,317 s is load.
+  its codes: every trim code 0, no code error, 0.1365 LSB and 4.521 mW, in 968 s of CPU.
+  `make typ MODE=lp` exited 0 with no code error, 0.1429 LSB and 1.527 mW in 695 s. On the
+  extracted slice (`signoff sim signoff/sumflash.toml convert --corner typ` in each mode) the
+  fast run took 994 s with the same 65 output codes and thresholds as before and 5.145 mW, and
+  the LP run, whose deck is unchanged, 809 s with no code error, 0.1429 LSB and 1.678 mW. The
+  machine carried fewer other runs than during the runs on commit 7522230 above. A copy of that
+  commit's extracted fast deck, run right after at the lighter load, took 1,092 s, so the two
+  changes save about 9 % of a fast run and the rest of the drop from 1,317 s is load.
 
 Drawn slice
 -----------
