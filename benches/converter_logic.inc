@@ -26,11 +26,13 @@ XLOGIC CLK_CAL RST_N MODE_PIN CLK T0 T1 T2 T3 T4 T5 T6 MODEQ CAL
 .csparam fast_mode={mode}
 
 * Only the ramp is kept, which keeps the record small.
-* The largest step is 200 ps in both modes. At 400 ps a slow_cold LP sample stopped on a too small
-* step, and at 100 ps the typ fast run on the schematic stopped at 954 ns, in the regeneration
-* that followed the search's last decision, where ngspice failed at every step down to 1e-21 s
-* although a restart from the same node voltages decides there (design notes, Simulation).
-.tran 10p {t_stop} {ramp_t1 - 2*tper} 200p
+* The largest step is 150 ps in fast mode and 200 ps in LP. At 400 ps a slow_cold LP sample
+* stopped on a too small step. In fast mode the typ run on the schematic stopped at 954 ns with
+* 100 ps, in the regeneration after the search's last decision, where ngspice failed at every
+* step down to 1e-21 s although a restart from the same node voltages decides there, and the
+* extracted slice with its fringe capacitors stopped at 64 ns with 200 ps; both ran through with
+* 150 ps (design notes, Simulation).
+.tran 10p {t_stop} {ramp_t1 - 2*tper} {mode > 0.5 ? 150e-12 : 200e-12}
 .control
 set wr_singlescale
 set wr_vecnames
