@@ -634,6 +634,20 @@ Simulation
   machine carried fewer other runs than during the runs on commit 7522230 above. A copy of that
   commit's extracted fast deck, run right after at the lighter load, took 1,092 s, so the two
   changes save about 9 % of a fast run and the rest of the drop from 1,317 s is load.
+- **Fast convert run on the extracted slice with its fringe.** In `bash .ci/run` on a clean clone
+  of commit 67a9e09, whose merged slice netlist carries the fringe capacitors (Drawn slice), the
+  typ fast convert run stopped on a too small time step at 64.2 ns after 83 s of CPU, and
+  function_typ_fast and power_fast had no value. Copies of that run's deck, one change each, all
+  eight run together on this machine's cores: a 1e-14 C charge tolerance stopped at 241.7 ns,
+  gmin at 1e-10 S at 274.2 ns, and a 150 ps largest step together with a 10 Gohm shunt at
+  284.1 ns on the schematic. A 100 ps step (1,106 s of CPU), a 150 ps step (1,060 s) and a
+  10 Gohm shunt (1,041 s) ran through, each with every trim code 0, no code error, 0.1365 LSB and
+  5.18 to 5.19 mW. Copies of the schematic's deck of `make typ MODE=fast` (commit f008e6b) ran
+  through with the 150 ps step (1,032 s, 4.525 mW) and with the 10 Gohm shunt (991 s), each with
+  every trim code 0, no code error and 0.1365 LSB; the schematic had stopped with 100 ps. Fast
+  mode takes the 150 ps step (commit 2131139), and LP keeps 200 ps, so its decks are unchanged.
+  Like the 200 ps step before it, this is a setting under which both views run through, not a
+  cure of the failed Newton steps.
 
 Drawn slice
 -----------
