@@ -255,10 +255,11 @@ project. Where that test is not built yet, it is listed in signoff/pending.
        into the regeneration after the search's last decision, on 5 to 14 mV at stage 4, so no
        tie. A restart from the same node voltages decides there in 7 s of CPU, and the circuit is
        not at fault.
-     - The converter benches take a largest step of 200 ps in fast mode, as in LP, in place of
-       100 ps, and the fast convert ramp starts at 1.0 us, after READY (design notes,
-       Simulation). The 200 ps step is a setting under which the run passes, not a cure of the
-       failed Newton steps.
+     - The converter benches take a largest step of 150 ps in fast mode in place of 100 ps, and
+       the fast convert ramp starts at 1.0 us, after READY (design notes, Simulation). A 200 ps
+       step ran the schematic through, but the extracted slice with its fringe capacitors then
+       stopped at 64 ns. The step is a setting under which both views run through, not a cure
+       of the failed Newton steps.
      - `make typ MODE=fast` on commit f008e6b: exit 0, 968 s of CPU, no code error, 0.137 LSB,
        4.52 mW; `make typ MODE=lp`: exit 0, 695 s, no code error, 0.143 LSB, 1.53 mW. In CI,
        function_typ_fast and power_fast on the extracted slice.
