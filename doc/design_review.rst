@@ -260,9 +260,9 @@ project. Where that test is not built yet, it is listed in signoff/pending.
        step ran the schematic through, but the extracted slice with its fringe capacitors then
        stopped at 64 ns. The step is a setting under which both views run through, not a cure
        of the failed Newton steps.
-     - `make typ MODE=fast` on commit f008e6b: exit 0, 968 s of CPU, no code error, 0.137 LSB,
-       4.52 mW; `make typ MODE=lp`: exit 0, 695 s, no code error, 0.143 LSB, 1.53 mW. In CI,
-       function_typ_fast and power_fast on the extracted slice.
+     - On a clean clone of commit 2131139, `make typ MODE=fast`: exit 0, 1,030 s of CPU, no code
+       error, 0.137 LSB, 4.52 mW; `make typ MODE=lp`: exit 0, 685 s, no code error, 0.143 LSB,
+       1.53 mW. In CI, function_typ_fast and power_fast on the extracted slice.
    * - R25
      - serious
      - The converter configuration's merged slice netlist, one device of ng fingers for each set

@@ -270,9 +270,11 @@ make corners          # every bench at every corner and at the crossings, the co
 make mc               # offset over 200 seeds and thresholds over 6 seeds a mode, at typ
 ```
 
-`make typ MODE=fast` on commit f008e6b exited 0 after 968 s of ngspice CPU with no code error,
-a threshold error of 0.137 LSB and 4.52 mW, and `make typ MODE=lp` after 695 s with no code
-error, 0.143 LSB and 1.53 mW. Both runs simulate the hand-written schematic.
+On a clean clone of commit 2131139, `make typ MODE=fast` exited 0 after 1,030 s of CPU with every
+trim code 0, no code error, a threshold error of 0.137 LSB and 4.52 mW, and `make typ MODE=lp`
+after 685 s with no code error, 0.143 LSB and 1.53 mW (user time of every process of each
+command, both run beside the CI run of the same commit). Both simulate the hand-written
+schematic.
 
 make corners and make mc run outside CI, for hours of CPU. Their steps and results, failures
 too, are in doc/results.rst, which `make results` rewrites from the steps' logs.
