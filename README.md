@@ -25,9 +25,10 @@ The datasheet, doc/datasheet.md, gathers these figures with their curves; `make 
 then `make datasheet` rebuild it from a signoff run of `make test`.
 
 Unless its last column names another run, every figure below comes from the signoff run of
-`bash .ci/run` on a clean clone of commit 2a3627d, with an empty HOME, on this machine's 8 cores
-(exit 0; SIGNOFF PASS for the slice, SIGNOFF OPEN for the converter, whose one failing row is
-listed in signoff/pending). Its reports are
+`bash .ci/run` on a clean clone of commit 2131139, with an empty HOME, on this machine's 8 cores
+(SIGNOFF PASS for the slice; SIGNOFF FAIL for the converter, whose failing rows offset_raw_lp and
+threshold_cm are listed in signoff/pending and whose one unlisted failure was the pending row of
+offset_trim_lp, which that run met and commit 6208bac removes). Its reports are
 build/signoff/sumflash/report.json and build/signoff/slice/report.json, with their tables in
 spec/table.md beside them. Both configurations simulate the extracted slice (see Drawn slice
 below) with the PDK's corner models: the converter configuration Magic's extraction with its
@@ -39,26 +40,28 @@ over their seeds.
 | Figure | Limit | Typ | Worst corner | View and run |
 |---|---|---|---|---|
 | Delay, fast, 2 mV overdrive, the drawn slice alone | 1.2 ns | 0.399 ns | 1.041 ns, slow_cold; 0.269 ns at fast_hot | extracted (Magic's netlist), signoff run of signoff/slice.toml, delay |
-| Delay, fast, 2 mV overdrive | 1.2 ns | 0.381 ns | 0.887 ns, slow_cold | extracted (merged fingers), delay |
-| Delay, LP | 4 ns | 0.385 ns | 0.725 ns, slow_cold | extracted (merged fingers), delay |
-| Delay at 500 MS/s (stretch) | 0.95 ns | 0.448 ns | not decided within the bench's window at slow_cold; 0.268 ns at fast_hot | extracted (merged fingers), delay |
-| Offset before trim, fast, 20 seeds a corner | +-15 mV | -12.87 to 7.92 mV | -13.41 mV fast_hot, 7.92 mV typ | extracted, offset |
-| Offset after trim, fast, same seeds | 2 mV | at most 0.91 mV | 1.15 mV, fast_hot | extracted, offset |
-| Noise, fast, a .noise estimate | 1.2 mV rms | 0.24 mV | | extracted, noise |
+| Delay, fast, 2 mV overdrive | 1.2 ns | 0.399 ns | 1.036 ns, slow_cold | extracted (merged fingers), delay |
+| Delay, LP | 4 ns | 0.401 ns | 0.757 ns, slow_cold | extracted (merged fingers), delay |
+| Delay at 500 MS/s (stretch) | 0.95 ns | 0.491 ns | not decided within the bench's window at slow_cold, on Magic's netlist too; 0.282 ns at fast_hot | extracted (merged fingers), delay bench on commit 067c9a8 |
+| Offset before trim, fast, 20 seeds a corner | +-15 mV | -12.91 to 8.02 mV | -13.39 mV fast_hot, 8.16 mV slow_cold | extracted, offset |
+| Offset before trim, LP, 20 seeds a corner | +-15 mV | -17.08 to 20.85 mV | 23.43 mV slow_cold, seed 19; 10 of 60 values outside (listed in signoff/pending) | extracted, offset |
+| Offset after trim, fast, same seeds | 2 mV | at most 0.91 mV | 1.16 mV, fast_hot | extracted, offset |
+| Offset after trim, LP, same seeds | 2 mV | at most 0.97 mV | 1.22 mV, fast_hot | extracted, offset |
+| Noise, fast, a .noise estimate | 1.2 mV rms | 0.235 mV | | extracted, noise |
 | Threshold error after calibration, fast, 2 seeds | 0.25 LSB | 0.125 LSB | 0.125 LSB, every corner | extracted, thresholds |
 | Threshold error after calibration, LP, 2 seeds | 0.25 LSB | 0.125 LSB | 0.125 LSB, every corner | extracted, thresholds |
 | Code errors with mismatch, fast, 2 seeds | 0 | 0 | 0, every corner | extracted, thresholds |
 | Code errors with mismatch, LP, 2 seeds | 0 | 0 | 0, every corner | extracted, thresholds |
 | Code errors, fast ramp after calibration by the RTL | 0 | 0 (threshold error 0.137 LSB, no mismatch) | | extracted, convert |
 | Code errors, LP ramp after calibration by the RTL | 0 | 0 (threshold error 0.143 LSB, no mismatch) | | extracted, convert |
-| Power, fast, 400 MS/s | 6 mW | 5.15 mW | | extracted, convert |
-| Power, LP, 100 MS/s | 1.8 mW | 1.68 mW | | extracted, convert |
-| Bias start-up, 1 us ramp | 2 us | 0.21 us | 0.33 us, slow_cold | schematic bias, extracted slices, startup |
-| Bias start-up from the dead state (own row) | 2 us | 0.48 us | 0.51 us, slow_cold | schematic bias, extracted slices, startup_release |
+| Power, fast, 400 MS/s | 6 mW | 5.18 mW | | extracted, convert |
+| Power, LP, 100 MS/s | 1.8 mW | 1.69 mW | | extracted, convert |
+| Bias start-up, 1 us ramp | 2 us | 0.21 us | 0.34 us, slow_cold | schematic bias, extracted slices, startup |
+| Bias start-up from the dead state (own row) | 2 us | 0.48 us | 0.52 us, slow_cold | schematic bias, extracted slices, startup_release |
 | Trim step between adjacent codes, all 63 codes, both modes, 20 seeds a corner (own row) | 1.3 mV | 0.99 mV fast, 1.11 mV LP | 1.12 mV, fast_hot LP | extracted, trim |
 | Smallest step between adjacent codes, same seeds (own row) | at least 0 | 0.54 mV fast, 0.50 mV LP | 0.34 mV, slow_cold LP | extracted, trim |
 | Trim range, either sign, same seeds (own row) | at least 22 mV | 26.5 mV fast, 26.5 mV LP | 23.5 mV, slow_cold LP | extracted, trim |
-| Threshold after trim, input common mode 0.84 and 0.86 V, both modes, 20 seeds a corner (own row) | 2 mV | 1.20 mV fast, 1.35 mV LP | 2.48 mV, slow_cold LP, seed 1, whose centre slice lies beyond the trim range (listed in signoff/pending); 1.36 mV for the other 119 | extracted, common_mode |
+| Threshold after trim, input common mode 0.84 and 0.86 V, both modes, 20 seeds a corner (own row) | 2 mV | 1.20 mV fast, 1.35 mV LP | 2.48 mV, slow_cold LP, seed 1, whose centre slice lies beyond the trim range (listed in signoff/pending); 1.36 mV for the other 119 | extracted, trim |
 | Tail and pair headroom, common mode 0.80 and 0.90 V (own row) | at least 50 mV | 172 mV | 92 mV, slow_cold (trim replica) | schematic preamplifier and trim DAC, headroom |
 | Preamplifier gain, both modes (own row) | 20 to 60 | 36.8 fast, 29.0 LP | 21.8, slow_cold LP | extracted, noise |
 | Unknown outputs after reset, Icarus | 0 | 0 | | RTL, logic |
