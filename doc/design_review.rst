@@ -166,7 +166,10 @@ project. Where that test is not built yet, it is listed in signoff/pending.
        with the machine otherwise idle, 1607 s and 8,084 s. With the extracted slice in the
        converter configuration and the trim DAC's NMOS dumps (commit 2a3627d) it took 2247 s,
        13,998 s of ngspice CPU and a 1,245 s typ fast convert run, so both CPU bars are missed
-       again; listed as ci-cpu in signoff/pending (README, CI time).
+       again. With the 60 LP offset runs of the lock, on commit 2131139, after the trim,
+       offset, thresholds and convert levers of the design notes (Simulation), it took 14,355 s
+       with the longest run at 1,086 s: the per-run bar is met and the total is listed as ci-cpu
+       in signoff/pending (README, CI time).
    * - R14
      - serious
      - The trim_step row averaged each bit over its units. Between adjacent codes, with

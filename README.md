@@ -190,32 +190,34 @@ the netlist edits and what is left in the latch.
 
 ## CI time
 
-`bash .ci/run` on a clean clone of commit 2a3627d, with an empty HOME, took 2247 s (37.5
-minutes) on this machine's 8 cores and exited 0: 13 s of pytest, 49 s for the slice
-configuration (SIGNOFF PASS) and 2176 s for the converter configuration (SIGNOFF OPEN, with
-threshold_cm listed). Its ngspice runs used 13,998 s of CPU in all (375 runs), and every process
-of the two signoff runs 14,595 s, the flow's tools, Icarus and the benches' scripts included.
-That misses both CPU bars, 12,000 s in all and 1,200 s a run: the typ fast convert run took
-1,245 s (1,111 s in the same run of commit 93a0bed), and a 2-core machine would need about
-122 minutes, past CI's 120. Both are listed in signoff/pending. The trim bench's DC sweeps fall
-back to gmin stepping at almost every code since each trim bit's dump switch takes its gate from
-a local inverter, and its runs cost three times what they did. .ci/run prints its wall time, the
-CPU of every signoff run, the five longest runs and both sums (scripts/cpu_watch.py samples the
-ngspice processes once a second and reads the kernel's count for the whole command). The ngspice
-CPU by bench:
+`bash .ci/run` on a clean clone of commit 2131139, with an empty HOME, took about 2,610 s (43.5
+minutes) on this machine's 8 cores: 16 s of pytest, 48 s for the slice configuration (SIGNOFF
+PASS) and 2545 s for the converter configuration. `make typ` in both modes and `make
+datasheet-runs` ran beside it for most of that time. Its ngspice runs used 14,355 s of CPU in all
+(315 runs), and every process of the two signoff runs 14,877 s. The longest run was the typ fast
+convert run at 1,086 s, within the 1,200 s that one run may take, but the total misses the
+12,000 s bar, so a 2-core machine would need more than CI's 120 minutes. It is listed as ci-cpu
+in signoff/pending. .ci/run prints its wall time, the CPU of every signoff run, the five longest
+runs and both sums (scripts/cpu_watch.py samples the ngspice processes once a second and reads
+the kernel's count for the whole command). The ngspice CPU by bench:
 
 | Bench | Runs | CPU |
 |---|---|---|
-| trim | 120 | 4,379 s |
-| thresholds | 12 | 3,188 s |
-| offset | 60 | 2,728 s |
-| convert | 2 | 2,123 s (fast 1,245 s, LP 877 s) |
-| common_mode | 120 | 535 s |
-| model (block decks and the extracted slice's delay) | 28 | 309 s |
-| delay | 9 | 239 s |
-| the planted faults' runs | 6 | 237 s |
-| startup, startup_release, headroom, noise | 15 | 155 s |
-| the slice's delay, Magic's netlist | 3 | 104 s |
+| offset, fast | 60 | 2,676 s |
+| offset, LP (rows offset_raw_lp and offset_trim_lp) | 60 | 2,338 s |
+| trim, with the common-mode rows | 124 | 3,368 s |
+| thresholds | 12 | 3,190 s (LP 1,782 s) |
+| convert | 2 | 1,917 s (fast 1,086 s, LP 831 s) |
+| the planted faults' runs and the model's block decks | 27 | 257 s |
+| delay | 9 | 253 s |
+| startup, startup_release, headroom, noise, model | 18 | 259 s |
+| the slice's delay, Magic's netlist | 3 | 123 s |
+
+The trim bench runs every code as an operating point straight into gmin stepping and holds the
+common-mode rows, the offset bench's bisections stop at the 0.1 mV that its figures keep, and the
+thresholds search skips its idle work (design notes, Simulation). Against the run of commit
+2a3627d these took the trim and common-mode benches from 4,914 to 3,368 s, while the 60 LP offset
+runs added 2,338 s.
 
 On the schematic slice, before the trim DAC's NMOS dumps, the same command on a clean clone of
 commit 4140671 took 1607 s (26.8 minutes), 8,084 s of ngspice CPU and 8,602 s for every process,
