@@ -28,7 +28,9 @@ Unless its last column names another run, every figure below comes from the sign
 `bash .ci/run` on a clean clone of commit 2131139, with an empty HOME, on this machine's 8 cores
 (SIGNOFF PASS for the slice; SIGNOFF FAIL for the converter, whose failing rows offset_raw_lp and
 threshold_cm are listed in signoff/pending and whose one unlisted failure was the pending row of
-offset_trim_lp, which that run met and commit 6208bac removes). Its reports are
+offset_trim_lp, which that run met and commit 6208bac removes). The same command on a clean clone
+of commit 6208bac exited 0 (SIGNOFF PASS for the slice, SIGNOFF OPEN for the converter) and wrote
+the same values.csv for both configurations. Its reports are
 build/signoff/sumflash/report.json and build/signoff/slice/report.json, with their tables in
 spec/table.md beside them. Both configurations simulate the extracted slice (see Drawn slice
 below) with the PDK's corner models: the converter configuration Magic's extraction with its
@@ -205,7 +207,7 @@ the kernel's count for the whole command). The ngspice CPU by bench:
 |---|---|---|
 | offset, fast | 60 | 2,676 s |
 | offset, LP (rows offset_raw_lp and offset_trim_lp) | 60 | 2,338 s |
-| trim, with the common-mode rows | 124 | 3,368 s |
+| trim, with the common-mode rows, and the planted fault's 4 trim runs | 124 | 3,368 s |
 | thresholds | 12 | 3,190 s (LP 1,782 s) |
 | convert | 2 | 1,917 s (fast 1,086 s, LP 831 s) |
 | the planted faults' runs and the model's block decks | 27 | 257 s |
@@ -217,7 +219,8 @@ The trim bench runs every code as an operating point straight into gmin stepping
 common-mode rows, the offset bench's bisections stop at the 0.1 mV that its figures keep, and the
 thresholds search skips its idle work (design notes, Simulation). Against the run of commit
 2a3627d these took the trim and common-mode benches from 4,914 to 3,368 s, while the 60 LP offset
-runs added 2,338 s.
+runs added 2,338 s. The run on commit 6208bac, with nothing beside it, took 2355 s and
+14,368 s of ngspice CPU in 315 runs, and exited 0.
 
 On the schematic slice, before the trim DAC's NMOS dumps, the same command on a clean clone of
 commit 4140671 took 1607 s (26.8 minutes), 8,084 s of ngspice CPU and 8,602 s for every process,
