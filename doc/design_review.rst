@@ -1,11 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before design started, and every finding R1 to R12 was fixed in the
-plan. A second reading of the plan, with no simulation, added the cases D1 to D4, and a review
-of the first landed converter, measured on it, added the cases from R13 on. The table
-keeps each failing case, its severity, the fix, and the test or run that covers it in this
-project. Where that test is not built yet, it is listed in signoff/pending.
+The plan was reviewed before design started, and every finding R1 to R12 was fixed in the plan.
+A second reading of the plan, with no simulation, added the cases D1 to D4, and a review of the
+first landed converter, measured on it, added the cases from R13 on. Faults found later on the
+landed converter are F1 on. The table keeps each failing case, its severity, the fix, and the
+test or run that covers it in this project. Where that test is not built yet, it is listed in
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -279,3 +280,9 @@ project. Where that test is not built yet, it is listed in signoff/pending.
      - The delay bench of both configurations at typ, slow_cold and fast_hot, in fast mode, LP
        and at 500 MS/s, on commit 067c9a8: every step within 0.05 % of Magic's netlist except
        the fast-mode down steps at slow_cold (+0.49 and -0.41 %); tests/test_merge_fingers.py.
+   * - F1
+     - minor
+     - The delay rows named neither their start, CLKL after the clock driver, nor the input
+       source they hold with, though one source pair drives all seven slices.
+     - README and datasheet name CLKL's mid-rail edge and at most 50 ohm a side.
+     - Documents only.

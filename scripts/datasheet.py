@@ -369,7 +369,9 @@ def write(root, out_rst, png_folder, draw=True):
                 "seed of the row. Rows marked stretch gate nothing. The converter configuration "
                 f"simulates the {view} slice; the View column names each row's netlist. The model and "
                 "logic rows come from the model, the RTL and the routed netlist. The drawn "
-                "slice's own delay follows the table.\n")
+                "slice's own delay follows the table. Each delay runs from the rising mid-rail "
+                "crossing of CLKL, the latches' clock after the clock driver, to the output's "
+                "mid-rail crossing, so a time from the CLK pin is longer by the clock driver's delay.\n")
     text.append(md_table(["Parameter", "Limit", "Typical", "Range", "Unit", "View", "Verdict"],
                           characteristics(rows, values, report, view)) + "\n")
 
@@ -413,7 +415,7 @@ start-up and on every mode change.
 
 | Pin | Function |
 |---|---|
-| VIP, VIN | input, common mode within 10 mV of the references' (0.85 V) |
+| VIP, VIN | input, common mode within 10 mV of the references' (0.85 V); the delay figures are for each input driven from at most 50 ohm, and a higher source impedance lengthens the delay |
 | VREFP, VREFN | 0.90 V and 0.80 V, driven from less than 10 ohm |
 | CLK | sample clock, high is the latch phase |
 | CLK_CAL | 100 MHz clock of the offset search |

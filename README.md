@@ -24,20 +24,21 @@ set at start-up and on every mode change by an offset search in SystemVerilog.
 The datasheet, doc/datasheet.md, gathers these figures with their curves; `make datasheet-runs`
 then `make datasheet` rebuild it from a signoff run of `make test`.
 
-Unless its last column names another run, every figure below comes from the signoff run of
-`bash .ci/run` on a clean clone of commit 2131139, with an empty HOME, on this machine's 8 cores
-(SIGNOFF PASS for the slice; SIGNOFF FAIL for the converter, whose failing rows offset_raw_lp and
+Unless its last column names another run, every figure below comes from the signoff run of `bash
+.ci/run` on a clean clone of commit 2131139, with an empty HOME, on this machine's 8 cores (SIGNOFF
+PASS for the slice; SIGNOFF FAIL for the converter, whose failing rows offset_raw_lp and
 threshold_cm are listed in signoff/pending and whose one unlisted failure was the pending row of
 offset_trim_lp, which that run met and commit 6208bac removes). The same command on a clean clone
 of commit 6208bac exited 0 (SIGNOFF PASS for the slice, SIGNOFF OPEN for the converter) and wrote
-the same values.csv for both configurations. Its reports are
-build/signoff/sumflash/report.json and build/signoff/slice/report.json, with their tables in
-spec/table.md beside them. Both configurations simulate the extracted slice (see Drawn slice
-below) with the PDK's corner models: the converter configuration Magic's extraction with its
-parallel fingers merged, the slice configuration Magic's own. The ladder, the bias and the clock
-driver are schematics, and the headroom bench probes the schematic preamplifier and trim DAC,
-whose operating points a flat extracted netlist does not keep. Rows with mismatch give the range
-over their seeds.
+the same values.csv for both configurations. Its reports are build/signoff/sumflash/report.json and
+build/signoff/slice/report.json, with their tables in spec/table.md beside them. Both
+configurations simulate the extracted slice (see Drawn slice below) with the PDK's corner models:
+the converter configuration Magic's extraction with its parallel fingers merged, the slice
+configuration Magic's own. The ladder, the bias and the clock driver are schematics, and the
+headroom bench probes the schematic preamplifier and trim DAC, whose operating points a flat
+extracted netlist does not keep. Rows with mismatch give the range over their seeds. Each delay
+runs from the rising mid-rail crossing of CLKL, the latches' clock after the clock driver, to the
+output's mid-rail crossing, so a time from the CLK pin is longer by the clock driver's delay.
 
 | Figure | Limit | Typ | Worst corner | View and run |
 |---|---|---|---|---|
@@ -239,7 +240,7 @@ node shunt and a relative tolerance of 2e-3 (design notes, Simulation).
 
 | Pin | Function |
 |---|---|
-| VIP, VIN | input, common mode within 10 mV of the references' (0.85 V) |
+| VIP, VIN | input, common mode within 10 mV of the references' (0.85 V); the delay figures are for each input driven from at most 50 ohm, and a higher source impedance lengthens the delay |
 | VREFP, VREFN | 0.90 V and 0.80 V, driven from less than 10 ohm |
 | CLK | sample clock, high is the latch phase |
 | CLK_CAL | 100 MHz clock of the offset search |
