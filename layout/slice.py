@@ -591,14 +591,18 @@ def latch(x0, inp, inn):
 
 
 def decision_logic(x0):
-    """DONE = QP nand QN on small gates, EQB = DONE nand CLKL; CLKL comes along its low latch track."""
+    """DONE = QP nand QN, EQN = DONE nand CLKL, and two inverters from EQN drive the EQB track;
+    CLKL comes along its low latch track."""
     nmos = [(1, 0.13, 1, "eq.DONE", "QP", "eq.ND"), (1, 0.13, 1, "eq.ND", "QN", "VSS"),
-            (1, 0.13, 1, "EQB", "eq.DONE", "eq.NE"), (1, 0.13, 1, "eq.NE", "CLKL", "VSS")]
-    pmos = [(0.5, 0.13, 1, "eq.DONE", "QP", "VDDA"), (0.5, 0.13, 1, "eq.DONE", "QN", "VDDA"),
-            (0.5, 0.13, 1, "EQB", "eq.DONE", "VDDA"), (1.5, 0.13, 1, "EQB", "CLKL", "VDDA")]
-    low = {"CLKL": LATCH_LOW["CLKL"], "eq.ND": 7.6, "eq.NE": 8.2, "eq.DONE": 10.0, "EQB": 10.6,
-           "QN": LATCH_LOW["QN"], "QP": LATCH_LOW["QP"]}
-    high = {"eq.DONE": 19.4, "EQB": 20.0, "CLKL": 20.6, "QN": LATCH_HIGH["QN"], "QP": LATCH_HIGH["QP"]}
+            (1, 0.13, 1, "eq.EQN", "eq.DONE", "eq.NE"), (1, 0.13, 1, "eq.NE", "CLKL", "VSS"),
+            (1, 0.13, 1, "eq.EQ", "eq.EQN", "VSS"), (4, 0.13, 2, "EQB", "eq.EQ", "VSS")]
+    pmos = [(1, 0.13, 1, "eq.DONE", "QP", "VDDA"), (1, 0.13, 1, "eq.DONE", "QN", "VDDA"),
+            (0.5, 0.13, 1, "eq.EQN", "eq.DONE", "VDDA"), (1.5, 0.13, 1, "eq.EQN", "CLKL", "VDDA"),
+            (2, 0.13, 1, "eq.EQ", "eq.EQN", "VDDA"), (8, 0.13, 4, "EQB", "eq.EQ", "VDDA")]
+    low = {"CLKL": LATCH_LOW["CLKL"], "eq.ND": 7.6, "eq.NE": 8.2, "eq.EQN": 8.8, "eq.EQ": 9.4, "eq.DONE": 10.0,
+           "EQB": 10.6, "QN": LATCH_LOW["QN"], "QP": LATCH_LOW["QP"]}
+    high = {"eq.EQ": 18.2, "eq.EQN": 18.8, "eq.DONE": 19.4, "EQB": 20.0, "CLKL": 20.6, "QN": LATCH_HIGH["QN"],
+            "QP": LATCH_HIGH["QP"]}
     x = logic(x0, nmos, pmos, low, high)
     jump("EQB", x, high["EQB"], Y_EQB)
     return x + 1.0

@@ -28,13 +28,21 @@ XSR QN QP OUT OUTB VDDA VSS srlatch
 * QP and QN are both high in reset and one falls on the decision, so DONE = QP nand QN, and
 * EQB = DONE nand CLKL equalises from the decision to the end of the latch half. The latch
 * outputs take up to 0.6 ns of the track half to reset, so the clock, not DONE, releases EQB.
-XMD1 DONE QP VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMD2 DONE QN VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMD1 DONE QP VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
+XMD2 DONE QN VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
 XMD3 DONE QP ND VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMD4 ND QN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-* the CLKL pull-up drives the line and four gates within 0.1 ns, on 2.5 um of clock load a slice
-XMD5 EQB DONE VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMD6 EQB CLKL VDDA VDDA sg13_lv_pmos w=1.5u l=0.13u ng=1
-XMD7 EQB DONE NE VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMD5 EQN DONE VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMD6 EQN CLKL VDDA VDDA sg13_lv_pmos w=1.5u l=0.13u ng=1
+XMD7 EQN DONE NE VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMD8 NE CLKL VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+
+* EQB DRIVER
+* EQB runs the length of the slice with about 45 fF of wire and gates. Driven from the gate
+* above, it fell in 0.5 ns at ss, 1.08 V and 105 C, so the stages equalised too late to forget
+* the last decision; two inverters after it fall and rise in under 0.1 ns there.
+XMD9 EQ EQN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMD10 EQ EQN VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1
+XMD11 EQB EQ VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
+XMD12 EQB EQ VDDA VDDA sg13_lv_pmos w=8u l=0.13u ng=4
 .ends slice
