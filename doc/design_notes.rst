@@ -253,6 +253,37 @@ Latch and SR latch
 - **Wrong output dip at fast_hot.** With a minimum NMOS pair and strongly skewed inverters the
   winning output fell to 0.42 V for a 1 mV input; a 1u pair and 0.8u pull-ups keep it at 0.79 V.
 
+- **Equalisers released too late when slow and hot.** At ss, 1.08 V and 105 C (passives wcs),
+  a corner outside the lock, the delay bench's 2 mV steps down, which follow a decision of the
+  other sign, were never decided in fast mode, and at ss, 1.08 V and 27 C the outermost one took
+  1.40 ns (extracted slice, commit 06b6314). EQB runs the length of the slice, about 36 fF of
+  wire and eight equaliser gates, and the gate EQB = DONE nand CLKL pulled it down through two
+  1u NMOS in series. It fell 0.5 ns after DONE rose, so the stages equalised for about 0.2 ns of
+  the latch half, and stage 4 entered the track half with about 70 mV of the last decision and
+  still held 9 mV of it at the next latch edge. At slow_cold stage 4 swings 0.34 V against
+  0.55 V at 105 C, so the locked corners held. The gate now drives a local node, and two
+  inverters (1u/2u, then 4u/8u) drive EQB, which falls and rises in under 0.1 ns there. The DONE
+  pull-ups went from 0.5u to 1u. The CLKL load of a slice is unchanged, which ruled out a wider
+  gate. Worst delay in ns, fast mode, on copies of the delay bench's run deck with the extracted
+  slice's netlist edited (commit 06b6314):
+
+  ================================================  ===============  =========  =====  ========
+  EQB drive                                         ss 1.08 V 105 C  slow_cold  typ    fast_hot
+  ================================================  ===============  =========  =====  ========
+  as drawn                                          not decided      1.036      0.399  0.269
+  gate NMOS 4u, PMOS 1u and 4u; DONE 1.5u and 2u    0.805            0.771      0.400  0.271
+  gate NMOS 4u, PMOS 1u and 4u alone                0.909            0.819
+  DONE 1.5u pull-ups and 2u pull-downs alone        0.982            0.828
+  inverters 1u/2u and 4u/8u alone                   0.784            0.781
+  inverters 1u/2u and 4u/8u; DONE pull-ups 1u       0.752            0.754      0.391  0.267
+  inverters 1u/2u and 2u/4u; DONE 1.5u and 2u       0.758            0.759
+  inverters 1u/2u and 6u/12u; DONE 1.5u and 2u      0.749            0.756
+  ================================================  ===============  =========  =====  ========
+
+  As drawn (commit ac95157) the delay bench reads 0.784 ns fast and 0.681 ns LP at ss, 1.08 V
+  and 105 C, and the signoff run of signoff/slice.toml 0.803 ns at slow_cold, where it read
+  1.041 ns before. The 500 MS/s step down at slow_cold is still not decided.
+
 Bias
 ----
 
