@@ -58,8 +58,34 @@ XW7 OUT_OD 0 cparasitic c=15f
 
 .tran 2p {t_step + 1.5/fclk} 0 10p
 
+* the including deck sets top_case to 1 where it adds the macro of delay_top.inc
+.csparam top_case={top_case}
+
 .control
+* THRESHOLD OF THE MACRO'S T6
+* A failed operating point leaves the threshold unknown, so the macro's step is not measured.
+set top_ready = 0
+if top_case > 0
+  set store = "$curplot"
+  op
+  set result = "$curplot"
+  strcmp same "$result" "$store"
+  if $same ne 0
+    let threshold = v(xdut.tap7) - v(xdut.tap1)
+    let top_threshold_mv = threshold*1000
+    echo "top_threshold_mv = $&top_threshold_mv"
+    alterparam top_threshold = $&threshold
+    reset
+    set top_ready = 1
+  else
+    echo "delay: the operating point failed, so T6's threshold is unknown"
+  end
+end
+
 save v(clkl) v(out_cu) v(out_cd) v(out_ou) v(out_od) v(fclk) v(level)
+if $top_ready > 0
+  save v(xdut.clkl) v(t6)
+end
 run
 let period = 1/v(fclk)[0]
 let half = v(level)[0]/2
@@ -93,6 +119,23 @@ meas tran cross_cu when v(out_cu)=$&half rise=1 from=$&edge to=$&t_stop
 meas tran cross_cd when v(out_cd)=$&half fall=1 from=$&edge to=$&t_stop
 meas tran cross_ou when v(out_ou)=$&half rise=1 from=$&edge to=$&t_stop
 meas tran cross_od when v(out_od)=$&half fall=1 from=$&edge to=$&t_stop
+
+* MACRO'S T6, FROM ITS OWN LATCH EDGE
+let valid_top = 0
+let edge_top = t_step
+let before_top = half
+let cross_top = -1
+if $top_ready > 0
+  let edge_top = -1
+  meas tran edge_top when v(xdut.clkl)=$&half rise=1 from=$&t_step
+  if edge_top < t_step
+    let edge_top = t_step
+  else
+    let valid_top = 1
+  end
+  meas tran before_top find v(t6) at=$&edge_top
+  meas tran cross_top when v(t6)=$&half fall=1 from=$&edge_top to=$&t_stop
+end
 
 * FIGURES
 let worst = 0
@@ -129,8 +172,18 @@ if valid > 0
     let found = found + 1
   end
 end
-* the worst is printed only when all four were measured, so a missing one fails the row
-if found > 3
+if valid_top > 0
+  if (cross_top > edge_top) & (before_top > half)
+    let delay_top_down_ns = (cross_top - edge_top)*1e9
+    echo "delay_top_down_ns = $&delay_top_down_ns"
+    if delay_top_down_ns > worst
+      let worst = delay_top_down_ns
+    end
+    let found = found + 1
+  end
+end
+* the worst is printed only when every step was measured, so a missing one fails the row
+if found > 3 + top_case
   let delay_ns = worst
   echo "delay_ns = $&delay_ns"
 end

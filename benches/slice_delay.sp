@@ -6,5 +6,6 @@
 .include ../spice/dda_cell.spice
 .include ../spice/clkdrv.spice
 .include ../spice/latch.spice
+.param top_case=0
 .include delay.inc
 .end
