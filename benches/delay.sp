@@ -1,4 +1,4 @@
-* delay: latch edge to slice output, centre and outermost slices stepping to 2 mV past their thresholds, and the macro's T6 stepping to 2 mV below its own
+* delay: latch edge to slice output, centre and outermost slices and the whole macro's T6 stepping to 2 mV past their thresholds
 .include ../spice/sumflash.spice
 .include ../spice/bias.spice
 .include ../spice/dda_cell.spice
