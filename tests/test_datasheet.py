@@ -50,7 +50,7 @@ def test_report_of_other_sources_refused(tmp_path):
 def test_undecided_step_leaves_no_worst(tmp_path):
     sweep = tmp_path / "build" / "datasheet" / "delay_fast"
     decided = sweep / "typ_fclk_400000000.0_mode_1.0_over_0.002"
-    undecided = sweep / "typ_fclk_400000000.0_mode_1.0_over_0.0005"
+    undecided = sweep / "typ_fclk_400000000.0_mode_1.0_over_0.0005_temp_27.0"
     for folder in (decided, undecided):
         folder.mkdir(parents=True)
     decided.joinpath("run.log").write_text(
