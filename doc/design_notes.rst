@@ -1030,16 +1030,18 @@ space rules with scripts/layout_rules.py and runs `signoff run signoff/slice.tom
 
 - **T6 of the whole macro undecided at slow_cold.** The converter's delay bench also runs one
   sumflash instance on its own references, with one 50 ohm pair for all seven slices, and steps
-  T6 from 1 LSB above the DC difference of its taps (74.75 mV at typ) to 2 mV below it. In fast
-  mode T6 is the slowest of the five steps at typ (0.436 ns, the bench's outermost down step
-  0.399 ns) and at fast_hot (0.280 against 0.269 ns), and in LP it takes 0.398 ns at typ and
-  0.746 ns at slow_cold. At slow_cold in fast mode, at -40 C and at 105 C, T6 stays high to the
-  end of the window, 1.5 clock periods after the step, while the bench's own outermost down step
-  takes 1.036 ns at -40 C. At the latch edge its input stood about 1.8 mV below its taps (a copy
-  of the -40 C run deck with the taps and the input saved). The fast delay rows therefore have no
-  value at slow_cold (`signoff sim signoff/sumflash.toml delay`, commit 0caa040). With the macro
-  a fast run takes 73 to 92 s of CPU and an LP run about 190 s, where the four slices alone took
-  27 s at typ in fast mode (commit a7f8af5).
+  T6 from 1 LSB above the DC difference of its taps (74.75 mV at typ) to 2 mV below it. Before
+  the EQB driver (Latch and SR latch above), T6 was the slowest of the five steps in fast mode at
+  typ (0.436 ns, the bench's outermost down step 0.399 ns) and at fast_hot (0.280 against
+  0.269 ns), and at slow_cold, at -40 C and at 105 C, it stayed high to the end of the window,
+  1.5 clock periods after the step, while the bench's own outermost down step took 1.036 ns at
+  -40 C. At the latch edge its input stood about 1.8 mV below its taps (a copy of the -40 C run
+  deck with the taps and the input saved). In LP it took 0.398 ns at typ and 0.746 ns at
+  slow_cold (`signoff sim signoff/sumflash.toml delay`, commit 0caa040). With the EQB driver T6
+  takes 0.424 ns at typ, 0.931 ns at slow_cold, 0.885 ns at 105 C and 0.279 ns at fast_hot in
+  fast mode, and 0.672 ns in LP at 105 C; it is still the slowest step in fast mode (the same
+  command, commit 5b25772). With the macro a fast run takes 73 to 92 s of CPU and an LP run
+  about 190 s, where the four slices alone took 27 s at typ in fast mode (commit a7f8af5).
 
 The CPU figures, before the fingers were merged:
 

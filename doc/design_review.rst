@@ -286,3 +286,9 @@ signoff/pending.
        source they hold with, though one source pair drives all seven slices.
      - README and datasheet name CLKL's mid-rail edge and at most 50 ohm a side.
      - Documents only.
+   * - F2
+     - serious
+     - At ss, 1.08 V and 105 C EQB fell 0.5 ns after a decision, and a 2 mV step after an
+       opposite decision went undecided.
+     - Two inverters drive EQB.
+     - delay_fast_slow_hot and delay_lp_slow_hot, with the macro's T6 step.
