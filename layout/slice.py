@@ -595,15 +595,16 @@ def decision_logic(x0):
     CLKL comes along its low latch track."""
     nmos = [(1, 0.13, 1, "eq.DONE", "QP", "eq.ND"), (1, 0.13, 1, "eq.ND", "QN", "VSS"),
             (1, 0.13, 1, "eq.EQN", "eq.DONE", "eq.NE"), (1, 0.13, 1, "eq.NE", "CLKL", "VSS"),
-            (1, 0.13, 1, "eq.EQ", "eq.EQN", "VSS"), (4, 0.13, 2, "EQB", "eq.EQ", "VSS")]
+            (2, 0.13, 1, "eq.EQ", "eq.EQN", "VSS"), (4, 0.13, 2, "EQB", "eq.EQ", "VSS")]
     pmos = [(1, 0.13, 1, "eq.DONE", "QP", "VDDA"), (1, 0.13, 1, "eq.DONE", "QN", "VDDA"),
             (0.5, 0.13, 1, "eq.EQN", "eq.DONE", "VDDA"), (1.5, 0.13, 1, "eq.EQN", "CLKL", "VDDA"),
-            (2, 0.13, 1, "eq.EQ", "eq.EQN", "VDDA"), (8, 0.13, 4, "EQB", "eq.EQ", "VDDA")]
-    low = {"CLKL": LATCH_LOW["CLKL"], "eq.ND": 7.6, "eq.NE": 8.2, "eq.EQN": 8.8, "eq.EQ": 9.4, "eq.DONE": 10.0,
-           "EQB": 10.6, "QN": LATCH_LOW["QN"], "QP": LATCH_LOW["QP"]}
-    high = {"eq.EQ": 18.2, "eq.EQN": 18.8, "eq.DONE": 19.4, "EQB": 20.0, "CLKL": 20.6, "QN": LATCH_HIGH["QN"],
+            (4, 0.13, 2, "eq.EQ", "eq.EQN", "VDDA"), (8, 0.13, 4, "EQB", "eq.EQ", "VDDA")]
+    # DONE, EQN, EQ and EQB each switch against the next, so their tracks keep a free one between
+    low = {"CLKL": LATCH_LOW["CLKL"], "eq.ND": 7.6, "eq.NE": 8.2, "eq.DONE": 9.4, "EQB": 10.6, "eq.EQN": 11.2,
+           "eq.EQ": 12.4, "QN": LATCH_LOW["QN"], "QP": LATCH_LOW["QP"]}
+    high = {"eq.EQ": 16.4, "eq.EQN": 17.6, "eq.DONE": 18.8, "EQB": 20.0, "CLKL": 20.6, "QN": LATCH_HIGH["QN"],
             "QP": LATCH_HIGH["QP"]}
-    x = logic(x0, nmos, pmos, low, high)
+    x = logic(x0, nmos, pmos, low, high, ends={"eq.DONE": "left", "eq.EQN": "left", "eq.EQ": "left"})
     jump("EQB", x, high["EQB"], Y_EQB)
     return x + 1.0
 

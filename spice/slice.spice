@@ -39,10 +39,10 @@ XMD8 NE CLKL VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 * EQB DRIVER
 * EQB runs the length of the slice with about 45 fF of wire and gates. Driven from the gate
-* above, it fell in 0.5 ns at ss, 1.08 V and 105 C, so the stages equalised too late to forget
-* the last decision; two inverters after it fall and rise in under 0.1 ns there.
-XMD9 EQ EQN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XMD10 EQ EQN VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1
+* above, it fell 0.5 ns after DONE at ss, 1.08 V and 105 C, so the stages equalised too late
+* to forget the last decision. The inverters taper by about three to EQB.
+XMD9 EQ EQN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XMD10 EQ EQN VDDA VDDA sg13_lv_pmos w=4u l=0.13u ng=2
 XMD11 EQB EQ VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
 XMD12 EQB EQ VDDA VDDA sg13_lv_pmos w=8u l=0.13u ng=4
 .ends slice
