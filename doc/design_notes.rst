@@ -262,10 +262,9 @@ Latch and SR latch
   the latch half, and stage 4 entered the track half with about 70 mV of the last decision and
   still held 9 mV of it at the next latch edge. At slow_cold stage 4 swings 0.34 V against
   0.55 V at 105 C, so the locked corners held. The gate now drives a local node, and two
-  inverters (1u/2u, then 4u/8u) drive EQB, which falls and rises in under 0.1 ns there. The DONE
-  pull-ups went from 0.5u to 1u. The CLKL load of a slice is unchanged, which ruled out a wider
-  gate. Worst delay in ns, fast mode, on copies of the delay bench's run deck with the extracted
-  slice's netlist edited (commit 06b6314):
+  inverters drive EQB. The DONE pull-ups went from 0.5u to 1u. The CLKL load of a slice is
+  unchanged, which ruled out a wider gate. Worst delay in ns, fast mode, on copies of the delay
+  bench's run deck with the extracted slice's netlist edited (commit 06b6314):
 
   ================================================  ===============  =========  =====  ========
   EQB drive                                         ss 1.08 V 105 C  slow_cold  typ    fast_hot
@@ -280,9 +279,16 @@ Latch and SR latch
   inverters 1u/2u and 6u/12u; DONE 1.5u and 2u      0.749            0.756
   ================================================  ===============  =========  =====  ========
 
-  As drawn (commit ac95157) the delay bench reads 0.784 ns fast and 0.681 ns LP at ss, 1.08 V
-  and 105 C, and the signoff run of signoff/slice.toml 0.803 ns at slow_cold, where it read
-  1.041 ns before. The 500 MS/s step down at slow_cold is still not decided.
+  Drawn with the 1u/2u first inverter (commit ac95157), EQB fell 0.58 ns after the decision at
+  ss, 1.08 V and 105 C, not the 0.4 ns of the edited netlist. The first inverter drove the second
+  one's 12 um of gate and about 12.5 fF of track, which ran beside EQN's, a net that switches
+  against it, as did DONE's beside EQN's. The first inverter is 2u/4u now, DONE, EQN and EQ join
+  their two rows at their own left ends, and a free track separates nets that switch against each
+  other, so each of the three carries about 7 fF. EQB then falls 0.39 ns after the decision and
+  rises 0.22 ns after CLKL falls (0.34 ns before), with 10-90 % edges of about 70 ps (a copy of the
+  delay bench's run deck at ss, 1.08 V and 105 C, commit 4affeb2). The signoff run of
+  signoff/slice.toml on commit 4affeb2 reads 0.763 ns at slow_cold, where it read 1.041 ns
+  before the EQB driver.
 
 Bias
 ----

@@ -161,9 +161,9 @@ parameters.
 
 ![slice layout](doc/slice_layout.png)
 
-layout/slice.py draws one comparator slice from the kit's PCells in a single row, 532 um by
+layout/slice.py draws one comparator slice from the kit's PCells in a single row, 538 um by
 30 um: trim DAC, cal switches, DDA, gain stages 2 to 4 with folded loads and their equalisers, latch,
-SR latch and the equalisers' decision gates.
+SR latch and the equalisers' decision gates with the EQB driver.
 The DDA's unit cells are interdigitated (A B B A A B B A), each stage's cells mirror in turn, the
 trim unit sources stand in columns mirrored about the array's centre with a dummy column at each
 end, and the latch is mirrored about its tail. `make slice-pex` draws it, runs
@@ -171,7 +171,9 @@ scripts/layout_rules.py (LU.b and the wide-line space rules) and `signoff run
 signoff/slice.toml`, which checks DRC and LVS, extracts capacitance and simulates the extracted
 slice. Every preamplifier stage has a reset equaliser, a PMOS across its outputs that is on from
 the latch's decision to the end of the latch half, so each track half starts from zero rather
-than from the last decision. Each trim bit dumps its current, when not selected, through an NMOS
+than from the last decision. Their gate line, EQB, runs the length of the slice from two
+inverters after the decision gate, with edges of about 70 ps at ss, 1.08 V and 105 C (design
+notes, Latch and SR latch). Each trim bit dumps its current, when not selected, through an NMOS
 on the bit's inverse sized as its steering switch, so its drain stays within 25 mV of one level
 and a trial settles within 4.1 ns in LP and 1.2 ns in fast mode (`signoff sim
 signoff/sumflash.toml trim_settle --corner typ --at mode=0`, and mode=1, on commit 50d4661); with
