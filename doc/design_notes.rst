@@ -324,6 +324,11 @@ record. None of them is mended yet.
   1.08 V, -40 C, rppd and MIM bcs) the preamplifier gain is 18.9, below the own row's 20; the
   DDA gain is 1.74 there against 1.80 at slow_cold, and the three later stages 10.9 against
   11.9. The cause is not separated.
+- **The same misses on the extracted slice.** The crossing steps on commit 4affeb2, with the
+  extracted slice, give the same headroom figures (the headroom bench probes the schematic), the
+  trim range down to 21.03 mV at slow_hot in fast mode and 18.47 mV at fast_hot_low_supply in LP
+  (3 seeds), and the LP preamplifier gain 19.29 at slow_cold_fast_passives (Corner and mismatch
+  sweeps, Crossings).
 
 Offset search
 -------------
@@ -333,6 +338,16 @@ Offset search
   sample.
 - **Set flops.** Registers that reset to 1 had no match in sg13g2_stdcell; every flop now resets
   to 0.
+
+- **Sign bit at zero magnitude.** In the signoff run of commit 6941ddf the outermost slice of
+  slow_cold seed 12 read 2.03 mV after trim in fast mode, over the 2 mV of offset_trim. A copy of
+  the run deck that prints each decision shows the raw bisection's trip point at -1.01 mV with
+  SIGN low. The search read the slice high at zero trim, set SIGN, and every magnitude bit from
+  B4 to B0 then flipped the slice, so it ended at code +0. With SIGN high and no bit set, the
+  trimmed bisection found the trip point at -2.03 mV. SIGN alone moved it by 1.02 mV, about one
+  B0 unit, and the search reads the sign with SIGN low and never tests SIGN high at zero
+  magnitude. The summing node and its steering switches stay on the load node that SIGN picks,
+  which is one suspect; the cause is not separated, and the row is listed in signoff/pending.
 
 Simulation
 ----------
@@ -685,6 +700,19 @@ Simulation
   mode takes the 150 ps step (commit 2131139), and LP keeps 200 ps, so its decks are unchanged.
   Like the 200 ps step before it, this is a setting under which both views run through, not a
   cure of the failed Newton steps.
+
+- **Reference pin in the LP threshold runs.** The thresholds bench stopped on a too small time
+  step on node VREFP at slow_cold, LP, seed 2, at 235 ns, after its calibration (signoff run of
+  commit 6941ddf), and at fast_hot_low_supply, LP, seed 2, at 105 ns (crossings_thresholds on
+  commit 4affeb2). The bench drives VREFP through 10 ohm with no capacitance on the pin; the offset
+  bench met the same stop and carries 1 pF on each reference pin. Not mended.
+- **CPU on a slower day.** bash .ci/run on commit 6941ddf used 27,764 s of ngspice CPU, against
+  14,355 s on commit 2131139, with the sweeps of make corners beside it. One offset run deck
+  (typ, fast mode, seed 1) took 92 s on the slice of commit 4affeb2 and 85 s with the slice
+  netlist of commit 06b6314 swapped in, both on the same day beside the sweeps, where the
+  offset runs of the earlier CI took 45 s each. The machine ran about 1.9 times slower, and the
+  EQB driver costs about 8 %. A copy of that deck with the last EQB inverter halved to 2u/4u took
+  89 s, so the faster EQB edges cost little.
 
 Drawn slice
 -----------
@@ -1043,10 +1071,10 @@ space rules with scripts/layout_rules.py and runs `signoff run signoff/slice.tom
   1.5 clock periods after the step, while the bench's own outermost down step took 1.036 ns at
   -40 C. At the latch edge its input stood about 1.8 mV below its taps (a copy of the -40 C run
   deck with the taps and the input saved). In LP it took 0.398 ns at typ and 0.746 ns at
-  slow_cold (`signoff sim signoff/sumflash.toml delay`, commit 0caa040). With the EQB driver T6
-  takes 0.424 ns at typ, 0.931 ns at slow_cold, 0.885 ns at 105 C and 0.279 ns at fast_hot in
-  fast mode, and 0.672 ns in LP at 105 C; it is still the slowest step in fast mode (the same
-  command, commit 5b25772). With the macro a fast run takes 73 to 92 s of CPU and an LP run
+  slow_cold (`signoff sim signoff/sumflash.toml delay`, commit 0caa040). With the EQB driver as
+  drawn T6 takes 0.425 ns at typ, 0.912 ns at slow_cold, 0.887 ns at 105 C and 0.279 ns at
+  fast_hot in fast mode, and 0.677 ns in LP at 105 C, and it is still the slowest step in fast
+  mode (signoff run of commit 6941ddf). With the macro a fast run takes 73 to 92 s of CPU and an LP run
   about 190 s, where the four slices alone took 27 s at typ in fast mode (commit a7f8af5).
 
 The CPU figures, before the fingers were merged:

@@ -24,13 +24,11 @@ set at start-up and on every mode change by an offset search in SystemVerilog.
 The datasheet, doc/datasheet.md, gathers these figures with their curves; `make datasheet-runs`
 then `make datasheet` rebuild it from a signoff run of `make test`.
 
-Unless its last column names another run, every figure below comes from the signoff run of `bash
-.ci/run` on a clean clone of commit 2131139, with an empty HOME, on this machine's 8 cores (SIGNOFF
-PASS for the slice; SIGNOFF FAIL for the converter, whose failing rows offset_raw_lp and
-threshold_cm are listed in signoff/pending and whose one unlisted failure was the pending row of
-offset_trim_lp, which that run met and commit 6208bac removes). The same command on a clean clone
-of commit 6208bac exited 0 (SIGNOFF PASS for the slice, SIGNOFF OPEN for the converter) and wrote
-the same values.csv for both configurations. Its reports are build/signoff/sumflash/report.json and
+Unless its last column names another run, every figure below comes from the signoff run of
+`bash .ci/run` on a clean clone of commit 6941ddf, with an empty HOME, on this machine's 8 cores
+(SIGNOFF PASS for the slice; SIGNOFF FAIL for the converter, on offset_trim at slow_cold seed 12
+and on one LP thresholds run at slow_cold seed 2 that stopped on a too small time step, both
+listed in signoff/pending since). Its reports are build/signoff/sumflash/report.json and
 build/signoff/slice/report.json, with their tables in spec/table.md beside them. Both
 configurations simulate the extracted slice (see Drawn slice below) with the PDK's corner models:
 the converter configuration Magic's extraction with its parallel fingers merged, the slice
@@ -42,39 +40,41 @@ output's mid-rail crossing, so a time from the CLK pin is longer by the clock dr
 
 | Figure | Limit | Typ | Worst corner | View and run |
 |---|---|---|---|---|
-| Delay, fast, 2 mV overdrive, the drawn slice alone | 1.2 ns | 0.399 ns | 1.041 ns, slow_cold; 0.269 ns at fast_hot | extracted (Magic's netlist), signoff run of signoff/slice.toml, delay |
-| Delay, fast, 2 mV overdrive | 1.2 ns | 0.399 ns | 1.036 ns, slow_cold | extracted (merged fingers), delay |
-| Delay, LP | 4 ns | 0.401 ns | 0.757 ns, slow_cold | extracted (merged fingers), delay |
-| Delay at 500 MS/s (stretch) | 0.95 ns | 0.491 ns | not decided within the bench's window at slow_cold, on Magic's netlist too; 0.282 ns at fast_hot | extracted (merged fingers), delay bench on commit 067c9a8 |
-| Offset before trim, fast, 20 seeds a corner | +-15 mV | -12.91 to 8.02 mV | -13.39 mV fast_hot, 8.16 mV slow_cold | extracted, offset |
-| Offset before trim, LP, 20 seeds a corner | +-15 mV | -17.08 to 20.85 mV | 23.43 mV slow_cold, seed 19; 10 of 60 values outside (listed in signoff/pending) | extracted, offset |
-| Offset after trim, fast, same seeds | 2 mV | at most 0.91 mV | 1.16 mV, fast_hot | extracted, offset |
-| Offset after trim, LP, same seeds | 2 mV | at most 0.97 mV | 1.22 mV, fast_hot | extracted, offset |
+| Delay, fast, 2 mV overdrive, the drawn slice alone | 1.2 ns | 0.394 ns | 0.763 ns, slow_cold; 0.269 ns at fast_hot | extracted (Magic's netlist), signoff run of signoff/slice.toml, delay |
+| Delay, fast, 2 mV overdrive, four slice steps and the macro's T6 | 1.2 ns | 0.425 ns (T6; 0.394 ns for the slice steps) | 0.912 ns, slow_cold (T6; 0.763 ns for the slice steps); 0.279 ns at fast_hot | extracted (merged fingers), delay |
+| Delay, LP, same steps | 4 ns | 0.402 ns | 0.748 ns, slow_cold | extracted (merged fingers), delay |
+| Delay, fast, ss at 1.08 V and 105 C (own row) | 1.2 ns | | 0.887 ns (T6; 0.757 ns for the slice steps) | extracted (merged fingers), delay |
+| Delay, LP, ss at 1.08 V and 105 C (own row) | 4 ns | | 0.687 ns | extracted (merged fingers), delay |
+| Delay at 500 MS/s (stretch) | 0.95 ns | 0.589 ns (T6; 0.435 ns for the slice steps) | not decided within the bench's window at slow_cold (outermost step down and T6); 0.305 ns at fast_hot | extracted (merged fingers), delay |
+| Offset before trim, fast, 20 seeds a corner | +-15 mV | -6.54 to 7.83 mV | 8.05 mV slow_cold, seed 17 | extracted, offset |
+| Offset before trim, LP, 20 seeds a corner | +-15 mV | -12.00 to 13.57 mV | 14.73 mV slow_cold, seed 19 | extracted, offset |
+| Offset after trim, fast, same seeds | 2 mV | at most 1.03 mV | 2.03 mV, slow_cold seed 12, listed in signoff/pending; 1.03 mV for the other 59 | extracted, offset |
+| Offset after trim, LP, same seeds | 2 mV | at most 1.03 mV | 1.66 mV, slow_cold | extracted, offset |
 | Noise, fast, a .noise estimate | 1.2 mV rms | 0.235 mV | | extracted, noise |
 | Threshold error after calibration, fast, 2 seeds | 0.25 LSB | 0.125 LSB | 0.125 LSB, every corner | extracted, thresholds |
-| Threshold error after calibration, LP, 2 seeds | 0.25 LSB | 0.125 LSB | 0.125 LSB, every corner | extracted, thresholds |
+| Threshold error after calibration, LP, 2 seeds | 0.25 LSB | 0.125 LSB | 0.125 LSB in 5 of 6 runs; slow_cold seed 2 stopped on a too small time step (listed in signoff/pending) | extracted, thresholds |
 | Code errors with mismatch, fast, 2 seeds | 0 | 0 | 0, every corner | extracted, thresholds |
-| Code errors with mismatch, LP, 2 seeds | 0 | 0 | 0, every corner | extracted, thresholds |
-| Code errors, fast ramp after calibration by the RTL | 0 | 0 (threshold error 0.137 LSB, no mismatch) | | extracted, convert |
+| Code errors with mismatch, LP, 2 seeds | 0 | 0 | 0 in 5 of 6 runs; the same stopped run | extracted, thresholds |
+| Code errors, fast ramp after calibration by the RTL | 0 | 0 (threshold error 0.143 LSB, no mismatch) | | extracted, convert |
 | Code errors, LP ramp after calibration by the RTL | 0 | 0 (threshold error 0.143 LSB, no mismatch) | | extracted, convert |
-| Power, fast, 400 MS/s | 6 mW | 5.18 mW | | extracted, convert |
-| Power, LP, 100 MS/s | 1.8 mW | 1.69 mW | | extracted, convert |
+| Power, fast, 400 MS/s | 6 mW | 5.39 mW | | extracted, convert |
+| Power, LP, 100 MS/s | 1.8 mW | 1.74 mW | | extracted, convert |
 | Bias start-up, 1 us ramp | 2 us | 0.21 us | 0.34 us, slow_cold | schematic bias, extracted slices, startup |
 | Bias start-up from the dead state (own row) | 2 us | 0.48 us | 0.52 us, slow_cold | schematic bias, extracted slices, startup_release |
-| Trim step between adjacent codes, all 63 codes, both modes, 20 seeds a corner (own row) | 1.3 mV | 0.99 mV fast, 1.11 mV LP | 1.12 mV, fast_hot LP | extracted, trim |
-| Smallest step between adjacent codes, same seeds (own row) | at least 0 | 0.54 mV fast, 0.50 mV LP | 0.34 mV, slow_cold LP | extracted, trim |
-| Trim range, either sign, same seeds (own row) | at least 22 mV | 26.5 mV fast, 26.5 mV LP | 23.5 mV, slow_cold LP | extracted, trim |
-| Threshold after trim, input common mode 0.84 and 0.86 V, both modes, 20 seeds a corner (own row) | 2 mV | 1.20 mV fast, 1.35 mV LP | 2.48 mV, slow_cold LP, seed 1, whose centre slice lies beyond the trim range (listed in signoff/pending); 1.36 mV for the other 119 | extracted, trim |
+| Trim step between adjacent codes, all 63 codes, both modes, 20 seeds a corner (own row) | 1.3 mV | 0.98 mV fast, 1.21 mV LP | 1.21 mV, typ and fast_hot LP | extracted, trim |
+| Smallest step between adjacent codes, same seeds (own row) | at least 0 | 0.56 mV fast, 0.45 mV LP | 0.28 mV, slow_cold LP | extracted, trim |
+| Trim range, either sign, same seeds (own row) | at least 22 mV | 26.6 mV fast, 27.1 mV LP | 23.8 mV, slow_cold fast | extracted, trim |
+| Threshold after trim, input common mode 0.84 and 0.86 V, both modes, 20 seeds a corner (own row) | 2 mV | 1.32 mV fast, 0.94 mV LP | 1.37 mV, slow_cold LP and fast_hot fast | extracted, trim |
 | Tail and pair headroom, common mode 0.80 and 0.90 V (own row) | at least 50 mV | 172 mV | 92 mV, slow_cold (trim replica) | schematic preamplifier and trim DAC, headroom |
 | Preamplifier gain, both modes (own row) | 20 to 60 | 36.8 fast, 29.0 LP | 21.8, slow_cold LP | extracted, noise |
 | Unknown outputs after reset, Icarus | 0 | 0 | | RTL, logic |
 | Offset search, self-checking bench around the model, failures | 0 | 0 | | RTL and model, logic |
-| Model against the extracted slice, fast-mode delay error | 20 % | 9.6 % (model 0.437 ns, extracted 0.399 ns) | | model, model |
+| Model against the extracted slice, fast-mode delay error | 20 % | 11.5 % (model 0.439 ns, extracted 0.394 ns) | | model, model |
 | Effective bits at Nyquist, 400 MS/s (stretch) | at least 2.8 | 3.02 | | model, model |
 | Offset search through OpenROAD: DRC and routing violations | 0 | 0 | | routed netlist, flow |
 | Worst setup slack, slow and fast corners, 5 % derate | at least 0 | 0.887 ns (CLK divider at 500 MHz, slow) | | routed netlist, flow |
 | Worst hold slack, same | at least 0 | 0.107 ns (fast) | | routed netlist, flow |
-| Logic power from VDDD, one fast-mode calibration, beside the power rows (no row) | | 743.2 uW (1149.2 uW on the kit's Liberty as read) | | routed netlist, flow |
+| Logic power from VDDD, one fast-mode calibration, beside the power rows (no row) | | 743.6 uW (1149.7 uW on the kit's Liberty as read) | | routed netlist, flow |
 | Slice DRC errors, LVS | 0, match | 0, match | | drawn slice, signoff run of signoff/slice.toml |
 | Preamplifier DC offset sigma, fast, 60 seeds | | 3.90 mV centre, 3.99 mV outermost | 3.97 mV centre (fast_hot), 4.05 mV outermost (slow_cold) | schematic, `signoff sim ... dc_offset --samples 60`, on commit bb97a1e, before the equalisers, which are off at DC |
 | Power-up with calibration, typ, seeds 1 and 2 | | READY high and FAULT low over the whole ramp, no code error on the 64-cycle ramp, threshold error 0.143 and 0.137 LSB | | schematic, `make powerup` on commit 165edc9, before the equalisers and the trim DAC's NMOS dumps; not rerun since |
@@ -149,13 +149,12 @@ model after a calibration by the RTL, on the committed parameters with seed 1:
 
 | Command | Record | Result |
 |---|---|---|
-| `make model-linearity` | ramp of +-110 mV, 16384 samples fast and 8192 LP | fast DNL 0.045 and INL 0.033 LSB, LP DNL 0.050 and INL 0.033 LSB, no bubble |
-| `make model-spectrum` | 16384 samples, 8191 cycles at 400 MS/s | SINAD 19.92 dB, ENOB 3.02, SFDR 26.1 dB |
-| `make model-calibration SEEDS=50` | 50 seeds, both modes | READY in 50 of 50 and no FAULT in either mode; threshold error after calibration at most 0.060 LSB fast (mean 0.042) and 0.090 LSB LP (mean 0.054) |
+| `make model-linearity` | ramp of +-110 mV, 16384 samples fast and 8192 LP | fast DNL 0.043 and INL 0.034 LSB, LP DNL 0.051 and INL 0.031 LSB, no bubble |
+| `make model-spectrum` | 16384 samples, 8191 cycles at 400 MS/s | SINAD 19.92 dB, ENOB 3.02, SFDR 26.1 dB, no bubble |
+| `make model-calibration SEEDS=50` | 50 seeds, both modes | READY in 50 of 50 and no FAULT in either mode; threshold error after calibration at most 0.060 LSB fast (mean 0.041) and 0.070 LSB LP (mean 0.043) |
 
-All three ran on commit 14f3199, on the parameters fitted before the trim DAC's NMOS dumps, whose
-trim settling was then 15.7 ns of dead time and 15.8 ns in LP; they were not rerun on the present
-parameters.
+All three ran on commit 6941ddf, whose parameters the model bench fitted on the slice of commit
+4affeb2.
 
 ## Drawn slice
 
@@ -195,35 +194,37 @@ the netlist edits and what is left in the latch.
 
 ## CI time
 
-`bash .ci/run` on a clean clone of commit 2131139, with an empty HOME, took about 2,610 s (43.5
-minutes) on this machine's 8 cores: 16 s of pytest, 48 s for the slice configuration (SIGNOFF
-PASS) and 2545 s for the converter configuration. `make typ` in both modes and `make
-datasheet-runs` ran beside it for most of that time. Its ngspice runs used 14,355 s of CPU in all
-(315 runs), and every process of the two signoff runs 14,877 s. The longest run was the typ fast
-convert run at 1,086 s, within the 1,200 s that one run may take, but the total misses the
-12,000 s bar, so a 2-core machine would need more than CI's 120 minutes. It is listed as ci-cpu
-in signoff/pending. .ci/run prints its wall time, the CPU of every signoff run, the five longest
+`bash .ci/run` on a clean clone of commit 6941ddf, with an empty HOME, took about 7,360 s (2 hours
+3 minutes) on this machine's 8 cores, with the sweeps of `make corners` beside it (four ngspice
+runs at a time): 20 s of pytest, 69 s for the slice configuration (SIGNOFF PASS) and 7,269 s for
+the converter configuration, which ended SIGNOFF FAIL on the items that signoff/pending now lists.
+Its ngspice runs used 27,764 s of CPU in all (317 runs), and every process of the two signoff
+runs 28,424 s. The longest run was the typ fast convert run at 1,907 s, over the 1,200 s that one
+run may take, and the total misses the 12,000 s bar, so a 2-core machine would need far more than
+CI's 120 minutes. It is listed as ci-cpu in signoff/pending. The machine ran about 1.9 times
+slower that day than on the day of the run of commit 2131139 (14,355 s): one offset run deck took
+45 s then and 92 s on that day, and 85 s with the slice of commit 06b6314 swapped in (design
+notes, Simulation). .ci/run prints its wall time, the CPU of every signoff run, the five longest
 runs and both sums (scripts/cpu_watch.py samples the ngspice processes once a second and reads
 the kernel's count for the whole command). The ngspice CPU by bench:
 
 | Bench | Runs | CPU |
 |---|---|---|
-| offset, fast | 60 | 2,676 s |
-| offset, LP (rows offset_raw_lp and offset_trim_lp) | 60 | 2,338 s |
-| trim, with the common-mode rows, and the planted fault's 4 trim runs | 124 | 3,368 s |
-| thresholds | 12 | 3,190 s (LP 1,782 s) |
-| convert | 2 | 1,917 s (fast 1,086 s, LP 831 s) |
-| the planted faults' runs and the model's block decks | 27 | 257 s |
-| delay | 9 | 253 s |
-| startup, startup_release, headroom, noise, model | 18 | 259 s |
-| the slice's delay, Magic's netlist | 3 | 123 s |
+| offset, fast | 60 | 5,284 s |
+| offset, LP (rows offset_raw_lp and offset_trim_lp) | 60 | 4,899 s |
+| trim, with the common-mode rows, and the planted fault's 4 trim runs | 124 | 6,201 s |
+| thresholds | 12 | 5,393 s (LP 2,828 s) |
+| convert | 2 | 3,478 s (fast 1,907 s, LP 1,571 s) |
+| delay, with the macro's T6 step, at 400 and 500 MS/s, LP, and at 105 C | 11 | 1,587 s |
+| startup, startup_release, headroom, noise, model | 18 | 396 s |
+| the slice's delay, Magic's netlist | 3 | 136 s |
 
 The trim bench runs every code as an operating point straight into gmin stepping and holds the
 common-mode rows, the offset bench's bisections stop at the 0.1 mV that its figures keep, and the
 thresholds search skips its idle work (design notes, Simulation). Against the run of commit
 2a3627d these took the trim and common-mode benches from 4,914 to 3,368 s, while the 60 LP offset
-runs added 2,338 s. The run on commit 6208bac, with nothing beside it, took 2355 s and
-14,368 s of ngspice CPU in 315 runs, and exited 0.
+runs added 2,338 s (run of commit 2131139, 14,355 s in all). The run on commit 6208bac, with
+nothing beside it, took 2355 s and 14,368 s of ngspice CPU in 315 runs, and exited 0.
 
 On the schematic slice, before the trim DAC's NMOS dumps, the same command on a clean clone of
 commit 4140671 took 1607 s (26.8 minutes), 8,084 s of ngspice CPU and 8,602 s for every process,
