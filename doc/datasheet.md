@@ -32,16 +32,16 @@ with the input common mode within 10 mV of the references' common mode.
 
 | Source | Run | View |
 |---|---|---|
-| Characteristics, corners, offset, trim, power | signoff/sumflash.toml, signoff run of commit 2131139, SIGNOFF FAIL | extracted slice, see each row |
-| Model, logic and flow rows | signoff/sumflash.toml, signoff run of commit 2131139 | model, RTL, routed netlist |
-| Delay of the drawn slice | signoff/slice.toml, signoff run of commit 2131139, SIGNOFF PASS | extracted |
-| Delay against overdrive | make datasheet-runs on commit 2131139 | extracted slice |
+| Characteristics, corners, offset, trim, power | signoff/sumflash.toml, signoff run of commit 6941ddf, SIGNOFF FAIL | extracted slice, see each row |
+| Model, logic and flow rows | signoff/sumflash.toml, signoff run of commit 6941ddf | model, RTL, routed netlist |
+| Delay of the drawn slice | signoff/slice.toml, signoff run of commit 6941ddf, SIGNOFF PASS | extracted |
+| Delay against overdrive | make datasheet-runs on commit 6941ddf | extracted slice |
 
 
 The commands of make datasheet-runs were:
 
-- ``signoff sim -j 2 signoff/sumflash.toml delay --corner typ --at mode=1 --at fclk=4e8 --at over=0.0005,0.001,0.002,0.005,0.01,0.02,0.05``
-- ``signoff sim -j 2 signoff/sumflash.toml delay --corner typ --at mode=0 --at fclk=1e8 --at over=0.0005,0.001,0.002,0.005,0.01,0.02,0.05``
+- ``signoff sim signoff/sumflash.toml delay --corner typ --at mode=1 --at fclk=4e8 --at temp=27 --at over=0.0005,0.001,0.002,0.005,0.01,0.02,0.05``
+- ``signoff sim signoff/sumflash.toml delay --corner typ --at mode=0 --at fclk=1e8 --at temp=27 --at over=0.0005,0.001,0.002,0.005,0.01,0.02,0.05``
 
 ## Electrical characteristics
 
@@ -49,23 +49,23 @@ The typical column is the typical corner, and the range spans every corner, mode
 
 | Parameter | Limit | Typical | Range | Unit | View | Verdict |
 |---|---|---|---|---|---|---|
-| Delay, fast mode, 400 MS/s, 2 mV overdrive (extracted slice) | at most 1.2 | 0.399 | 0.269 to 1.04 | ns | extracted | met |
-| Delay, low-power mode, 100 MS/s, 2 mV overdrive (extracted slice) | at most 4 | 0.401 | 0.271 to 0.757 | ns | extracted | met |
-| Offset before trim, fast mode (schematic slice, 20 seeds) | at least -15 and at most 15 | -12.9 to 8.02 | -13.4 to 8.16 | mV | extracted | met |
-| Offset after trim, magnitude, fast mode (same seeds and corners) | at most 2 | 0.219 to 0.906 | 0.0312 to 1.16 | mV | extracted | met |
-| Offset before trim, low-power mode (schematic slice, 20 seeds) | at least -15 and at most 15 | -17.1 to 20.8 | -19.1 to 23.4 | mV | extracted | open, listed |
-| Offset after trim, magnitude, low-power mode (same seeds and corners) | at most 2 | 0.0312 to 0.969 | 0.0312 to 1.22 | mV | extracted | met |
+| Delay, fast mode, 400 MS/s, 2 mV overdrive (extracted slice) | at most 1.2 | 0.425 | 0.279 to 0.912 | ns | extracted | met |
+| Delay, low-power mode, 100 MS/s, 2 mV overdrive (extracted slice) | at most 4 | 0.402 | 0.272 to 0.748 | ns | extracted | met |
+| Offset before trim, fast mode (schematic slice, 20 seeds) | at least -15 and at most 15 | -6.54 to 7.83 | -6.54 to 8.05 | mV | extracted | met |
+| Offset after trim, magnitude, fast mode (same seeds and corners) | at most 2 | 0.156 to 1.03 | 0.0312 to 2.03 | mV | extracted | missed |
+| Offset before trim, low-power mode (schematic slice, 20 seeds) | at least -15 and at most 15 | -12 to 13.6 | -12.9 to 14.7 | mV | extracted | met |
+| Offset after trim, magnitude, low-power mode (same seeds and corners) | at most 2 | 0.0938 to 1.03 | 0.0312 to 1.66 | mV | extracted | met |
 | Input-referred noise, fast mode (schematic, a .noise estimate) | at most 1.2 | 0.235 | 0.235 | mV | extracted | met |
 | Largest threshold error after calibration, fast mode (whole converter on transistors) | at most 0.25 | 0.125 | 0.125 | LSB | extracted | met |
-| Largest threshold error after calibration, low-power mode (whole converter on transistors) | at most 0.25 | 0.125 | 0.125 | LSB | extracted | met |
-| Power, fast mode, 400 MS/s (whole converter on transistors) | at most 6 | 5.18 | 5.18 | mW | extracted | met |
-| Power, low-power mode, 100 MS/s (whole converter on transistors) | at most 1.8 | 1.69 | 1.69 | mW | extracted | met |
+| Largest threshold error after calibration, low-power mode (whole converter on transistors) | at most 0.25 |  |  | LSB | not measured | missed |
+| Power, fast mode, 400 MS/s (whole converter on transistors) | at most 6 | 5.39 | 5.39 | mW | extracted | met |
+| Power, low-power mode, 100 MS/s (whole converter on transistors) | at most 1.8 | 1.74 | 1.74 | mW | extracted | met |
 | Bias start-up: from VDDA at 90 % of its final value to every tail within 2 % of its settled current | at most 2 | 0.212 | 0.127 to 0.342 | us | extracted | met |
 | Whole converter at typical, fast mode: calibration, then a 64-cycle ramp to codes | at most 0 | 0 | 0 | samples | extracted | met |
 | Whole converter at typical, low-power mode: calibration, then a 64-cycle ramp to codes | at most 0 | 0 | 0 | samples | extracted | met |
 | Whole converter at every corner with mismatch, fast mode: calibration, then a ramp to codes | at most 0 | 0 | 0 | samples | extracted | met |
-| Whole converter at every corner with mismatch, low-power mode: calibration, then a ramp to codes | at most 0 | 0 | 0 | samples | extracted | met |
-| Real-number model against the extracted slice: fast-mode delay error | at most 20 | 9.62 | 9.62 | % | model | met |
+| Whole converter at every corner with mismatch, low-power mode: calibration, then a ramp to codes | at most 0 |  |  | samples | not measured | missed |
+| Real-number model against the extracted slice: fast-mode delay error | at most 20 | 11.5 | 11.5 | % | model | met |
 | Offset search: self-checking bench around the model, failures | at most 0 | 0 | 0 | failures | RTL in Icarus | met |
 | Offset search: outputs that are unknown after reset, in Icarus | at most 0 | 0 | 0 | outputs | RTL in Icarus | met |
 | Offset search through the kit's OpenROAD flow: DRC and routing violations | at most 0 | 0 | 0 | violations | routed netlist | met |
@@ -75,32 +75,34 @@ The typical column is the typical corner, and the range spans every corner, mode
 | Effective bits at Nyquist, 400 MS/s (model) | at least 2.8 (stretch) | 3.02 | 3.02 | bits | model | stretch, met |
 | Least Vds - Vdsat of every tail and pair, common mode 0.80 and 0.90 V (schematic) | at least 50 | 172 | 91.8 to 172 | mV | schematic | met |
 | Preamplifier DC gain in track, both modes (extracted slice) | at least 20 and at most 60 | 29 to 36.8 | 21.8 to 42.1 |  | extracted | met |
-| Largest input-referred trim step between adjacent codes, all 63 codes, centre and outermost slices, both modes, with mismatch in the slices and the bias (extracted slice, 20 seeds) | at most 1.3 | 0.903 to 1.11 | 0.815 to 1.12 | mV | extracted | met |
-| Smallest input-referred trim range of either sign, centre and outermost slices, both modes, with mismatch in the slices and the bias (extracted slice, 20 seeds) | at least 22 | 26.5 to 29.3 | 23.5 to 30.8 | mV | extracted | met |
+| Largest input-referred trim step between adjacent codes, all 63 codes, centre and outermost slices, both modes, with mismatch in the slices and the bias (extracted slice, 20 seeds) | at most 1.3 | 0.918 to 1.21 | 0.837 to 1.21 | mV | extracted | met |
+| Smallest input-referred trim range of either sign, centre and outermost slices, both modes, with mismatch in the slices and the bias (extracted slice, 20 seeds) | at least 22 | 26.6 to 29.2 | 23.8 to 30.7 | mV | extracted | met |
 | Bias start-up with VDDA steady, the loop released from its zero-current state (schematic bias, extracted slices) | at most 2 | 0.483 | 0.483 to 0.517 | us | extracted | met |
-| Smallest input-referred trim step between adjacent codes, negative when the code is non-monotonic, same codes, slices, modes and seeds as trim_step (extracted slice, 20 seeds) | at least 0 | 0.504 to 0.863 | 0.338 to 0.92 | mV | extracted | met |
-| Threshold error after trim at both edges of the input common-mode range in the README, centre and outermost slices, both modes, trim found at the reference common mode (extracted slice, 20 seeds) | at most 2 | 0.256 to 1.35 | 0.137 to 2.48 | mV | extracted | open, listed |
+| Smallest input-referred trim step between adjacent codes, negative when the code is non-monotonic, same codes, slices, modes and seeds as trim_step (extracted slice, 20 seeds) | at least 0 | 0.451 to 0.853 | 0.281 to 0.91 | mV | extracted | met |
+| Threshold error after trim at both edges of the input common-mode range in the README, centre and outermost slices, both modes, trim found at the reference common mode (extracted slice, 20 seeds) | at most 2 | 0.296 to 1.32 | 0.129 to 1.37 | mV | extracted | met |
+| Delay, fast mode, 400 MS/s, 2 mV overdrive, ss at 1.08 V and 105 C with wcs passives, worst of the four slice steps and the whole macro's T6 (extracted slice) | at most 1.2 |  | 0.887 | ns | extracted | met |
+| Delay, low-power mode, 100 MS/s, 2 mV overdrive, ss at 1.08 V and 105 C with wcs passives, worst of the four slice steps and the whole macro's T6 (extracted slice) | at most 4 |  | 0.687 | ns | extracted | met |
 
 ## Drawn slice
 
-Delay of the extracted slice alone in fast mode at 400 MS/s after the 2 mV step, in ns (signoff run of commit 2131139, bench delay of signoff/slice.toml). The row asks at most 1.2 ns at every corner; the sign-off run's verdict is: met.
+Delay of the extracted slice alone in fast mode at 400 MS/s after the 2 mV step, in ns (signoff run of commit 6941ddf, bench delay of signoff/slice.toml). The row asks at most 1.2 ns at every corner; the sign-off run's verdict is: met.
 
 | Corner | Centre up | Centre down | Outer up | Outer down |
 |---|---|---|---|---|
-| slow_cold | 0.607 | 0.873 | 0.577 | 1.041 |
-| typ | 0.324 | 0.386 | 0.315 | 0.399 |
-| fast_hot | 0.224 | 0.264 | 0.220 | 0.269 |
+| slow_cold | 0.564 | 0.722 | 0.545 | 0.763 |
+| typ | 0.325 | 0.383 | 0.317 | 0.394 |
+| fast_hot | 0.226 | 0.265 | 0.222 | 0.269 |
 
 ## Offset search logic
 
 The offset search (rtl/offset_search.sv) runs from VDDD on the kit's standard cells. Its rows in
 the table above come from its self-checking testbench around the real-number model (Icarus) and
 from the kit's stock OpenROAD flow at 100 MHz (routed netlist, timing at the slow and fast
-corners with a 5 % derate). The flow gives the logic 743 uW from VDDD at typical, with
+corners with a 5 % derate). The flow gives the logic 744 uW from VDDD at typical, with
 the switching of a gate-level simulation of one fast-mode calibration (CLK_CAL at 100 MHz, CLK
 at 400 MS/s); this is the busiest time for the logic, and the power rows above count VDDA and the
-reference only (signoff run of commit 2131139, bench flow). OpenSTA on the kit's Liberty as read gives
-1149 uW, because it adds each input pin's default internal power to its state-dependent
+reference only (signoff run of commit 6941ddf, bench flow). OpenSTA on the kit's Liberty as read gives
+1150 uW, because it adds each input pin's default internal power to its state-dependent
 groups in every state; the flow reads a copy in which the default applies only where no
 condition holds.
 
@@ -110,29 +112,29 @@ condition holds.
 ![Delay and threshold error against corner](datasheet_corners.png)
 
 Delay after the 2 mV step and threshold error after calibration against corner and mode
-(extracted, signoff run of commit 2131139). The dotted line is the worst step of the slice's own configuration.
+(extracted, signoff run of commit 6941ddf). The dotted line is the worst step of the slice's own configuration.
 
 ![Offset before and after trim](datasheet_offset.png)
 
 Input-referred offset of the centre slice in fast mode before trim and after the search's trim,
-20 seeds at each of the three corners (extracted, signoff run of commit 2131139).
+20 seeds at each of the three corners (extracted, signoff run of commit 6941ddf).
 
 ![Delay against overdrive](datasheet_delay_overdrive.png)
 
 Delay at typ against the overdrive that follows a 1 LSB step of the other sign, the worst of the
 centre and outermost slices' four steps. A point is left out where a step is not decided
-(extracted, make datasheet-runs on commit 2131139).
+(extracted, make datasheet-runs on commit 6941ddf).
 
 ![Trim DAC transfer](datasheet_trim.png)
 
 Trim DAC transfer of the centre slice at typ and the step between adjacent codes, 20 seeds a
-mode, each code a DC operating point (extracted, signoff run of commit 2131139, bench trim). Sign and magnitude
+mode, each code a DC operating point (extracted, signoff run of commit 6941ddf, bench trim). Sign and magnitude
 give two zero codes, so the step at code 0 is the one between them.
 
 ![Power by mode](datasheet_power.png)
 
 Power from VDDA and VREFP over the whole converter at typ in each mode's own convert run, with the
-limits (extracted, signoff run of commit 2131139).
+limits (extracted, signoff run of commit 6941ddf).
 
 ![Layout of the slice](slice_layout.png)
 
