@@ -170,7 +170,8 @@ signoff/pending.
        again. With the 60 LP offset runs of the lock, on commit 2131139, after the trim,
        offset, thresholds and convert levers of the design notes (Simulation), it took 14,355 s
        with the longest run at 1,086 s: the per-run bar is met and the total is listed as ci-cpu
-       in signoff/pending (README, CI time).
+       in signoff/pending (README, CI time). On commit 6941ddf, on a day when the machine ran
+       about 1.9 times slower, it took 27,764 s with the longest run at 1,907 s.
    * - R14
      - serious
      - The trim_step row averaged each bit over its units. Between adjacent codes, with
