@@ -267,7 +267,9 @@ signoff/pending.
        of the failed Newton steps.
      - On a clean clone of commit 2131139, `make typ MODE=fast`: exit 0, 1,030 s of CPU, no code
        error, 0.137 LSB, 4.52 mW; `make typ MODE=lp`: exit 0, 685 s, no code error, 0.143 LSB,
-       1.53 mW. In CI, function_typ_fast and power_fast on the extracted slice.
+       1.53 mW. On clean clones of commit 6941ddf, with the EQB driver, both exit 0 with no
+       code error (0.137 and 0.143 LSB). In CI, function_typ_fast and power_fast on the
+       extracted slice.
    * - R25
      - serious
      - The converter configuration's merged slice netlist, one device of ng fingers for each set

@@ -283,11 +283,12 @@ make corners          # every bench at every corner and at the crossings, the co
 make mc               # offset over 200 seeds and thresholds over 6 seeds a mode, at typ
 ```
 
-On a clean clone of commit 2131139, `make typ MODE=fast` exited 0 after 1,030 s of CPU with every
-trim code 0, no code error, a threshold error of 0.137 LSB and 4.52 mW, and `make typ MODE=lp`
-after 685 s with no code error, 0.143 LSB and 1.53 mW (user time of every process of each
-command, both run beside the CI run of the same commit). Both simulate the hand-written
-schematic.
+On clean clones of commit 6941ddf, `make typ MODE=fast` exited 0 after 1,727 s of CPU with every
+trim code 0, no code error, a threshold error of 0.137 LSB and 4.74 mW, and `make typ MODE=lp`
+after 1,226 s with no code error, 0.143 LSB and 1.58 mW (user time of every process of each
+command, run side by side after the CI run of the same commit, on the day when the machine ran
+about 1.9 times slower; on commit 2131139 they took 1,030 and 685 s). Both simulate the
+hand-written schematic.
 
 make corners and make mc run outside CI, for hours of CPU. Their steps and results, failures
 too, are in doc/results.rst, which `make results` rewrites from the steps' logs.
