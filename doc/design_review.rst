@@ -295,3 +295,14 @@ signoff/pending.
        opposite decision went undecided.
      - Two inverters drive EQB.
      - delay_fast_slow_hot and delay_lp_slow_hot, with the macro's T6 step.
+   * - R22
+     - serious
+     - In LP every stage runs one unit cell of four, so the offset before trim has about twice
+       the fast-mode sigma and may exceed the LP trim range.
+     - Not built.
+     - Listed in signoff/pending (lp-offset-range); offset_raw_lp and offset_trim_lp run in CI.
+   * - R23
+     - serious
+     - The first stage recovers slowly from 110 mV beyond the opposite end of full scale.
+     - Not built.
+     - Listed in signoff/pending (full-scale-recovery); no bench yet.

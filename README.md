@@ -142,10 +142,10 @@ The model bench (`signoff sim signoff/sumflash.toml model --corner typ`, in CI) 
 parameters from five block decks on the schematic's cells, with the drawn slice's extracted
 wiring placed on the schematic's nets, then runs the model on the delay bench's steps and on a
 1024-sample sine at 199.6 MHz, and holds the model's delay to the extracted slice's own delay run.
-In the signoff run of commit 6941ddf the model gave 0.348, 0.427, 0.340 and 0.439 ns for the
-four steps against the extracted slice's worst of 0.394 ns (model_delay 11.5 %, at most 20 %) and
-an ENOB of 3.02 at Nyquist (stretch row, at least 2.8). The model compares the four slice steps
-of the slice configuration's delay run, not the macro's T6 step. The records too long for CI run on the
+In the signoff run of commit 6941ddf the model gave 0.348, 0.427, 0.340 and 0.439 ns for the four
+steps against the extracted slice's worst of 0.394 ns (model_delay 11.5 %, at most 20 %) and an
+ENOB of 3.02 at Nyquist (stretch row, at least 2.8). The model compares the four slice steps of the
+slice configuration's delay run, not the macro's T6 step. The records too long for CI run on the
 model after a calibration by the RTL, on the committed parameters with seed 1:
 
 | Command | Record | Result |
@@ -218,6 +218,7 @@ the kernel's count for the whole command). The ngspice CPU by bench:
 | convert | 2 | 3,478 s (fast 1,907 s, LP 1,571 s) |
 | delay, with the macro's T6 step, at 400 and 500 MS/s, LP, and at 105 C | 11 | 1,587 s |
 | startup, startup_release, headroom, noise, model | 18 | 396 s |
+| the planted faults' runs and the model's block decks, by difference from the sum | | 527 s |
 | the slice's delay, Magic's netlist | 3 | 136 s |
 
 The trim bench runs every code as an operating point straight into gmin stepping and holds the
