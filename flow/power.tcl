@@ -1,5 +1,5 @@
-# Run as: openroad -exit flow/power.tcl, with FLOW_RESULTS, FLOW_REPORTS, FLOW_LIBERTY, FLOW_VCD
-# and FLOW_NAME set
+# Run as: openroad -exit flow/power.tcl, with FLOW_RESULTS, FLOW_REPORTS, FLOW_LIBERTY, FLOW_VCD,
+# FLOW_SAMPLE_PERIOD (ns, the CLK period of the simulation) and FLOW_NAME set
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set results $::env(FLOW_RESULTS)
@@ -15,13 +15,14 @@ extract_parasitics -ext_model_file $platform/rcx_patterns.rules
 write_spef $results/power_$name.spef
 read_spef $results/power_$name.spef
 
-set ::sample_period 2.5
+set ::sample_period $::env(FLOW_SAMPLE_PERIOD)
 read_sdc $root/flow/offset_search.sdc
 set_propagated_clock [all_clocks]
 
 # ACTIVITY
-# Every pin takes its switching from the gate-level simulation of one fast-mode calibration,
-# CLK at 400 MHz and CLK_CAL at 100 MHz, from the release of reset to READY.
+# Every pin takes its switching from a gate-level simulation (flow/activity_tb.sv): one
+# calibration, or the steady state after READY, in one mode. The figures are averages over the
+# dump's span, which the clock's own count checks.
 read_vcd -scope offset_search_activity_tb/dut $::env(FLOW_VCD)
 
 sta::redirect_string_begin
@@ -35,7 +36,9 @@ set t_density 0.0
 foreach port [get_ports {T[*]}] {
   set t_density [expr {$t_density + [lindex [get_property $port activity] 0]}]
 }
-puts [format "activity T %.4f" [expr {$t_density / 7 * 2.5e-9}]]
+puts [format "activity T %.4f" [expr {$t_density / 7 * $::sample_period * 1e-9}]]
+set cal_density [lindex [get_property [get_ports CLK_CAL] activity] 0]
+puts [format "activity CLK_CAL %.4f" [expr {$cal_density * 10e-9}]]
 
 report_power > $reports/power_$name.rpt
 

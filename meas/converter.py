@@ -1,12 +1,19 @@
-"""Codes of the whole-converter benches: code errors, threshold errors and the codes themselves."""
+"""Codes of the whole-converter benches: code errors, threshold errors and the codes themselves,
+and the converter's power.
 
+    python3 -m meas.converter            codes and the analog power (VDDA and VREFP)
+    python3 -m meas.converter --logic    the same, and at typical the power of every supply,
+                                         VDDD's from the flow's steady state after READY
+"""
+
+import argparse
 import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import codes
+from . import codes, logic_power
 from .table import MeasureError, read_wrdata
 
 SETTLE = 0.9  # of a period after the latch edge, where the SR latches hold the decision
@@ -58,13 +65,41 @@ def report(folder, vdd):
     lines = ["codes: " + " ".join(str(code) for code in words.sum(axis=1))]
     lines += [f"threshold_t{k}_lsb = {error:.4f}" for k, error in enumerate(errors)]
     lines += [f"error_lsb = {errors.max():.4f}", f"code_errors = {codes.code_errors(inputs, words)}"]
-    lines += [f"power_mw = {power_mw(table, start, start + (count - 1) * period):.4f}"]
+    lines += [f"power_analog_mw = {power_mw(table, start, start + (count - 1) * period):.4f}"]
     return lines
 
 
+# CLK in the flow's steady-state runs (flow/activity_tb.sv), by mode
+FLOW_FCLK = {1: 400e6, 0: 100e6}
+
+
+def whole_power(analog_mw, environ, figures=None):
+    """power_logic_mw and power_mw (every supply) at typical, where the flow's Liberty holds.
+    Elsewhere no line: the power rows bind at typical alone."""
+    if environ.get("SIGNOFF_CORNER") != "typ":
+        print("meas.converter: power_mw is given at typ alone, where the flow's typical Liberty holds",
+              file=sys.stderr)
+        return []
+    try:
+        mode = int(float(environ["SIGNOFF_MODE"]))
+        fclk = float(environ["SIGNOFF_FCLK"])
+    except (KeyError, ValueError) as error:
+        raise MeasureError(f"no mode or sample rate for the logic's power: {error}") from None
+    if mode not in FLOW_FCLK or abs(fclk / FLOW_FCLK[mode] - 1) > 0.01:
+        raise MeasureError(f"the flow's steady state has no run at mode {mode} and {fclk:g} Hz")
+    logic_mw = logic_power.ready_power_uw(mode, figures) * 1e-3
+    return [f"power_logic_mw = {logic_mw:.4f}", f"power_mw = {analog_mw + logic_mw:.4f}"]
+
+
 def main():
+    parser = argparse.ArgumentParser(prog="python3 -m meas.converter")
+    parser.add_argument("--logic", action="store_true", help="add VDDD's power after READY at typical")
+    args = parser.parse_args()
     try:
         lines = report(os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"]))
+        if args.logic:
+            analog = float(lines[-1].split("=")[1])
+            lines += whole_power(analog, os.environ)
     except (MeasureError, KeyError, OSError) as error:
         print(f"meas.converter: {error}", file=sys.stderr)
         return 1

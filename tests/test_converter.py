@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from meas import codes, converter
+from meas import codes, converter, logic_power
 from meas.table import MeasureError
 
 VDD = 1.2
@@ -78,8 +78,56 @@ def test_power_is_the_mean_over_the_ramp(tmp_path):
     found = figures(converter.report(tmp_path, VDD))
     # 1 mA for 20 of 63 periods, then 2 mA, at 1.2 V, and 10 uA from 0.9 V
     expected = 1.2 * (20 * 1 + 43 * 2) / 63 + 0.009
-    assert found["power_mw"] == pytest.approx(expected, rel=0.02)
-    assert found["power_mw"] > 1.2 * 1.5
+    assert found["power_analog_mw"] == pytest.approx(expected, rel=0.02)
+    assert found["power_analog_mw"] > 1.2 * 1.5
+    assert "power_mw" not in found
+
+
+FLOW = {"power_ready_fast_uw": 30.0, "power_ready_lp_uw": 12.5}
+
+
+def test_whole_power_adds_the_mode_s_logic_figure_at_typ():
+    fast = figures(converter.whole_power(5.0, {"SIGNOFF_CORNER": "typ", "SIGNOFF_MODE": "1", "SIGNOFF_FCLK": "4e8"}, FLOW))
+    assert fast == pytest.approx({"power_logic_mw": 0.030, "power_mw": 5.030})
+    lp = figures(converter.whole_power(1.7, {"SIGNOFF_CORNER": "typ", "SIGNOFF_MODE": "0", "SIGNOFF_FCLK": "1e8"}, FLOW))
+    assert lp == pytest.approx({"power_logic_mw": 0.0125, "power_mw": 1.7125})
+
+
+def test_whole_power_is_not_given_away_from_typ():
+    assert converter.whole_power(5.0, {"SIGNOFF_CORNER": "slow_cold", "SIGNOFF_MODE": "1", "SIGNOFF_FCLK": "4e8"}, FLOW) == []
+
+
+@pytest.mark.parametrize("environ", [
+    {"SIGNOFF_CORNER": "typ", "SIGNOFF_MODE": "1", "SIGNOFF_FCLK": "5e8"},
+    {"SIGNOFF_CORNER": "typ", "SIGNOFF_FCLK": "4e8"},
+])
+def test_whole_power_needs_a_flow_run_of_the_same_clock(environ):
+    with pytest.raises(MeasureError):
+        converter.whole_power(5.0, environ, FLOW)
+
+
+def test_whole_power_needs_the_mode_s_flow_figure():
+    with pytest.raises(MeasureError):
+        converter.whole_power(1.7, {"SIGNOFF_CORNER": "typ", "SIGNOFF_MODE": "0", "SIGNOFF_FCLK": "1e8"},
+                              {"power_ready_fast_uw": 30.0})
+
+
+def test_flow_digest_follows_the_rtl(tmp_path):
+    for name in logic_power.INPUTS:
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+    (tmp_path / "rtl").mkdir()
+    (tmp_path / "flow").mkdir()
+    (tmp_path / "rtl" / "offset_search.sv").write_text("module offset_search; endmodule\n")
+    (tmp_path / "flow" / "run.sh").write_text("exit 0\n")
+    (tmp_path / "model" / "comparator.sv").write_text("\n")
+    (tmp_path / "model" / "params" / "typ.txt").write_text("\n")
+    before = logic_power.digest(tmp_path)
+    assert logic_power.digest(tmp_path) == before
+    (tmp_path / "rtl" / "offset_search.sv").write_text("module offset_search; wire a; endmodule\n")
+    assert logic_power.digest(tmp_path) != before
+    (tmp_path / "model" / "comparator.sv").unlink()
+    with pytest.raises(MeasureError):
+        logic_power.digest(tmp_path)
 
 
 def test_missing_window_fails(tmp_path):
