@@ -349,6 +349,32 @@ Offset search
   magnitude. The summing node and its steering switches stay on the load node that SIGN picks,
   which is one suspect; the cause is not separated, and the row is listed in signoff/pending.
 
+- **Logic power after READY.** The power rows counted VDDA and VREFP; the offset search runs
+  from VDDD. With the rows counting VDDD in the steady state after READY (the flow's gate-level
+  run with the input across full scale every sample), the convert run at typ in LP read
+  2.3429 mW against at most 1.8 mW: 1.7389 mW analog and 0.604 mW logic (`signoff sim
+  signoff/sumflash.toml convert --corner typ --at mode=0 --at fclk=1e8`, commit b953659). The
+  search clocked its 116 flip-flops and their tree at 100 MHz with nothing left to do, and its
+  CLK divider at the sample rate. Steps, with the flow's LP and fast figures after READY, each
+  from `bash flow/run.sh` in its own folder:
+
+  1. Two integrated clock gates (sg13g2_lgcp_1, through the stock flow's OPENROAD_CLKGATE): the
+     search's registers stop once READY is high and the divider with them; the MODE and reset
+     synchronisers keep CLK_CAL: 71.5 and 115.1 uW.
+  2. The reset synchroniser on the gated clock too: 64.1 and 107.5 uW. What was left was the
+     clock tree ahead of the gate, 6 buffers for 3 sinks, and 4 delay buffers that the tree
+     builder added to match their latency to the gated tree's.
+  3. No insertion delay: 38.0 and 81.3 uW.
+  4. Trees for the two gated clocks alone (``-clk_nets``), CLK_CAL driving the gate and the two
+     MODE flops directly: 19.7 and 63.1 uW, setup slack 0.914 ns and hold slack 0.122 ns. The
+     rest is the MODE flops, the two gates' latches, and the T inputs that still toggle every
+     sample into their synchroniser's first flops.
+
+  A try that skipped CLK_CAL's tree (``set_cts_config -skip_nets``) also skipped the gated tree
+  behind it and left 112 sinks to the repair's buffers; it was not kept. The logic bench counts
+  the gated clocks' edges after READY (case hold_after_ready), and recalibrates 300 cycles after
+  READY and after CLK stopped in DONE.
+
 Simulation
 ----------
 

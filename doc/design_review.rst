@@ -217,9 +217,9 @@ signoff/pending.
    * - R18
      - minor
      - The power rows count VDDA and the reference, not the logic.
-     - The logic's power at 100 MHz from the OpenROAD flow, beside the power rows, with the
-       switching of a gate-level simulation of the routed netlist through one fast-mode
-       calibration.
+     - The logic's power at 100 MHz from the OpenROAD flow, with the switching of gate-level
+       simulations of the routed netlist: one fast-mode calibration beside the power rows, and
+       the steady state after READY in each mode inside them (F3).
      - The bench flow in the signoff run of commit 14f3199: 743.5 uW from VDDD at typical,
        1149.6 uW on the kit's Liberty as read, in the README and the datasheet beside the power
        rows.
@@ -295,6 +295,11 @@ signoff/pending.
        opposite decision went undecided.
      - Two inverters drive EQB.
      - delay_fast_slow_hot and delay_lp_slow_hot, with the macro's T6 step.
+   * - F3
+     - serious
+     - The power rows left out VDDD; after READY the offset search kept clocking, 0.60 mW in LP.
+     - Clock gates stop it once READY is high.
+     - power_fast and power_lp with the flow's VDDD after READY; logic case hold_after_ready.
    * - R22
      - serious
      - In LP every stage runs one unit cell of four, so the offset before trim has about twice

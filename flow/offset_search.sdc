@@ -41,6 +41,10 @@ set_false_path -hold -from $asynchronous_inputs
 set_max_delay 5.0 -ignore_clock_latency -from [get_clocks CLK] -to [get_clocks CLK_CAL]
 # toggle synchroniser, so no hold relation between the clocks
 set_false_path -hold -from [get_clocks CLK] -to [get_clocks CLK_CAL]
+# READY is the only path from CLK_CAL to CLK, into the enable of the divider's clock gate, which
+# may change at any CLK edge (the RTL says why that is harmless). The same bound keeps it short.
+set_max_delay 5.0 -ignore_clock_latency -from [get_clocks CLK_CAL] -to [get_clocks CLK]
+set_false_path -hold -from [get_clocks CLK_CAL] -to [get_clocks CLK]
 
 # OUTPUTS
 # The outputs drive the slices' switch gates at VDDD levels. They change at most once a CLK_CAL

@@ -112,9 +112,10 @@ power() {
     FLOW_VCD=$3 FLOW_SAMPLE_PERIOD=$4 \
     openroad -no_init -threads 2 -exit flow/power.tcl > "$work/power_$1.log" 2>&1 \
     || fail "power $1 stopped, see $work/power_$1.log"
-  # the dump spans whole CLK_CAL periods, so the clock makes 2 transitions in each
-  awk '/^activity CLK_CAL / { found = 1; if ($3 < 1.99 || $3 > 2.01) exit 1 } END { exit !found }' \
-    "$work/power_$1.log" || fail "power $1: CLK_CAL does not make 2 transitions a period"
+  # CLK_CAL makes 2 transitions a period, or the dump's span was misread
+  awk '/^activity CLK_CAL / { found++; if ($3 >= 1.99 && $3 <= 2.01) good++ }
+    END { exit !(found == 1 && good == 1) }' "$work/power_$1.log" \
+    || fail "power $1: no single activity of CLK_CAL at 2 transitions a period"
   total=$(sed -n "s/^power $1 total \(.*\)\$/\1/p" "$work/power_$1.log")
   number "power $1" "$total"
 }

@@ -36,6 +36,10 @@ module offset_search (
   // FAULT rises when the search finds CLK stopped and holds until a search completes. With
   // READY it means that a code ended at full scale. A mode change or reset clears it.
 
+  // Once READY is high the search holds its codes and has nothing to do until MODE changes, so
+  // clock gates stop its registers and the CLK divider. Only the MODE synchroniser keeps
+  // CLK_CAL, and a mode change opens the gate for the edge that takes it.
+
   typedef enum logic [2:0] {
     BIAS,       // CAL low, waiting for the bias after a mode change
     CLOCK,      // CAL high, waiting for a running CLK
@@ -44,12 +48,35 @@ module offset_search (
     DONE
   } state_t;
 
+  // CLOCK GATES
+
+  logic mode_change;
+  logic search_clock;    // CLK_CAL while the search runs, and for the edge that takes a mode change
+  logic divider_clock;   // CLK until READY
+
+  offset_search_clock_gate search_gate (
+    .CK  (CLK_CAL),
+    .E   (!READY || mode_change),
+    .GCK (search_clock)
+  );
+
+  // READY is asynchronous to CLK. An enable that changes at a CLK edge can cut one divider
+  // pulse short, which only delays a toggle, and the search waits 16 cycles in BIAS after a mode
+  // change before it looks for one.
+  offset_search_clock_gate divider_gate (
+    .CK  (CLK),
+    .E   (!READY),
+    .GCK (divider_clock)
+  );
+
   // RESET SYNCHRONISER
 
   logic [1:0] reset_pipe;
   logic       reset_n;
 
-  always_ff @(posedge CLK_CAL or negedge RST_N)
+  // It runs on the search's gated clock: RST_N clears it, and reset_n low clears READY and so
+  // opens the gate.
+  always_ff @(posedge search_clock or negedge RST_N)
     if (!RST_N) reset_pipe <= 2'b00;
     else        reset_pipe <= {reset_pipe[0], 1'b1};
 
@@ -61,7 +88,7 @@ module offset_search (
   // which is harmless because only its toggling is used.
   logic [3:0] divider;
 
-  always_ff @(posedge CLK or negedge RST_N)
+  always_ff @(posedge divider_clock or negedge RST_N)
     if (!RST_N) divider <= '0;
     else        divider <= divider + 4'd1;
 
@@ -73,16 +100,26 @@ module offset_search (
 
   always_ff @(posedge CLK_CAL or negedge reset_n)
     if (!reset_n) begin
-      mode_meta   <= 1'b0;
-      mode_sync   <= 1'b0;
+      mode_meta <= 1'b0;
+      mode_sync <= 1'b0;
+    end else begin
+      mode_meta <= MODE;
+      mode_sync <= mode_meta;
+    end
+
+  // Stopped with the search, these restart with stale contents after a mode change. The toggle
+  // stages can then show false toggles in the first three cycles, which only matter if CLK has
+  // stopped as well: the search may then leave CLOCK for SEARCH and return with FAULT a few
+  // cycles later than from a live watch. The first decision's settling cycles discard the
+  // stale samples of T.
+  always_ff @(posedge search_clock or negedge reset_n)
+    if (!reset_n) begin
       toggle_meta <= 1'b0;
       toggle_sync <= 1'b0;
       toggle_last <= 1'b0;
       t_meta      <= '0;
       t_sync      <= '0;
     end else begin
-      mode_meta   <= MODE;
-      mode_sync   <= mode_meta;
       toggle_meta <= divider[3];
       toggle_sync <= toggle_meta;
       toggle_last <= toggle_sync;
@@ -100,7 +137,7 @@ module offset_search (
   assign clock_running = clock_timer != '0;
 
   // The timer starts at zero, so CLK counts as stopped until its first toggle.
-  always_ff @(posedge CLK_CAL or negedge reset_n)
+  always_ff @(posedge search_clock or negedge reset_n)
     if (!reset_n)           clock_timer <= '0;
     else if (toggle_seen)   clock_timer <= 5'(CLOCK_TIMEOUT);
     else if (clock_running) clock_timer <= clock_timer - 5'd1;
@@ -131,12 +168,11 @@ module offset_search (
   logic [4:0] count;      // bias wait, then the step within a decision
   logic [2:0] decision;   // 5 for the sign, 4 to 0 for B4 to B0
   logic [4:0] trial;
-  logic       mode_change;
 
   assign mode_change = mode_sync != MODEQ;
   assign trial       = 5'd1 << decision;
 
-  always_ff @(posedge CLK_CAL or negedge reset_n)
+  always_ff @(posedge search_clock or negedge reset_n)
     if (!reset_n) begin
       state     <= BIAS;
       count     <= '0;
@@ -227,5 +263,32 @@ module offset_search (
   always_comb
     for (int k = 0; k < SLICES; k++)
       TRIM[6*k +: 6] = {sign[k], magnitude[k]};
+
+endmodule
+
+
+// Clock gate: the enable passes a latch that is open while CK is low, so GCK carries only whole
+// CK pulses. The flow maps it to the kit's integrated clock gate through the stock flow's
+// OPENROAD_CLKGATE cell.
+module offset_search_clock_gate (
+  input  logic CK,
+  input  logic E,
+  output logic GCK
+);
+
+`ifdef SYNTHESIS
+  OPENROAD_CLKGATE gate (
+    .CK  (CK),
+    .E   (E),
+    .GCK (GCK)
+  );
+`else
+  logic enable;
+
+  always_latch
+    if (!CK) enable = E;
+
+  assign GCK = CK & enable;
+`endif
 
 endmodule

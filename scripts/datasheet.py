@@ -325,7 +325,7 @@ def plots(out, values, slice_runs, sweeps, transfers, size=(5.0, 3.0)):
     axis.bar(["fast, 400 MS/s", "LP, 100 MS/s"], [power["power_fast"], power["power_lp"]], width=0.5)
     axis.axhline(6.0, xmin=0.05, xmax=0.45, color="grey", linewidth=0.8)
     axis.axhline(1.8, xmin=0.55, xmax=0.95, color="grey", linewidth=0.8)
-    axis.set_ylabel("VDDA and reference power, mW")
+    axis.set_ylabel("VDDA, reference and VDDD power, mW")
     save(figure, "datasheet_power.png")
 
 
@@ -395,8 +395,12 @@ def write(root, out_rst, png_folder, draw=True):
                         (root / "build/signoff/sumflash/spec/flow/typ/command.log").read_text(), re.M)
     if not as_read:
         raise RunError("the flow run printed no power on the kit's Liberty as read")
+    for name in ("power_ready_fast_uw", "power_ready_lp_uw"):
+        if name not in flow:
+            raise RunError(f"the flow run printed no {name}")
     text.append(TEMPLATE_LOGIC.format(power=flow["power_uw"], as_read=float(as_read.group(1)),
-                                      signoff_run=signoff_run))
+                                      ready_fast=flow["power_ready_fast_uw"],
+                                      ready_lp=flow["power_ready_lp_uw"], signoff_run=signoff_run))
 
     text.append(TEMPLATE_FIGURES.format(signoff_run=signoff_run, sweep_run=sweep_run, view=view))
     out_rst.write_text("\n".join(text))
@@ -426,6 +430,7 @@ start-up and on every mode change.
 | READY | calibration finished, codes valid |
 | FAULT | CLK stopped, or a comparator offset beyond the trim range |
 | VDDA, VSS | analog supply and ground |
+| VDDD | supply of the offset search (standard cells), 1.08 to 1.32 V with VDDA |
 
 RST_N must stay low until 2 us after VDDA has reached 90 % and the references have settled. A
 calibration takes about 1 us, and READY is low while it runs. The offset after trim holds 2 mV
@@ -436,13 +441,18 @@ TEMPLATE_LOGIC = """\
 The offset search (rtl/offset_search.sv) runs from VDDD on the kit's standard cells. Its rows in
 the table above come from its self-checking testbench around the real-number model (Icarus) and
 from the kit's stock OpenROAD flow at 100 MHz (routed netlist, timing at the slow and fast
-corners with a 5 % derate). The flow gives the logic {power:.0f} uW from VDDD at typical, with
-the switching of a gate-level simulation of one fast-mode calibration (CLK_CAL at 100 MHz, CLK
-at 400 MS/s); this is the busiest time for the logic, and the power rows above count VDDA and the
-reference only ({signoff_run}, bench flow). OpenSTA on the kit's Liberty as read gives
-{as_read:.0f} uW, because it adds each input pin's default internal power to its state-dependent
-groups in every state; the flow reads a copy in which the default applies only where no
-condition holds.
+corners with a 5 % derate). Once READY is high, clock gates stop its registers and its CLK
+divider until MODE changes.
+
+The power rows count every supply: VDDA and VREFP over the convert run's ramp, and VDDD from the
+flow's gate-level simulation of the routed netlist in the steady state after READY in the same
+mode, with the input swinging across full scale every sample, on the typical Liberty:
+{ready_fast:.1f} uW in fast mode (CLK at 400 MHz) and {ready_lp:.1f} uW in LP (CLK at 100 MHz), CLK_CAL
+at 100 MHz. During a fast-mode calibration, the logic's busiest time, the flow gives
+{power:.0f} uW ({signoff_run}, bench flow). OpenSTA on the kit's Liberty as read gives
+{as_read:.0f} uW for the calibration, because it adds each input pin's default internal power to
+its state-dependent groups in every state; the flow reads a copy in which the default applies
+only where no condition holds.
 
 """
 

@@ -257,6 +257,16 @@ module offset_search_tb;
       if (dut.state == dut.SEARCH) decisions_hit[dut.decision] = 1'b1;
     end
 
+  // CLOCK GATES
+  // Rising edges of the search's gated clock and of the CLK divider's, counted from zero by
+  // the case that needs them
+
+  int search_edges  = 0;
+  int divider_edges = 0;
+
+  always @(posedge dut.search_clock) search_edges++;
+  always @(posedge dut.divider_clock) divider_edges++;
+
   // STIMULUS HELPERS
 
   task automatic set_clock(input logic fast, input logic enable);
@@ -612,6 +622,33 @@ module offset_search_tb;
     check_codes;
     if (decisions_hit !== 6'b111111)
       fail($sformatf("mode changes hit decisions %b", decisions_hit));
+    end_check;
+
+    // After READY the search's registers and the CLK divider stop while the comparators keep
+    // deciding, and a MODE change still recalibrates: 300 cycles after READY with CLK running,
+    // and after CLK stopped in DONE, where the search must wait with FAULT high.
+    start_check("hold_after_ready");
+    calibrate_after_reset(1'b0);
+    cycles(2);
+    search_edges  = 0;
+    divider_edges = 0;
+    cycles(300);
+    if (search_edges != 0 || divider_edges != 0)
+      fail($sformatf("%0d search and %0d divider clock edges in 300 cycles after READY",
+                     search_edges, divider_edges));
+    recalibrate_in(1'b1);
+    cycles(300);
+    clk_enable = 1'b0;
+    cycles(100);
+    change_mode(1'b0, 1'b0, "DONE");
+    if (READY !== 1'b0) fail("READY high after MODE fell in DONE with CLK stopped");
+    cycles(40);
+    if (FAULT !== 1'b1) fail("FAULT low 40 cycles after a mode change with CLK stopped");
+    if (CAL !== 1'b1)   fail("CAL low while waiting for CLK");
+    hold_not_ready(100);
+    set_clock(1'b0, 1'b1);
+    wait_ready(CAL_LIMIT, taken);
+    check_codes;
     end_check;
 
     // Reset asserted during the search
