@@ -353,10 +353,10 @@ Offset search
   from VDDD. With the rows counting VDDD in the steady state after READY (the flow's gate-level
   run with the input across full scale every sample), the convert run at typ in LP read
   2.3429 mW against at most 1.8 mW: 1.7389 mW analog and 0.604 mW logic (`signoff sim
-  signoff/sumflash.toml convert --corner typ --at mode=0 --at fclk=1e8`, commit b953659). The
-  search clocked its 116 flip-flops and their tree at 100 MHz with nothing left to do, and its
-  CLK divider at the sample rate. Steps, with the flow's LP and fast figures after READY, each
-  from `bash flow/run.sh` in its own folder:
+  signoff/sumflash.toml convert --corner typ --at mode=0 --at fclk=1e8` on the tree committed as
+  b953659). The search clocked its 116 flip-flops and their tree at 100 MHz with nothing left
+  to do, and its CLK divider at the sample rate. Steps, with the flow's LP and fast figures after
+  READY, each from `bash flow/run.sh` in its own folder:
 
   1. Two integrated clock gates (sg13g2_lgcp_1, through the stock flow's OPENROAD_CLKGATE): the
      search's registers stop once READY is high and the divider with them; the MODE and reset
@@ -373,7 +373,8 @@ Offset search
   A try that skipped CLK_CAL's tree (``set_cts_config -skip_nets``) also skipped the gated tree
   behind it and left 112 sinks to the repair's buffers; it was not kept. The logic bench counts
   the gated clocks' edges after READY (case hold_after_ready), and recalibrates 300 cycles after
-  READY and after CLK stopped in DONE.
+  READY and after CLK stopped in DONE. In the CI run of commit efc3c59 the power rows read
+  5.4525 mW fast and 1.7586 mW LP.
 
 Simulation
 ----------

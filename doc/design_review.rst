@@ -220,9 +220,9 @@ signoff/pending.
      - The logic's power at 100 MHz from the OpenROAD flow, with the switching of gate-level
        simulations of the routed netlist: one fast-mode calibration beside the power rows, and
        the steady state after READY in each mode inside them (F3).
-     - The bench flow in the signoff run of commit 14f3199: 743.5 uW from VDDD at typical,
-       1149.6 uW on the kit's Liberty as read, in the README and the datasheet beside the power
-       rows.
+     - The bench flow and the convert runs in the signoff run of commit efc3c59: 762.1 uW from
+       VDDD at typical over a calibration, and 63.1 uW fast and 19.7 uW LP after READY inside
+       power_fast (5.45 mW) and power_lp (1.76 mW).
    * - R19
      - serious
      - Found on the drawn slice: the extracted slice decided the down steps late or not at all
@@ -267,9 +267,9 @@ signoff/pending.
        of the failed Newton steps.
      - On a clean clone of commit 2131139, `make typ MODE=fast`: exit 0, 1,030 s of CPU, no code
        error, 0.137 LSB, 4.52 mW; `make typ MODE=lp`: exit 0, 685 s, no code error, 0.143 LSB,
-       1.53 mW. On clean clones of commit 6941ddf, with the EQB driver, both exit 0 with no
-       code error (0.137 and 0.143 LSB). In CI, function_typ_fast and power_fast on the
-       extracted slice.
+       1.53 mW. On clean clones of commit 6941ddf, with the EQB driver, and of commit
+       efc3c59, with the clock gates, both exit 0 with no code error (0.137 and 0.143 LSB). In
+       CI, function_typ_fast and power_fast on the extracted slice.
    * - R25
      - serious
      - The converter configuration's merged slice netlist, one device of ng fingers for each set

@@ -483,8 +483,8 @@ give two zero codes, so the step at code 0 is the one between them.
 
 ![Power by mode](datasheet_power.png)
 
-Power from VDDA and VREFP over the whole converter at typ in each mode's own convert run, with the
-limits ({view}, {signoff_run}).
+Power of every supply at typ in each mode: VDDA and VREFP over the whole converter in the mode's
+own convert run, and VDDD from the flow after READY, with the limits ({view}, {signoff_run}).
 
 ![Layout of the slice](slice_layout.png)
 

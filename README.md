@@ -25,10 +25,11 @@ The datasheet, doc/datasheet.md, gathers these figures with their curves; `make 
 then `make datasheet` rebuild it from a signoff run of `make test`.
 
 Unless its last column names another run, every figure below comes from the signoff run of
-`bash .ci/run` on a clean clone of commit 6941ddf, with an empty HOME, on this machine's 8 cores
-(SIGNOFF PASS for the slice; SIGNOFF FAIL for the converter, on offset_trim at slow_cold seed 12
-and on one LP thresholds run at slow_cold seed 2 that stopped on a too small time step, both
-listed in signoff/pending since). Its reports are build/signoff/sumflash/report.json and
+`bash .ci/run` on a clean clone of commit efc3c59, with an empty HOME, on this machine's 8 cores
+(SIGNOFF PASS for the slice; SIGNOFF OPEN for the converter, whose failed items, offset_trim at
+slow_cold seed 12 and one LP thresholds run at slow_cold seed 2 that stopped on a too small time
+step, are listed in signoff/pending). Every figure of that run equals the run of commit 6941ddf
+but the two power rows and the flow's slacks, which the clock gates of the offset search moved. Its reports are build/signoff/sumflash/report.json and
 build/signoff/slice/report.json, with their tables in spec/table.md beside them. Both
 configurations simulate the extracted slice (see Drawn slice below) with the PDK's corner models:
 the converter configuration Magic's extraction with its parallel fingers merged, the slice
@@ -57,8 +58,8 @@ output's mid-rail crossing, so a time from the CLK pin is longer by the clock dr
 | Code errors with mismatch, LP, 2 seeds | 0 | 0 | 0 in 5 of 6 runs; the same stopped run | extracted, thresholds |
 | Code errors, fast ramp after calibration by the RTL | 0 | 0 (threshold error 0.143 LSB, no mismatch) | | extracted, convert |
 | Code errors, LP ramp after calibration by the RTL | 0 | 0 (threshold error 0.143 LSB, no mismatch) | | extracted, convert |
-| Power, fast, 400 MS/s | 6 mW | 5.39 mW | | extracted, convert |
-| Power, LP, 100 MS/s | 1.8 mW | 1.74 mW | | extracted, convert |
+| Power, fast, 400 MS/s, every supply | 6 mW | 5.45 mW (VDDA and VREFP 5.39 mW, VDDD 0.063 mW) | | extracted, convert; VDDD from the routed netlist after READY, flow |
+| Power, LP, 100 MS/s, every supply | 1.8 mW | 1.76 mW (VDDA and VREFP 1.74 mW, VDDD 0.020 mW) | | extracted, convert; VDDD from the routed netlist after READY, flow |
 | Bias start-up, 1 us ramp | 2 us | 0.21 us | 0.34 us, slow_cold | schematic bias, extracted slices, startup |
 | Bias start-up from the dead state (own row) | 2 us | 0.48 us | 0.52 us, slow_cold | schematic bias, extracted slices, startup_release |
 | Trim step between adjacent codes, all 63 codes, both modes, 20 seeds a corner (own row) | 1.3 mV | 0.98 mV fast, 1.21 mV LP | 1.21 mV, typ and fast_hot LP | extracted, trim |
@@ -72,9 +73,10 @@ output's mid-rail crossing, so a time from the CLK pin is longer by the clock dr
 | Model against the extracted slice, fast-mode delay error | 20 % | 11.5 % (model 0.439 ns, extracted 0.394 ns) | | model, model |
 | Effective bits at Nyquist, 400 MS/s (stretch) | at least 2.8 | 3.02 | | model, model |
 | Offset search through OpenROAD: DRC and routing violations | 0 | 0 | | routed netlist, flow |
-| Worst setup slack, slow and fast corners, 5 % derate | at least 0 | 0.887 ns (CLK divider at 500 MHz, slow) | | routed netlist, flow |
-| Worst hold slack, same | at least 0 | 0.107 ns (fast) | | routed netlist, flow |
-| Logic power from VDDD, one fast-mode calibration, beside the power rows (no row) | | 743.6 uW (1149.7 uW on the kit's Liberty as read) | | routed netlist, flow |
+| Worst setup slack, slow and fast corners, 5 % derate | at least 0 | 0.914 ns (CLK divider at 500 MHz, slow) | | routed netlist, flow |
+| Worst hold slack, same | at least 0 | 0.122 ns (fast) | | routed netlist, flow |
+| Logic power from VDDD after READY, input across full scale every sample (inside the power rows) | | 63.1 uW fast, 19.7 uW LP (73.0 and 26.9 uW on the kit's Liberty as read) | | routed netlist, flow |
+| Logic power from VDDD, one fast-mode calibration (no row) | | 762.1 uW (1168.6 uW on the kit's Liberty as read) | | routed netlist, flow |
 | Slice DRC errors, LVS | 0, match | 0, match | | drawn slice, signoff run of signoff/slice.toml |
 | Preamplifier DC offset sigma, fast, 60 seeds | | 3.90 mV centre, 3.99 mV outermost | 3.97 mV centre (fast_hot), 4.05 mV outermost (slow_cold) | schematic, `signoff sim ... dc_offset --samples 60`, on commit bb97a1e, before the equalisers, which are off at DC |
 | Power-up with calibration, typ, seeds 1 and 2 | | READY high and FAULT low over the whole ramp, no code error on the 64-cycle ramp, threshold error 0.143 and 0.137 LSB | | schematic, `make powerup` on commit 165edc9, before the equalisers and the trim DAC's NMOS dumps; not rerun since |
@@ -107,24 +109,34 @@ in both modes, and its results are in doc/results.rst.
 The offset search is checked in Icarus against seven instances of the real-number comparator
 model, whose parameter file also gives the bench its predicted codes (bench logic, in CI). Ten
 random offset sets within the trim range are calibrated in both modes, and each of the 140 codes
-must lie within one step of the prediction (93 equal it and 47 are one step off, on the
-parameters that the model bench fitted on commit 50d4661). Offsets beyond
-the range must end at full scale with FAULT high. The bench also covers a stopped or absent CLK,
-MODE changing in every state and decision of the search, and reset during the search. It runs
-the model with a 50 ps integration step, which gave the same codes as 5 ps at a tenth of the CPU
-(commit a5c7fa2), and it took 35 s of CPU (`signoff sim signoff/sumflash.toml logic`, commit
-14f3199).
+must lie within one step of the prediction (102 equal it and 38 are one step off, in the CI run
+of commit efc3c59). Offsets beyond the
+range must end at full scale with FAULT high. The bench also covers a stopped or absent CLK,
+MODE changing in every state and decision of the search, reset during the search, and the clock
+gates: no edge of the search's or the divider's gated clock in 300 cycles after READY, and a
+mode change that recalibrates 300 cycles after READY and, with FAULT high until CLK returns,
+after CLK stopped there. It runs the model with a 50 ps integration step, which gave the same
+codes as 5 ps at a tenth of the CPU (commit a5c7fa2), and it took 73 s of CPU (`sh
+benches/logic.sh` on the tree of commit efc3c59).
 
 `make flow` takes rtl/offset_search.sv through the kit's stock OpenROAD flow for sg13g2_stdcell
 at 100 MHz (bench flow, in CI): synthesis, floorplan, placement, clock tree and routing, the
 kit's KLayout DRC on the final GDS with the global density rules left to the top level, and
 timing at the slow and fast corners with 5 % derates, for CLK_CAL at 100 MHz and the CLK divider
-at 400 and 500 MHz. The logic's power comes from a gate-level simulation of the routed netlist
-through one fast-mode calibration, the busiest time for the logic, and stands beside the power
-rows, which count VDDA and the reference only. OpenSTA adds each input pin's default internal
-power to its state-dependent groups in every state, so the flow reads a copy of the typical
-Liberty in which the default applies only where no condition holds; the script prints the
-figure on the Liberty as read too.
+at 400 and 500 MHz. Once READY is high, two integrated clock gates stop the search's registers
+and its CLK divider; only the MODE synchroniser keeps CLK_CAL, and a mode change opens the gate
+again. The flow's trees serve the gated clocks alone (flow/config.mk says why).
+
+The logic's power comes from gate-level simulations of the routed netlist on the typical
+Liberty: one fast-mode calibration, the busiest time for the logic, and the steady state after
+READY in each mode, with the input swinging across full scale every sample so that every
+comparator toggles. The power rows power_fast and power_lp count every supply: the convert
+run's VDDA and VREFP over its ramp, plus the flow's VDDD after READY in the run's mode, which
+the convert bench's post script adds at typ (meas/logic_power.py; the flow runs once for the
+tree as it stands and its figures are kept in build/flow_ready). OpenSTA adds each input pin's
+default internal power to its state-dependent groups in every state, so the flow reads a copy of
+the typical Liberty in which the default applies only where no condition holds; the script
+prints the figures on the Liberty as read too.
 
 ## Real-number model
 
@@ -195,31 +207,33 @@ the netlist edits and what is left in the latch.
 
 ## CI time
 
-`bash .ci/run` on a clean clone of commit 6941ddf, with an empty HOME, took about 7,360 s (2 hours
-3 minutes) on this machine's 8 cores, with the sweeps of `make corners` beside it (four ngspice
-runs at a time): 20 s of pytest, 69 s for the slice configuration (SIGNOFF PASS) and 7,269 s for
-the converter configuration, which ended SIGNOFF FAIL on the items that signoff/pending now lists.
-Its ngspice runs used 27,764 s of CPU in all (317 runs), and every process of the two signoff
-runs 28,424 s. The longest run was the typ fast convert run at 1,907 s, over the 1,200 s that one
-run may take, and the total misses the 12,000 s bar, so a 2-core machine would need far more than
-CI's 120 minutes. It is listed as ci-cpu in signoff/pending. The machine ran about 1.9 times
-slower that day than on the day of the run of commit 2131139 (14,355 s): one offset run deck took
-45 s then and 92 s on that day, and 85 s with the slice of commit 06b6314 swapped in (design
-notes, Simulation). .ci/run prints its wall time, the CPU of every signoff run, the five longest
-runs and both sums (scripts/cpu_watch.py samples the ngspice processes once a second and reads
-the kernel's count for the whole command). The ngspice CPU by bench:
+`bash .ci/run` on a clean clone of commit efc3c59, with an empty HOME, took 3,858 s (64 minutes)
+on this machine's 8 cores, while two converter runs of `signoff sim` ran beside it for its
+first 28 minutes: 22 s of pytest, 83 s for the slice configuration (SIGNOFF PASS) and 3,738 s for
+the converter configuration (SIGNOFF OPEN: what failed is listed in signoff/pending). Its ngspice
+runs used 22,122 s of CPU in all (317 runs), and every process of the two signoff runs 23,126 s,
+the flow's two runs (the flow bench and the one the convert runs' post script makes) included.
+The longest run was the typ fast convert run at 1,464 s, over the 1,200 s that one run may take,
+and the total misses the 12,000 s bar, so a 2-core machine would need far more than CI's 120
+minutes. It is listed as ci-cpu in signoff/pending. The same configuration took 27,764 s on
+commit 6941ddf, on a day when the machine ran about 1.9 times slower than on the day of the run
+of commit 2131139 (14,355 s): one offset run deck took 45 s then and 92 s on that day (design
+notes, Simulation); the figures of different days compare only roughly. .ci/run prints its wall
+time, the CPU of every signoff run, the five longest runs and both sums (scripts/cpu_watch.py
+samples the ngspice processes once a second and reads the kernel's count for the whole command).
+The ngspice CPU by bench, from build/cpu_sumflash.csv and build/cpu_slice.csv of that run:
 
 | Bench | Runs | CPU |
 |---|---|---|
-| offset, fast | 60 | 5,284 s |
-| offset, LP (rows offset_raw_lp and offset_trim_lp) | 60 | 4,899 s |
-| trim, with the common-mode rows, and the planted fault's 4 trim runs | 124 | 6,201 s |
-| thresholds | 12 | 5,393 s (LP 2,828 s) |
-| convert | 2 | 3,478 s (fast 1,907 s, LP 1,571 s) |
-| delay, with the macro's T6 step, at 400 and 500 MS/s, LP, and at 105 C | 11 | 1,587 s |
-| startup, startup_release, headroom, noise, model | 18 | 396 s |
-| the planted faults' runs and the model's block decks, by difference from the sum | | 527 s |
-| the slice's delay, Magic's netlist | 3 | 136 s |
+| offset, fast | 60 | 4,920 s |
+| offset, LP (rows offset_raw_lp and offset_trim_lp) | 60 | 3,570 s |
+| trim, with the common-mode rows, and the planted fault's 4 trim runs | 124 | 4,371 s |
+| thresholds | 12 | 4,255 s (LP 2,215 s) |
+| convert | 2 | 2,625 s (fast 1,464 s, LP 1,161 s) |
+| delay, with the macro's T6 step, at 400 and 500 MS/s, LP, and at 105 C | 12 | 1,552 s |
+| startup, startup_release, headroom, noise | 15 | 194 s |
+| the model's block decks and the planted model fault's runs | 29 | 454 s |
+| the slice's delay, Magic's netlist | 3 | 181 s |
 
 The trim bench runs every code as an operating point straight into gmin stepping and holds the
 common-mode rows, the offset bench's bisections stop at the 0.1 mV that its figures keep, and the
@@ -254,6 +268,8 @@ node shunt and a relative tolerance of 2e-3 (design notes, Simulation).
 | T0..T6 | thermometer output, T[k] = 1 when VIP - VIN exceeds (k - 3) x 25 mV |
 | READY | calibration finished, codes valid |
 | FAULT | CLK stopped, or a comparator offset beyond the trim range |
+| VDDA, VSS | analog supply and ground |
+| VDDD | supply of the offset search (standard cells), 1.08 to 1.32 V with VDDA |
 
 RST_N must stay low until 2 us after VDDA has reached 90 % and the reference pins have settled,
 because the offset search starts 16 CLK_CAL cycles after reset and the bias may take up to
@@ -284,11 +300,11 @@ make corners          # every bench at every corner and at the crossings, the co
 make mc               # offset over 200 seeds and thresholds over 6 seeds a mode, at typ
 ```
 
-On clean clones of commit 6941ddf, `make typ MODE=fast` exited 0 after 1,727 s of CPU with every
-trim code 0, no code error, a threshold error of 0.137 LSB and 4.74 mW, and `make typ MODE=lp`
-after 1,226 s with no code error, 0.143 LSB and 1.58 mW (user time of every process of each
-command, run side by side after the CI run of the same commit, on the day when the machine ran
-about 1.9 times slower; on commit 2131139 they took 1,030 and 685 s). Both simulate the
+On clean clones of commit efc3c59, `make typ MODE=fast` exited 0 after 1,706 s of CPU with every
+trim code 0, no code error, a threshold error of 0.137 LSB and 4.81 mW (4.74 mW from VDDA and
+VREFP, 0.063 mW from VDDD), and `make typ MODE=lp` after 1,257 s with no code error, 0.143 LSB and
+1.60 mW (1.58 and 0.020 mW); user time of every process of each command, the flow run of the
+post script included, run side by side after the CI run of the same commit. Both simulate the
 hand-written schematic.
 
 make corners and make mc run outside CI, for hours of CPU. Their steps and results, failures

@@ -23,6 +23,7 @@ start-up and on every mode change.
 | READY | calibration finished, codes valid |
 | FAULT | CLK stopped, or a comparator offset beyond the trim range |
 | VDDA, VSS | analog supply and ground |
+| VDDD | supply of the offset search (standard cells), 1.08 to 1.32 V with VDDA |
 
 RST_N must stay low until 2 us after VDDA has reached 90 % and the references have settled. A
 calibration takes about 1 us, and READY is low while it runs. The offset after trim holds 2 mV
@@ -32,9 +33,9 @@ with the input common mode within 10 mV of the references' common mode.
 
 | Source | Run | View |
 |---|---|---|
-| Characteristics, corners, offset, trim, power | signoff/sumflash.toml, signoff run of commit 6941ddf, SIGNOFF FAIL | extracted slice, see each row |
-| Model, logic and flow rows | signoff/sumflash.toml, signoff run of commit 6941ddf | model, RTL, routed netlist |
-| Delay of the drawn slice | signoff/slice.toml, signoff run of commit 6941ddf, SIGNOFF PASS | extracted |
+| Characteristics, corners, offset, trim, power | signoff/sumflash.toml, signoff run of commit efc3c59, SIGNOFF OPEN | extracted slice, see each row |
+| Model, logic and flow rows | signoff/sumflash.toml, signoff run of commit efc3c59 | model, RTL, routed netlist |
+| Delay of the drawn slice | signoff/slice.toml, signoff run of commit efc3c59, SIGNOFF PASS | extracted |
 | Delay against overdrive | make datasheet-runs on commit 6941ddf | extracted slice |
 
 
@@ -52,25 +53,25 @@ The typical column is the typical corner, and the range spans every corner, mode
 | Delay, fast mode, 400 MS/s, 2 mV overdrive (extracted slice) | at most 1.2 | 0.425 | 0.279 to 0.912 | ns | extracted | met |
 | Delay, low-power mode, 100 MS/s, 2 mV overdrive (extracted slice) | at most 4 | 0.402 | 0.272 to 0.748 | ns | extracted | met |
 | Offset before trim, fast mode (schematic slice, 20 seeds) | at least -15 and at most 15 | -6.54 to 7.83 | -6.54 to 8.05 | mV | extracted | met |
-| Offset after trim, magnitude, fast mode (same seeds and corners) | at most 2 | 0.156 to 1.03 | 0.0312 to 2.03 | mV | extracted | missed |
+| Offset after trim, magnitude, fast mode (same seeds and corners) | at most 2 | 0.156 to 1.03 | 0.0312 to 2.03 | mV | extracted | open, listed |
 | Offset before trim, low-power mode (schematic slice, 20 seeds) | at least -15 and at most 15 | -12 to 13.6 | -12.9 to 14.7 | mV | extracted | met |
 | Offset after trim, magnitude, low-power mode (same seeds and corners) | at most 2 | 0.0938 to 1.03 | 0.0312 to 1.66 | mV | extracted | met |
 | Input-referred noise, fast mode (schematic, a .noise estimate) | at most 1.2 | 0.235 | 0.235 | mV | extracted | met |
 | Largest threshold error after calibration, fast mode (whole converter on transistors) | at most 0.25 | 0.125 | 0.125 | LSB | extracted | met |
-| Largest threshold error after calibration, low-power mode (whole converter on transistors) | at most 0.25 |  |  | LSB | not measured | missed |
-| Power, fast mode, 400 MS/s (whole converter on transistors) | at most 6 | 5.39 | 5.39 | mW | extracted | met |
-| Power, low-power mode, 100 MS/s (whole converter on transistors) | at most 1.8 | 1.74 | 1.74 | mW | extracted | met |
+| Largest threshold error after calibration, low-power mode (whole converter on transistors) | at most 0.25 |  |  | LSB | not measured | open, listed |
+| Power, fast mode, 400 MS/s (whole converter on transistors) | at most 6 | 5.45 | 5.45 | mW | extracted | met |
+| Power, low-power mode, 100 MS/s (whole converter on transistors) | at most 1.8 | 1.76 | 1.76 | mW | extracted | met |
 | Bias start-up: from VDDA at 90 % of its final value to every tail within 2 % of its settled current | at most 2 | 0.212 | 0.127 to 0.342 | us | extracted | met |
 | Whole converter at typical, fast mode: calibration, then a 64-cycle ramp to codes | at most 0 | 0 | 0 | samples | extracted | met |
 | Whole converter at typical, low-power mode: calibration, then a 64-cycle ramp to codes | at most 0 | 0 | 0 | samples | extracted | met |
 | Whole converter at every corner with mismatch, fast mode: calibration, then a ramp to codes | at most 0 | 0 | 0 | samples | extracted | met |
-| Whole converter at every corner with mismatch, low-power mode: calibration, then a ramp to codes | at most 0 |  |  | samples | not measured | missed |
+| Whole converter at every corner with mismatch, low-power mode: calibration, then a ramp to codes | at most 0 |  |  | samples | not measured | open, listed |
 | Real-number model against the extracted slice: fast-mode delay error | at most 20 | 11.5 | 11.5 | % | model | met |
 | Offset search: self-checking bench around the model, failures | at most 0 | 0 | 0 | failures | RTL in Icarus | met |
 | Offset search: outputs that are unknown after reset, in Icarus | at most 0 | 0 | 0 | outputs | RTL in Icarus | met |
 | Offset search through the kit's OpenROAD flow: DRC and routing violations | at most 0 | 0 | 0 | violations | routed netlist | met |
-| Offset search at 100 MHz: worst setup slack at slow and fast corners, 5% derate | at least 0 | 0.887 | 0.887 | ns | routed netlist | met |
-| Offset search at 100 MHz: worst hold slack at slow and fast corners, 5% derate | at least 0 | 0.107 | 0.107 | ns | routed netlist | met |
+| Offset search at 100 MHz: worst setup slack at slow and fast corners, 5% derate | at least 0 | 0.914 | 0.914 | ns | routed netlist | met |
+| Offset search at 100 MHz: worst hold slack at slow and fast corners, 5% derate | at least 0 | 0.122 | 0.122 | ns | routed netlist | met |
 | Delay at 500 MS/s, fast mode (extracted slice) | at most 0.95 (stretch) |  |  | ns | not measured | stretch, not measured |
 | Effective bits at Nyquist, 400 MS/s (model) | at least 2.8 (stretch) | 3.02 | 3.02 | bits | model | stretch, met |
 | Least Vds - Vdsat of every tail and pair, common mode 0.80 and 0.90 V (schematic) | at least 50 | 172 | 91.8 to 172 | mV | schematic | met |
@@ -85,7 +86,7 @@ The typical column is the typical corner, and the range spans every corner, mode
 
 ## Drawn slice
 
-Delay of the extracted slice alone in fast mode at 400 MS/s after the 2 mV step, in ns (signoff run of commit 6941ddf, bench delay of signoff/slice.toml). The row asks at most 1.2 ns at every corner; the sign-off run's verdict is: met.
+Delay of the extracted slice alone in fast mode at 400 MS/s after the 2 mV step, in ns (signoff run of commit efc3c59, bench delay of signoff/slice.toml). The row asks at most 1.2 ns at every corner; the sign-off run's verdict is: met.
 
 | Corner | Centre up | Centre down | Outer up | Outer down |
 |---|---|---|---|---|
@@ -98,13 +99,18 @@ Delay of the extracted slice alone in fast mode at 400 MS/s after the 2 mV step,
 The offset search (rtl/offset_search.sv) runs from VDDD on the kit's standard cells. Its rows in
 the table above come from its self-checking testbench around the real-number model (Icarus) and
 from the kit's stock OpenROAD flow at 100 MHz (routed netlist, timing at the slow and fast
-corners with a 5 % derate). The flow gives the logic 744 uW from VDDD at typical, with
-the switching of a gate-level simulation of one fast-mode calibration (CLK_CAL at 100 MHz, CLK
-at 400 MS/s); this is the busiest time for the logic, and the power rows above count VDDA and the
-reference only (signoff run of commit 6941ddf, bench flow). OpenSTA on the kit's Liberty as read gives
-1150 uW, because it adds each input pin's default internal power to its state-dependent
-groups in every state; the flow reads a copy in which the default applies only where no
-condition holds.
+corners with a 5 % derate). Once READY is high, clock gates stop its registers and its CLK
+divider until MODE changes.
+
+The power rows count every supply: VDDA and VREFP over the convert run's ramp, and VDDD from the
+flow's gate-level simulation of the routed netlist in the steady state after READY in the same
+mode, with the input swinging across full scale every sample, on the typical Liberty:
+63.1 uW in fast mode (CLK at 400 MHz) and 19.7 uW in LP (CLK at 100 MHz), CLK_CAL
+at 100 MHz. During a fast-mode calibration, the logic's busiest time, the flow gives
+762 uW (signoff run of commit efc3c59, bench flow). OpenSTA on the kit's Liberty as read gives
+1169 uW for the calibration, because it adds each input pin's default internal power to
+its state-dependent groups in every state; the flow reads a copy in which the default applies
+only where no condition holds.
 
 
 ## Curves
@@ -112,12 +118,12 @@ condition holds.
 ![Delay and threshold error against corner](datasheet_corners.png)
 
 Delay after the 2 mV step and threshold error after calibration against corner and mode
-(extracted, signoff run of commit 6941ddf). The dotted line is the worst step of the slice's own configuration.
+(extracted, signoff run of commit efc3c59). The dotted line is the worst step of the slice's own configuration.
 
 ![Offset before and after trim](datasheet_offset.png)
 
 Input-referred offset of the centre slice in fast mode before trim and after the search's trim,
-20 seeds at each of the three corners (extracted, signoff run of commit 6941ddf).
+20 seeds at each of the three corners (extracted, signoff run of commit efc3c59).
 
 ![Delay against overdrive](datasheet_delay_overdrive.png)
 
@@ -128,13 +134,13 @@ centre and outermost slices' four steps. A point is left out where a step is not
 ![Trim DAC transfer](datasheet_trim.png)
 
 Trim DAC transfer of the centre slice at typ and the step between adjacent codes, 20 seeds a
-mode, each code a DC operating point (extracted, signoff run of commit 6941ddf, bench trim). Sign and magnitude
+mode, each code a DC operating point (extracted, signoff run of commit efc3c59, bench trim). Sign and magnitude
 give two zero codes, so the step at code 0 is the one between them.
 
 ![Power by mode](datasheet_power.png)
 
-Power from VDDA and VREFP over the whole converter at typ in each mode's own convert run, with the
-limits (extracted, signoff run of commit 6941ddf).
+Power of every supply at typ in each mode: VDDA and VREFP over the whole converter in the mode's
+own convert run, and VDDD from the flow after READY, with the limits (extracted, signoff run of commit efc3c59).
 
 ![Layout of the slice](slice_layout.png)
 
