@@ -356,7 +356,8 @@ Offset search
   signoff/sumflash.toml convert --corner typ --at mode=0 --at fclk=1e8` on the tree committed as
   b953659). The search clocked its 116 flip-flops and their tree at 100 MHz with nothing left
   to do, and its CLK divider at the sample rate. Steps, with the flow's LP and fast figures after
-  READY, each from `bash flow/run.sh` in its own folder:
+  READY, each from `bash flow/run.sh` in its own folder on an uncommitted tree; step 4 is the
+  tree of commit efc3c59:
 
   1. Two integrated clock gates (sg13g2_lgcp_1, through the stock flow's OPENROAD_CLKGATE): the
      search's registers stop once READY is high and the divider with them; the MODE and reset
@@ -375,6 +376,11 @@ Offset search
   the gated clocks' edges after READY (case hold_after_ready), and recalibrates 300 cycles after
   READY and after CLK stopped in DONE. In the CI run of commit efc3c59 the power rows read
   5.4525 mW fast and 1.7586 mW LP.
+- **Clock check that could not fail.** The flow's check that CLK_CAL makes two transitions a
+  period in each power dump (which guards against a misread span) ended its awk rule with
+  ``exit 1``, but the END block's own ``exit`` then overrode that status, so an out-of-range
+  figure passed. Found by reading the script; it now counts the good lines and exits from END
+  alone (commit efc3c59), and each dump read 2.0000 in the CI run of that commit.
 
 Simulation
 ----------

@@ -221,7 +221,10 @@ of commit 2131139 (14,355 s): one offset run deck took 45 s then and 92 s on tha
 notes, Simulation); the figures of different days compare only roughly. .ci/run prints its wall
 time, the CPU of every signoff run, the five longest runs and both sums (scripts/cpu_watch.py
 samples the ngspice processes once a second and reads the kernel's count for the whole command).
-The ngspice CPU by bench, from build/cpu_sumflash.csv and build/cpu_slice.csv of that run:
+The run on commit 1aa72b8, which changed documents only, with nothing beside it, took 3,909 s
+and 24,024 s of ngspice CPU in 317 runs, with the same figures; its typ convert runs took 1,728 s
+(fast) and 1,337 s (LP), both over 1,200 s. The ngspice CPU by bench, from
+build/cpu_sumflash.csv and build/cpu_slice.csv of the run of efc3c59:
 
 | Bench | Runs | CPU |
 |---|---|---|
