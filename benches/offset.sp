@@ -3,7 +3,7 @@
 .include ../spice/dda_cell.spice
 
 * SUPPLIES, REFERENCES AND BIAS
-.param mode=1 fclk=4e8
+.param mode=1 fclk=4e8 search=1
 * The configuration's 1e-13 C charge tolerance moved the trip points by up to 0.16 mV, and stopped
 * one fast_hot sample on a too small time step. Two more fast_hot samples stopped on node VREFP,
 * which the 10 ohm source leaves with almost no capacitance, so the reference pins carry 1 pF of
@@ -19,6 +19,8 @@ CREFN VREFN 0 1p
 XLAD VREFP VREFN TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 0 ladder
 XBIAS TAP6 TAP2 VBN VBT VDDA 0 bias
 VFCLK FCLK 0 {fclk}
+* search=0 ends the run after the raw bisection, for rows of the offset before trim alone
+VSEARCH SEARCH 0 {search}
 VLEVEL LEVEL 0 {vdd}
 VLOGIC LOGIC 0 {vddd}
 
@@ -87,7 +89,7 @@ XW4 CLKL 0 cparasitic c=40f
 XLT3 T3 0 cparasitic c=5f
 XLT6 T6 0 cparasitic c=5f
 
-.save v(fclk) v(level) v(logic) v(t3) v(t6) v(xc3.o4p) v(xc3.o4n) v(xc6.o4p) v(xc6.o4n)
+.save v(fclk) v(level) v(logic) v(search) v(t3) v(t6) v(xc3.o4p) v(xc3.o4n) v(xc6.o4p) v(xc6.o4n)
 
 * The offset search trims all seven slices at once from the majority of eight votes a bit, at
 * 100 MHz; a noiseless run needs one vote, so the search below takes one decision a bit, sign first
@@ -120,6 +122,7 @@ set largest = "$&largest_value"
 set half = "$&half_value"
 set wait = "$&wait_value"
 set logic = "$&v(logic)"
+set search = "$&v(search)"
 
 * DC CROSSINGS
 dc vsweep -0.032 0.032 0.004
@@ -148,6 +151,7 @@ let high_c = $centre_c + 0.0064
 let low_o = $centre_o + 0.0686
 let high_o = $centre_o + 0.0814
 let steps = 7
+let trim_valid = 0
 
 foreach phase 0 1
 
@@ -190,6 +194,9 @@ foreach phase 0 1
     let raw_c = mid_c
     let raw_o = mid_o - 0.075
     let raw_valid = inside and $centre_valid
+    if $search = 0
+      break
+    end
 
     * SEARCH WITH CAL HIGH, INPUTS PARKED BELOW THEIR TRIP POINTS
     alter vdc dc = low_c - 0.005
@@ -250,7 +257,9 @@ end
 
 * FIGURES
 * a bisection that did not bracket its trip point leaves its row without a figure
-print code_centre code_outer
+if $search = 1
+  print code_centre code_outer
+end
 if raw_valid
   let offset_raw_centre_mv = raw_c*1000
   let offset_raw_outer_mv = raw_o*1000
