@@ -73,6 +73,50 @@ Offset
   at slow_cold in LP and 21.3 at slow_cold in fast mode (`signoff sim ... noise --at mode=0,1`
   on that variant), below the own row's 20 in LP. The core keeps 6u/0.75u, with which every
   corner and mode is within 21.5 to 42.1.
+- **LP offset before trim held only on a kind draw.** offset_raw_lp judges 20 seeds a corner. In
+  LP each stage runs one unit cell of four, so the offset sigma is about twice the fast mode's:
+  the offset bench at typ over 60 seeds (own row offset_raw_lp_60, `signoff sim ... offset
+  --corner typ --samples 60 --at mode=0 --at fclk=1e8 --at search=0`, commit 1f4859c) read a
+  sigma of 7.55 mV centre and 8.37 mV outermost and 22.19 mV at seed 56, 4 of 60 beyond 15 mV.
+  Seeds 1 to 20 held since the EQB driver reordered the draws. On the schematic (DC, typ, 60
+  seeds, `dc_offset` with the schematic's net names) the DDA gave 54 % of the variance at the
+  centre and 32 % on the outermost slice, stage 2 27 and 32 %, stages 3 and 4 the rest. Each
+  attempt below kept the DDA's LP gain and the trim DAC; none kept the fast-mode delay rows, so
+  the design keeps unit cells in LP and the row stays listed in signoff/pending. Attempts:
+
+  1. The four cells' tails joined, all four at a quarter of the current in LP: DC sigma 3.3 and
+     3.4 mV, but in weak inversion the LP gain rose from 28.6 to about 97 (own row at most 60)
+     and the DDA's gm by 1.34, which shrinks the LP trim range by as much (own row at least
+     22 mV).
+  2. The cell on VBN, which LP keeps, at four times the unit's gate area and its W/L (DDA
+     8.4u/1.06u, stage 2 5u/0.32u, stages 3 and 4 2u/0.26u): DC sigma 3.80 and 3.35 mV, LP gain
+     51.6, since the longer channels have more gm; narrower pairs bring each stage's gm back.
+  3. DDA 8.4u/1.5u, stage 2 5u/0.5u, stages 3 and 4 1.3u/0.26u, DDA gain 1.82 in LP against
+     1.83: DC sigma 3.43 and 3.09 mV, but the extracted slice's 2 mV step at slow_cold took
+     0.996 ns against 0.763 ns (signoff run of signoff/slice.toml); with stage 2 at 4u/0.32u
+     0.897 ns.
+  4. An LP cell of the sizes of 3 beside four unit cells, its tail opened by a switch on MODEB
+     in fast mode: 1.195 ns at slow_cold on the extracted slice, 0.372 ns against 0.321 ns on the
+     schematic. The off pair's floating tail follows the peaks of its inputs and takes charge
+     from the outputs.
+  5. DDA 6.6u/1.06u, stage 2 4u/0.32u, stages 3 and 4 1.3u/0.26u: 0.832 ns; offset bench at typ,
+     60 seeds: sigma 5.13 and 4.90 mV, 13.64 mV at seed 27.
+  6. DDA 6.6u/1.06u, stage 2 5u/0.5u (commit 01a172d): 0.880 ns on the slice alone; offset bench
+     at typ, 60 seeds: sigma 4.46 and 3.97 mV, -10.31 to 11.36 mV, and 20 seeds a corner in both
+     modes within -11.33 and 7.75 mV. The signoff run of `bash .ci/run` on a clean clone,
+     stopped once its delay runs had ended, left the macro's T6 step undecided at slow_cold in
+     fast mode, and took it 0.525 ns at typ against 0.425 ns: a longer, wider DDA pair loads the
+     inputs and the ladder taps of all seven slices.
+  7. The DDA's unit cells, stages 2 to 4 as in 6: slice alone 0.813 ns at slow_cold; macro T6 at
+     slow_cold 1.040 ns against 0.912 ns, and at ss, 1.08 V and 105 C (delay_fast_slow_hot) the
+     T6 step undecided and the outermost step down 1.018 ns against 0.757 ns (`signoff sim ...
+     delay --corner slow_cold`, uncommitted tree). The stage 2 pair adds its gate to the DDA's
+     load.
+
+  The attempts that kept gain and trim slowed the fast mode, where the LP cell either runs beside
+  the unit cells or hangs on the same nodes. What remains untried: joined tails with the LP loads
+  and trim units scaled to the gm of weak inversion, and an LP cell whose tail is held at VDDA in
+  fast mode.
 
 Trim DAC
 --------

@@ -300,12 +300,18 @@ signoff/pending.
      - The power rows left out VDDD; after READY the offset search kept clocking, 0.60 mW in LP.
      - Clock gates stop it once READY is high.
      - power_fast and power_lp with the flow's VDDD after READY; logic case hold_after_ready.
+   * - F4
+     - serious
+     - offset_raw_lp held on 20 seeds by a kind draw; over 60 the LP offset read 22.19 mV.
+     - Not mended: larger LP pairs slowed the fast-mode T6 step past its window at ss.
+     - offset_raw_lp_60, 60 seeds a corner, listed in signoff/pending.
    * - R22
      - serious
      - In LP every stage runs one unit cell of four, so the offset before trim has about twice
        the fast-mode sigma and may exceed the LP trim range.
      - Not built.
-     - Listed in signoff/pending (lp-offset-range); offset_raw_lp and offset_trim_lp run in CI.
+     - Listed in signoff/pending (lp-offset-range and offset_raw_lp_60); offset_raw_lp,
+       offset_raw_lp_60 and offset_trim_lp run in CI.
    * - R23
      - serious
      - The first stage recovers slowly from 110 mV beyond the opposite end of full scale.

@@ -287,15 +287,14 @@ def output_heights(wf):
     return Y_OUT[0], max(Y_OUT[0] + 1.3, Y_PAIR + wf - 0.3)
 
 
-def stage(x0, name, cells, pair, gates, outp, outn, loads, switch, inputs=None, lp_pair=None):
+def stage(x0, name, cells, pair, gates, outp, outn, loads, switch, inputs=None):
     """Unit cells in one row over their tails, loads above, mode switches on top.
 
     cells: (gate of the OUTN device, gate of the OUTP device, tail gate) for each unit cell, in
     the order drawn; successive cells mirror, so the two sides share one centroid. The DDA's pairs
     are wider than its straight loads and span them. The gain stages start with their pairs, on
     the previous stage's output tracks, under folded loads whose output heads face each other
-    in the column's middle. inputs: the previous stage's outputs. lp_pair: the pair of the cell on
-    VBN, which LP keeps, on fingers no taller than the unit's."""
+    in the column's middle. inputs: the previous stage's outputs."""
     w, l, ng = pair
     long, short = loads
     tgf, modeb, mp, mn = f"{name}.TGF", f"{name}.MODEB", f"{name}.MP", f"{name}.MN"
@@ -303,7 +302,6 @@ def stage(x0, name, cells, pair, gates, outp, outn, loads, switch, inputs=None, 
     r0 = x0 + 1.0
     between = inputs is not None
     x = x0 + 1.0
-    drains = []
     for k, (ga, gb, tg) in enumerate(cells):
         tail = f"{name}.TAIL{k}"
         devices = [(outn, ga), (outp, gb)]
@@ -311,14 +309,12 @@ def stage(x0, name, cells, pair, gates, outp, outn, loads, switch, inputs=None, 
             devices.reverse()
         start = x
         device_strips = []
-        cw, cl, cng = lp_pair if lp_pair and tg == "VBN" else pair
         for d, g in devices:
-            device = Mos("nmos", cw, cl, cng, x, Y_PAIR, d, g, tail, gate="top")
+            device = Mos("nmos", w, l, ng, x, Y_PAIR, d, g, tail, gate="top")
             device_strips += device.strips
             device.taps(tail, Y_MID, Y_MID)
             y = y_outp if d == outp else y_outn
             device.taps(d, y, y)
-            drains += [(sx, y, d) for sx, net in device.strips if net == d]
             device.gate_to(gates[g])
             x += device.width + PITCH_GAP
         middle = (start + x - PITCH_GAP) / 2
@@ -350,16 +346,12 @@ def stage(x0, name, cells, pair, gates, outp, outn, loads, switch, inputs=None, 
 
     if between:
         # the outputs leave their tracks over the pairs at the pairs' end, 1.8 um apart from there
+        jump(outp, pairs_end + 0.3, y_outp, Y_NEXT["p"])
+        jump(outn, pairs_end + 1.3, y_outn, Y_NEXT["n"])
         heads = folded_loads(x0, name, long, short, outp, outn, mp, mn)
-        # an output that would leave its track beside its own load riser leaves on that riser
-        xp, xn = pairs_end + 0.3, pairs_end + 1.3
-        xp = heads[1] if abs(xp - heads[1]) < 0.8 else xp
-        xn = heads[0] if abs(xn - heads[0]) < 0.8 else xn
-        jump(outp, xp, y_outp, Y_NEXT["p"])
-        jump(outn, xn, y_outn, Y_NEXT["n"])
         end = max(heads) + 0.5
         mp_lane = heads[-1]
-        heads += [xp, xn]
+        heads += [pairs_end + 0.3, pairs_end + 1.3]
     else:
         # loads: RP1 over RN1 over RN2 and RP2, each pair of one length side by side
         rp1 = rppd(r0, Y_RES[2], long, "VDDA", mp)
@@ -374,12 +366,6 @@ def stage(x0, name, cells, pair, gates, outp, outn, loads, switch, inputs=None, 
         # the DDA's heads lie over its pairs, so its outputs rise at the pairs' end
         jump(outn, outn_head, y_outn, Y_RES[0])
         jump(outp, outp_head, y_outp, Y_RES[0])
-        # a drain's pad beside a head's pad on its track is joined to it, which would otherwise
-        # leave a notch under the Metal3 spacing
-        for hx, hy, net in ((outn_head, y_outn, outn), (outp_head, y_outp, outp)):
-            for sx, sy, other in drains:
-                if other == net and abs(sy - hy) < 1e-6 and 0 < abs(sx - hx) < 0.8:
-                    box("m3", min(sx, hx) - 0.25, hy - 0.15, max(sx, hx) + 0.25, hy + 0.15, net)
         jump(outn, pairs_end - 2.0, y_outn, Y_NEXT["n"])
         jump(outp, pairs_end + 0.3, y_outp, Y_NEXT["p"])
         jump(mp, rp1[1][0], Y_RES[0], Y_RES[2], Y_HIGH[0])
@@ -498,6 +484,10 @@ def dda_cells():
     b = ("REFN", "GN")
     order = [(a, 1), (b, 1), (b, 2), (a, 2), (a, 3), (b, 3), (b, 4), (a, 4)]
     return [(g[0], g[1], "VBN" if k == 1 else "dda.TGF") for g, k in order]
+
+
+def gain_cells(name):
+    return [("INP", "INN", "VBN" if k == 0 else f"{name}.TGF") for k in range(4)]
 
 
 # LOGIC COLUMNS
@@ -827,14 +817,13 @@ def label_ports():
 # the trim DAC first, so that the cal switches sit beside the DDA and its inputs stay short
 x = trim(0.0)
 x = cal(x)
-x = stage(x, "dda", dda_cells(), (2 * DDA_FINGER, 0.53, 2), DDA_GATES, "O1P", "O1N", (39.55, 13), (8, 4),
-          lp_pair=(6.6, 1.06, 4))
+x = stage(x, "dda", dda_cells(), (2 * DDA_FINGER, 0.53, 2), DDA_GATES, "O1P", "O1N", (39.55, 13), (8, 4))
 x = stage(x, "gain2", gain_cells("gain2", "O1P", "O1N"), (2.5, 0.16, 1), gain_gates("O1P", "O1N"), "O2P", "O2N",
-          (3 * 18.7 + 0.55, 18.7), (4, 2), inputs=("O1P", "O1N"), lp_pair=(5, 0.5, 2))
+          (3 * 18.7 + 0.55, 18.7), (4, 2), inputs=("O1P", "O1N"))
 for k, (inp, inn, outp, outn) in enumerate([("O2P", "O2N", "O3P", "O3N"), ("O3P", "O3N", "O4P", "O4N")]):
     name = f"gain{k + 3}"
     x = stage(x, name, gain_cells(name, inp, inn), (1, 0.13, 1), gain_gates(inp, inn), outp, outn,
-              (3 * 23 + 0.55, 23), (4, 2), inputs=(inp, inn), lp_pair=(1.3, 0.26, 2))
+              (3 * 23 + 0.55, 23), (4, 2), inputs=(inp, inn))
 # the positive output crosses under the negative one's latch track before that begins
 jump("O4P", x - 0.7, Y_NEXT["p"], LATCH_INPUTS[0])
 jump("O4N", x + 0.5, Y_NEXT["n"], LATCH_INPUTS[1])

@@ -11,21 +11,14 @@ XMS2 TGF MODEB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 * every slice is balanced: the outermost slices keep the centre gm, and a mismatch between the
 * tails of the two pairs adds no offset there (with the input pair against the reference pair the
 * outermost slice saw 75 mV on both pairs and had 6.5 mV offset sigma against 4.6 at the centre)
-* LP runs XA1 and XB1 alone. At the unit cell's 4.2u/0.53u their pairs gave an LP offset sigma
-* of 7.6 mV centre and 8.4 mV outermost (offset bench, typ, 60 seeds), half of the 15 mV limit.
-* 6.6u/1.06u on four 1.65 um fingers has 3.1 times the unit's gate area and keeps its gm at 20 uA
-* (DDA gain 1.83 in LP either way, typ), so the trim DAC's LP units, set against one unit cell's
-* gm by the bias replica, keep their step; 8.4u/1.06u raised the gain to 1.96. In fast mode the
-* cell adds half to the input capacitance and its longer channel slows the step: 8.4u/1.5u took
-* the extracted slice's 2 mV step at slow_cold from 0.76 to 0.90 ns, this cell to 0.83 ns.
-* PAIRS A: INP AGAINST REFP, FOUR CELLS
-XA1 INP REFP OUTP OUTN VBN VSS dda_cell w=6.6u l=1.06u ng=4
+* PAIRS A: INP AGAINST REFP, FOUR UNIT CELLS
+XA1 INP REFP OUTP OUTN VBN VSS dda_cell
 XA2 INP REFP OUTP OUTN TGF VSS dda_cell
 XA3 INP REFP OUTP OUTN TGF VSS dda_cell
 XA4 INP REFP OUTP OUTN TGF VSS dda_cell
 
 * PAIRS B: REFN AGAINST INN, INTO THE SAME LOADS
-XB1 REFN INN OUTP OUTN VBN VSS dda_cell w=6.6u l=1.06u ng=4
+XB1 REFN INN OUTP OUTN VBN VSS dda_cell
 XB2 REFN INN OUTP OUTN TGF VSS dda_cell
 XB3 REFN INN OUTP OUTN TGF VSS dda_cell
 XB4 REFN INN OUTP OUTN TGF VSS dda_cell

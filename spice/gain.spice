@@ -1,7 +1,6 @@
-.subckt gain INP INN OUTP OUTN VBN MODE VDDA VSS w=2u l=0.13u rl=18.7u wl=1.3u ll=0.26u ngl=2
-* stage 2 takes w=2.5u, l=0.16u, rl=18.7u (its offset is divided by the DDA gain of 1.9 only) and
-* wl=5u, ll=0.5u; stages 3 and 4 take w=1u, l=0.13u, rl=23u (gain 2.7 at a smaller input
-* capacitance) and the default wl and ll (preamp.spice)
+.subckt gain INP INN OUTP OUTN VBN MODE VDDA VSS w=2u l=0.13u rl=18.7u
+* stage 2 takes w=2.5u, l=0.16u, rl=18.7u (its offset is divided by the DDA gain of 1.9 only)
+* stages 3 and 4 take w=1u, l=0.13u, rl=23u (gain 2.7 at a smaller input capacitance)
 
 * MODE DECODE
 XMI1 MODEB MODE VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1
@@ -9,8 +8,8 @@ XMI2 MODEB MODE VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMS1 TGF MODE VBN VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMS2 TGF MODEB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* FOUR CELLS, XA1 THE ONE THAT LP KEEPS, ITS PAIR wl/ll ON ngl FINGERS
-XA1 INP INN OUTP OUTN VBN VSS gain_cell w={wl} l={ll} ng={ngl}
+* FOUR UNIT CELLS
+XA1 INP INN OUTP OUTN VBN VSS gain_cell w={w} l={l}
 XA2 INP INN OUTP OUTN TGF VSS gain_cell w={w} l={l}
 XA3 INP INN OUTP OUTN TGF VSS gain_cell w={w} l={l}
 XA4 INP INN OUTP OUTN TGF VSS gain_cell w={w} l={l}

@@ -5,17 +5,9 @@ XS1 INP INN REFP REFN T1P T1N VBN MODE VDDA VSS dda
 * sigma at slow_cold, and a channel off the minimum length, where the kit's 2 nm length mismatch
 * moves the threshold most; a larger gate on the DDA loads lengthens the first time constant, which
 * sets the recovery from a 1 LSB overdrive (3u/0.2u and 4u/0.26u missed the 2 mV step at 500 MS/s)
-* In LP each stage runs XA1 alone. With a unit cell there, stages 2 to 4 gave 46 to 68 % of the
-* LP offset variance (DC, typ, 60 seeds). XA1 takes 5u/0.5u on two fingers in stage 2 and
-* 1.3u/0.26u on two in stages 3 and 4, 6.3 and 2.6 times the unit's gate area, which give each
-* stage in LP the gain that its four cells give in fast mode (2.95 and 2.61, typ, against 2.65
-* and 2.43 with a unit cell; preamplifier 36.7 in LP against 28.6, and 39.3 in fast mode against
-* 36.8), where 2u/0.26u raised it to 51.6. The stage 2 cell adds its gate to the DDA's load:
-* 5u/0.5u took the extracted slice's 2 mV step at slow_cold to 0.88 ns, and 4u/0.32u with the
-* DDA's cell to 0.83 ns (0.76 ns before).
-XS2 T1P T1N O2P O2N VBN MODE VDDA VSS gain w=2.5u l=0.16u rl=18.7u wl=5u ll=0.5u ngl=2
-XS3 O2P O2N O3P O3N VBN MODE VDDA VSS gain w=1u rl=23u wl=1.3u ll=0.26u ngl=2
-XS4 O3P O3N OUTP OUTN VBN MODE VDDA VSS gain w=1u rl=23u wl=1.3u ll=0.26u ngl=2
+XS2 T1P T1N O2P O2N VBN MODE VDDA VSS gain w=2.5u l=0.16u rl=18.7u
+XS3 O2P O2N O3P O3N VBN MODE VDDA VSS gain w=1u rl=23u
+XS4 O3P O3N OUTP OUTN VBN MODE VDDA VSS gain w=1u rl=23u
 
 * EQUALISERS
 * EQB falls once the latch has decided and rises as the track half starts, so every stage

@@ -49,6 +49,7 @@ output's mid-rail crossing, so a time from the CLK pin is longer by the clock dr
 | Delay at 500 MS/s (stretch) | 0.95 ns | 0.589 ns (T6; 0.435 ns for the slice steps) | not decided within the bench's window at slow_cold (outermost step down and T6); 0.305 ns at fast_hot | extracted (merged fingers), delay |
 | Offset before trim, fast, 20 seeds a corner | +-15 mV | -6.54 to 7.83 mV | 8.05 mV slow_cold, seed 17 | extracted, offset |
 | Offset before trim, LP, 20 seeds a corner | +-15 mV | -12.00 to 13.57 mV | 14.73 mV slow_cold, seed 19 | extracted, offset |
+| Offset before trim, LP, 60 seeds a corner (own row) | +-15 mV | -19.92 to 22.19 mV, 4 of 60 outside | 22.55 mV fast_hot, seed 56 (3 outside; 5 at slow_cold); listed in signoff/pending | extracted, offset with search=0, `signoff sim ... offset --samples 60` at each corner on commit 1f4859c |
 | Offset after trim, fast, same seeds | 2 mV | at most 1.03 mV | 2.03 mV, slow_cold seed 12, listed in signoff/pending; 1.03 mV for the other 59 | extracted, offset |
 | Offset after trim, LP, same seeds | 2 mV | at most 1.03 mV | 1.66 mV, slow_cold | extracted, offset |
 | Noise, fast, a .noise estimate | 1.2 mV rms | 0.235 mV | | extracted, noise |
@@ -98,6 +99,7 @@ The converter is trimmed in three ways, each named in its bench's first line:
 | function_typ_fast, function_typ_lp, power_fast, power_lp | convert | the offset search in RTL, co-simulated in ngspice (d_cosim, Icarus), from reset at 100 MHz, as the product runs it |
 | thresholds_fast, thresholds_lp, function_fast, function_lp | thresholds | a search that the deck runs on the seven slices' own decisions at the sample clock with CAL high: the sign, then B4 to B0, each bit read at least 8 ns after it is set |
 | offset_raw, offset_trim, offset_raw_lp, offset_trim_lp | offset | the same search on the centre and outermost slices, between a raw and a trimmed bisection, with the sign too read at least 8 ns after CAL rises |
+| offset_raw_lp_60 (own row, 60 seeds a corner) | offset, with search=0 | none: the run ends after the raw bisection |
 | trim_step, trim_step_min, trim_range, threshold_cm | trim | DC operating points over the trim codes, and for threshold_cm the same search as the offset bench's on the DC sign of the preamplifier's output |
 
 The deck's search and the RTL found the same seven codes at typ in fast mode for seeds 1 and 2
