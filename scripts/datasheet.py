@@ -183,10 +183,40 @@ def stretch_verdict(row, every):
     return "stretch, met" if inside else "stretch, missed"
 
 
-def characteristics(rows, values, report, view="schematic"):
-    """One line a row: name, limit, typical, range over corners and seeds, unit, view, verdict."""
-    lines = []
+def wider_rows(rows):
+    """{row: the row that judges the same figure, limits, corners and mode over more seeds}."""
+    found = {}
     for name, row in rows.items():
+        for other, wider in rows.items():
+            same = all(wider.get(key) == row.get(key) for key in ("figure", "min", "max", "corners"))
+            at = row.get("at", {})
+            if (other != name and same and wider.get("samples", 0) > row.get("samples", 0)
+                    and all(wider.get("at", {}).get(key) == value for key, value in at.items())):
+                found[name] = other
+    return found
+
+
+def ordered(rows):
+    """The rows in their order, each wider row moved to follow the row it widens."""
+    wider = wider_rows(rows)
+    moved = set(wider.values())
+    out = []
+    for name in rows:
+        if name not in moved:
+            out.append(name)
+        if name in wider:
+            out.append(wider[name])
+    return out
+
+
+def characteristics(rows, values, report, view="schematic"):
+    """One line a row: name, limit, typical, range over corners and seeds, unit, view, verdict.
+
+    A row met on its seeds says so beside its verdict where a row over more seeds misses."""
+    lines = []
+    wider = wider_rows(rows)
+    for name in ordered(rows):
+        row = rows[name]
         measured = by_row(values, name)
         limit = " and ".join(f"{word} {row[key]:g}" for key, word in
                              [("min", "at least"), ("max", "at most")] if key in row)
@@ -203,9 +233,17 @@ def characteristics(rows, values, report, view="schematic"):
             "" if not every else format_range(every),
             row.get("unit", ""),
             ", ".join(views) if views else "not measured",
-            stretch_verdict(row, every) if row.get("stretch") else verdict(report, name),
+            stretch_verdict(row, every) if row.get("stretch") else verdict(report, name)
+            + wider_note(rows, report, name, wider.get(name)),
         ])
     return lines
+
+
+def wider_note(rows, report, name, other):
+    """'; the 60-seed row misses' where the wider row's verdict is not met, else nothing."""
+    if other is None or verdict(report, name) != "met" or verdict(report, other) == "met":
+        return ""
+    return f"; the {rows[other]['samples']}-seed row misses"
 
 
 def row_view(name, item, slice_view="schematic", bench=""):

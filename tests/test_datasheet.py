@@ -82,3 +82,18 @@ def test_slice_view_from_the_configuration(tmp_path):
     assert datasheet.slice_view(root) == "extracted"
     (root / "signoff" / "sumflash.toml").write_text('include = "signoff/sumflash.limits.toml"\n')
     assert datasheet.slice_view(root) == "schematic"
+
+
+def test_row_met_on_fewer_seeds_names_the_wider_miss():
+    rows = datasheet.limits(ROOT)
+    assert datasheet.wider_rows(rows) == {"offset_raw_lp": "offset_raw_lp_60"}
+    order = datasheet.ordered(rows)
+    assert order.index("offset_raw_lp_60") == order.index("offset_raw_lp") + 1
+    report = {"checks": {"spec": {"items": [{"name": "offset_raw_lp", "status": "pass"},
+                                            {"name": "offset_raw_lp_60", "status": "fail", "pending": True}]}}}
+    lines = {line[0]: line[-1] for line in datasheet.characteristics(rows, [], report)}
+    assert lines[rows["offset_raw_lp"]["about"]] == "met; the 60-seed row misses"
+    assert lines[rows["offset_raw_lp_60"]["about"]] == "open, listed"
+    report["checks"]["spec"]["items"][1]["status"] = "pass"
+    lines = {line[0]: line[-1] for line in datasheet.characteristics(rows, [], report)}
+    assert lines[rows["offset_raw_lp"]["about"]] == "met"
