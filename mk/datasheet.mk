@@ -9,7 +9,8 @@ OVERDRIVES := 0.0005,0.001,0.002,0.005,0.01,0.02,0.05
 # on every point and exits 1 where a small overdrive leaves a step undecided, which is a result
 # here, so the recipe goes on and the datasheet reads each run's log. The delay rows at 105 C
 # would add a run at that temperature to every point, so the typical corner's 27 C is named.
-datasheet-runs: rtl
+# The converter configuration simulates the extracted slice, which slice-netlist draws and extracts.
+datasheet-runs: rtl slice-netlist
 	rm -rf build/datasheet
 	mkdir -p build/datasheet
 	{ printf 'commit %s' "$$(git rev-parse --short=7 HEAD)"; \
