@@ -33,10 +33,10 @@ with the input common mode within 10 mV of the references' common mode.
 
 | Source | Run | View |
 |---|---|---|
-| Characteristics, corners, offset, trim, power | signoff/sumflash.toml, signoff run of commit efc3c59, SIGNOFF OPEN | extracted slice, see each row |
-| Model, logic and flow rows | signoff/sumflash.toml, signoff run of commit efc3c59 | model, RTL, routed netlist |
-| Delay of the drawn slice | signoff/slice.toml, signoff run of commit efc3c59, SIGNOFF PASS | extracted |
-| Delay against overdrive | make datasheet-runs on commit 6941ddf | extracted slice |
+| Characteristics, corners, offset, trim, power | signoff/sumflash.toml, signoff run of commit 714da10, SIGNOFF OPEN | extracted slice, see each row |
+| Model, logic and flow rows | signoff/sumflash.toml, signoff run of commit 714da10 | model, RTL, routed netlist |
+| Delay of the drawn slice | signoff/slice.toml, signoff run of commit 714da10, SIGNOFF PASS | extracted |
+| Delay against overdrive | make datasheet-runs on commit 714da10 | extracted slice |
 
 
 The commands of make datasheet-runs were:
@@ -54,7 +54,8 @@ The typical column is the typical corner, and the range spans every corner, mode
 | Delay, low-power mode, 100 MS/s, 2 mV overdrive (extracted slice) | at most 4 | 0.402 | 0.272 to 0.748 | ns | extracted | met |
 | Offset before trim, fast mode (schematic slice, 20 seeds) | at least -15 and at most 15 | -6.54 to 7.83 | -6.54 to 8.05 | mV | extracted | met |
 | Offset after trim, magnitude, fast mode (same seeds and corners) | at most 2 | 0.156 to 1.03 | 0.0312 to 2.03 | mV | extracted | open, listed |
-| Offset before trim, low-power mode (schematic slice, 20 seeds) | at least -15 and at most 15 | -12 to 13.6 | -12.9 to 14.7 | mV | extracted | met |
+| Offset before trim, low-power mode (schematic slice, 20 seeds) | at least -15 and at most 15 | -12 to 13.6 | -12.9 to 14.7 | mV | extracted | met; the 60-seed row misses |
+| Offset before trim, low-power mode, centre and outermost slices (extracted slice, 60 seeds) | at least -15 and at most 15 | -19.9 to 22.2 | -21.8 to 22.6 | mV | extracted | open, listed |
 | Offset after trim, magnitude, low-power mode (same seeds and corners) | at most 2 | 0.0938 to 1.03 | 0.0312 to 1.66 | mV | extracted | met |
 | Input-referred noise, fast mode (schematic, a .noise estimate) | at most 1.2 | 0.235 | 0.235 | mV | extracted | met |
 | Largest threshold error after calibration, fast mode (whole converter on transistors) | at most 0.25 | 0.125 | 0.125 | LSB | extracted | met |
@@ -86,7 +87,7 @@ The typical column is the typical corner, and the range spans every corner, mode
 
 ## Drawn slice
 
-Delay of the extracted slice alone in fast mode at 400 MS/s after the 2 mV step, in ns (signoff run of commit efc3c59, bench delay of signoff/slice.toml). The row asks at most 1.2 ns at every corner; the sign-off run's verdict is: met.
+Delay of the extracted slice alone in fast mode at 400 MS/s after the 2 mV step, in ns (signoff run of commit 714da10, bench delay of signoff/slice.toml). The row asks at most 1.2 ns at every corner; the sign-off run's verdict is: met.
 
 | Corner | Centre up | Centre down | Outer up | Outer down |
 |---|---|---|---|---|
@@ -107,7 +108,7 @@ flow's gate-level simulation of the routed netlist in the steady state after REA
 mode, with the input swinging across full scale every sample, on the typical Liberty:
 63.1 uW in fast mode (CLK at 400 MHz) and 19.7 uW in LP (CLK at 100 MHz), CLK_CAL
 at 100 MHz. During a fast-mode calibration, the logic's busiest time, the flow gives
-762 uW (signoff run of commit efc3c59, bench flow). OpenSTA on the kit's Liberty as read gives
+762 uW (signoff run of commit 714da10, bench flow). OpenSTA on the kit's Liberty as read gives
 1169 uW for the calibration, because it adds each input pin's default internal power to
 its state-dependent groups in every state; the flow reads a copy in which the default applies
 only where no condition holds.
@@ -118,29 +119,29 @@ only where no condition holds.
 ![Delay and threshold error against corner](datasheet_corners.png)
 
 Delay after the 2 mV step and threshold error after calibration against corner and mode
-(extracted, signoff run of commit efc3c59). The dotted line is the worst step of the slice's own configuration.
+(extracted, signoff run of commit 714da10). The dotted line is the worst step of the slice's own configuration.
 
 ![Offset before and after trim](datasheet_offset.png)
 
 Input-referred offset of the centre slice in fast mode before trim and after the search's trim,
-20 seeds at each of the three corners (extracted, signoff run of commit efc3c59).
+20 seeds at each of the three corners (extracted, signoff run of commit 714da10).
 
 ![Delay against overdrive](datasheet_delay_overdrive.png)
 
 Delay at typ against the overdrive that follows a 1 LSB step of the other sign, the worst of the
 centre and outermost slices' four steps. A point is left out where a step is not decided
-(extracted, make datasheet-runs on commit 6941ddf).
+(extracted, make datasheet-runs on commit 714da10).
 
 ![Trim DAC transfer](datasheet_trim.png)
 
 Trim DAC transfer of the centre slice at typ and the step between adjacent codes, 20 seeds a
-mode, each code a DC operating point (extracted, signoff run of commit efc3c59, bench trim). Sign and magnitude
+mode, each code a DC operating point (extracted, signoff run of commit 714da10, bench trim). Sign and magnitude
 give two zero codes, so the step at code 0 is the one between them.
 
 ![Power by mode](datasheet_power.png)
 
 Power of every supply at typ in each mode: VDDA and VREFP over the whole converter in the mode's
-own convert run, and VDDD from the flow after READY, with the limits (extracted, signoff run of commit efc3c59).
+own convert run, and VDDD from the flow after READY, with the limits (extracted, signoff run of commit 714da10).
 
 ![Layout of the slice](slice_layout.png)
 
